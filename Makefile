@@ -1,0 +1,34 @@
+CORNER ?= typical
+VENV := .venv
+PYTHON := $(VENV)/bin/python
+
+.PHONY: all setup lane check test signoff plots bist layout datasheet clean
+
+all: check
+
+setup: $(VENV)/.installed
+
+$(VENV)/.installed: requirements.txt
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install --no-cache-dir --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
+lane: setup
+	signoff sim signoff/madir.toml lane --corner $(CORNER)
+	$(PYTHON) -m madir.plots build/signoff/madir.sim.lane/spec/lane/$(CORNER) doc/plots
+
+test: setup
+	$(PYTHON) -m pytest -q tests
+
+check: test
+	signoff run signoff/madir.toml
+
+plots: setup
+	$(PYTHON) -m madir.plots build/signoff/madir.sim.lane/spec/lane/$(CORNER) doc/plots
+
+bist layout datasheet:
+	@echo "make $@: not built yet; it stands in signoff/pending" >&2
+	@exit 1
+
+clean:
+	rm -rf build

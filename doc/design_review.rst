@@ -1,0 +1,140 @@
+Design review
+=============
+
+The plan was reviewed before any circuit existed, by hand calculation and worked cases, and again
+later by reading the plan against the specification. Each row below is a fault that a concrete case
+showed, with its fix and the test or run that covers it. Rows marked open are not covered yet and
+stand in ``signoff/pending``.
+
+Faults of the first review
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 30 19
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - A 4 GHz HBT demux stage at a 2.4 V common mode drives a CMOS stage on 1.14 V. Its pair sits in
+       triode and the thin gate oxide sees twice its rating.
+     - high
+     - The whole 1:8 demux, the dividers and the monitor capture are HBT CML on vcc. The domains
+       cross once, at 1 Gb/s, in ``cml2cmos``. DAC outputs into HBT nodes have an npn13G2 cascode.
+     - ``lane.lv_vmax_v`` (worst voltage across any lv device over the lane run)
+   * - R2
+     - With data_delay on the sampler clock alone, the mux select and the dividers run ahead of the
+       latches by the line's insertion delay, which moves about 0.77 UI over corners. The mux then
+       passes a transparent latch for part of every UI and the HP coupler turns the glitch into a
+       data-dependent tail.
+     - high
+     - ``data_delay`` sits ahead of the branch to the samplers, the mux select, the retimer and the
+       divider. The scan delay takes the undelayed clock.
+     - ``model.mux_skew_ps`` and ``lane.mux_skew_ps``; residual ISI row (open)
+   * - R3
+     - Without a DC term the model's ones density does not depend on ioff, so the trained code ends at
+       a rail and the 29.6 µA mean leaves about 148 mV of offset at the sampler.
+     - high
+     - The model carries Z_dc·(I_mean − ioff·I_lsb), measured per code on transistors.
+     - ``tests/test_model.py`` (ioff within 1 LSB of the balance point from both sides); the lane
+       bench fails when ioff ends at a rail; the too-much-light logic case is open
+   * - R4
+     - Holding the dividers in reset also stops the word clock that the sequencer needs to release
+       it, so the slice hangs with no flag.
+     - high
+     - ``rst_div`` is a request. A self-timed pulse of a fixed number of ck8 cycles resets the
+       dividers and releases on a ck8 edge.
+     - ``benches/divider.sp`` on transistors: clocks resume and keep their phase after each request
+   * - R5
+     - A monitor slicer without an h1 tap sees h1·d[n−1] uncancelled, so sign-sign LMS drives the h1
+       code to full scale and the BIST eye shrinks.
+     - high
+     - The monitor copies the sampler's summer and h1 pair, fed from the opposite master latch.
+     - open: the monitor is not built (its loads are ``cw_mon*`` capacitors)
+   * - R6
+     - With iref = (V − V_BE)/R the offset DAC step moves 14 % at slow, and no step satisfies both
+       the 4 mV step and the ±100 mV range over corners.
+     - high
+     - The bias block servoes its iref pin to a fixed voltage, so every current is V/R and every
+       swing a resistor ratio.
+     - ``benches/bias.sp`` at the three corners; DAC rows (open)
+   * - R7
+     - One CML stage at 8 GHz saturates below 31 ps of delay, so 140 ps of scan range in 4 mW is out
+       of reach.
+     - medium
+     - Aim for 90 to 100 ps at typical with progressive unit loads, up to 5 mW per line.
+     - open: the scan delay is not built; ``data_delay`` is its copy at mid code
+   * - R8
+     - The replica input had about 35 fF against 280 fF at the TIA, so the replica half of the
+       pseudo-differential injection rang near 18 GHz and added most of h0 to h1.
+     - medium
+     - A 250 fF cap_cmim dummy with matching ESD on the replica input.
+     - ``model.h1_code`` stays inside its range at each corner
+   * - R9
+     - PRBS7 has 64 ones in 127, so a 50 % ones bisection on ioff walks to the inner edge of the one
+       level and leaves up to 33 mV of offset.
+     - medium
+     - ioff balances the upper and lower data levels that the monitor finds.
+     - ``lane.eye_centre_mv``; the logic case with a known offset is open
+   * - R10
+     - The lane bench repeats the model bench's characterisation, so a CI run takes 140 to 190 CPU
+       minutes against a budget of 100.
+     - medium
+     - Budget 160 CPU minutes. Faults aim at short benches, never at lane rows.
+     - ``.ci/run`` prints its wall and CPU time
+   * - R11
+     - Level shifters, tree clocks and a full-rate HBT demux put the energy at 7.2 to 7.8 pJ/b.
+     - medium
+     - CML tails scale with rate (0.6, 0.3 and 0.2 mA at 4, 2 and 1 GHz).
+     - ``lane.energy_pj_per_bit`` with ``lane.power_vcc_mw`` and ``lane.power_vdd_mw``
+
+Cases of the second review
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 30 19
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - C1
+     - The monitor's divide-by-2 has no reset, so its 250 ps hold window can start in either state
+       and ck1 then captures on the changeover half of the time.
+     - high
+     - The monitor's divide-by-2 is reset by the same self-timed pulse as the data dividers, with the
+       scan code at mid code during release. Both start states are simulated.
+     - open: ``mon_capture`` is not built
+   * - C2
+     - OFFSET runs before TRIM, so a 25 mV raw monitor offset is left in ioff and the data sits off
+       centre at the data slicers.
+     - high
+     - OFFSET runs again after TRIM, about the trimmed monitor zero. A logic-bench case with 25 mV of
+       monitor offset checks the centring.
+     - open: the sequencer is not built
+   * - C3
+     - The monitor and data summers may differ in transconductance, so one mirrored h1 current
+       cancels a different tap in each.
+     - high
+     - The monitor uses the sampler's summer, degeneration and h1 pair unchanged. Both input-referred
+       h1 steps are measured at each corner, and the lane bench fails if they differ.
+     - ``model.h1_step_mv`` for the sampler; the monitor's step is open
+   * - C4
+     - mon changes every 1 ns but the logic reads it once per 8 ns word, with no agreed bit and a clock
+       path that moves 0.7 ns over corners.
+     - high
+     - mon is captured once per word beside the tree, held for a whole ck125 period, and its bit
+       index in the 128-bit word is defined and constrained.
+     - open: ``mon_capture`` and the logic are not built
+   * - C5
+     - The monitor's h1 tap is valid only near the data sampling edge, so off-centre columns of the
+       eye scan see a wrong or unsettled tap.
+     - medium
+     - During the eye scan the monitor's h1 current is switched off, the map is counted for each
+       value of d[n−1] and shifted by h1 in logic, and off-centre columns are checked on transistors.
+     - open: the monitor and the eye scan are not built

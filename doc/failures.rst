@@ -1,0 +1,91 @@
+Design failures
+===============
+
+Each failure met while the lane was designed, with its cause and the fix that was kept. Block
+benches are named by their file in ``benches/``.
+
+Front end
+---------
+
+- **TIA at 1.72 GHz.** 56 Ω of emitter degeneration left an open-loop gain of about 9.5, too little
+  for the 2.5 kΩ feedback resistor and 250 fF. Fix: 16 Ω, for a gain of about 16 (2.67 GHz at typical).
+- **Post-amplifier gain 0.63 instead of 2.** 500 Ω Cherry-Hooper feedback is too small for the finite
+  loop gain of small transistors. Fix: 800 and 930 Ω.
+- **LP time constant matched to the TIA tail left 3 % residual ISI at a code near zero.** The injection
+  enters the TIA input, so the TIA supplies the tail itself. Fix: a 17 ps LP time constant with 1/24
+  differential attenuation, which needs a mid-range code and leaves 0.4 % in the fit.
+- **HP coupler needed only 73 µA, a low code.** Fix: a 3 fF coupler and a 200 Ω driver load.
+- **Singular matrix at the slow corner.** An rppd strap between the ioff and pd pins left a resistor
+  node fed only by a current source. Fix: an rsil strap.
+- **TIA bandwidth leaves its 2.4 to 3.0 GHz window at slow (2.15 GHz) and fast (3.29 GHz).** R_F moves
+  ±10 % with the resistor corner and the open-loop gain moves with vcc. Open: a regulated collector
+  supply for the TIA and replica, or a TIA current that tracks R_F.
+
+Decision circuits
+-----------------
+
+- **h1 tap stalled for tens of picoseconds.** The tap pair's emitters follow the fb common mode, which
+  moves 100 mV between track and hold, and a 60 µA tail could not slew the pin capacitance. Fix: an npn
+  cascode inside the sampler keeps the DAC's capacitance off those emitters.
+- **Master latch memory.** At 0.8 mA and 250 Ω the latch could not clear a 150 mV bit within the track
+  half-period, so a following 10 mV bit was decided wrong. Fix: 1.2 mA and 167 Ω.
+- **Summer gain of 1.04.** 375 Ω degeneration left about 10 mV at the latch. Fix: 150 Ω with a 1.2 mA
+  tail and a 300 Ω load.
+- **Slow regeneration.** An Nx=1 hold pair regenerated with a 10 ps time constant (17 ps at slow).
+  Fix: an Nx=2 hold pair, 7.6 ps (11.8 ps at slow).
+- **Mux select 3.5 ps ahead of the latch hold edge.** The mux clock node carried less load. Fix: mux
+  followers at 2/3 of the sampler's current through 1.5 times its resistor; skew within ±1.1 ps.
+- **Follower sinks at Vce 1.5 to 1.7 V at fast, near breakdown.** Fix: series rppd ahead of each.
+- **Sampler marginal at slow.** The stressed pattern in ``benches/sampler.sp`` leaves one wrong bit of
+  44 at the best phase. Open.
+
+Clocks
+------
+
+- **data_delay output at 0.42 Vppd.** 1.5 mA into 100 fF is slew-limited. Fix: a 2.2 mA, 250 Ω output
+  stage and a 0.5 mA predriver.
+- **Three loaded stages gave only 19 ps at mid code, and larger loads reduced it.** Each stage saturates
+  near a quarter period. Fix: seven loaded stages with 25 fF per half.
+- **Divider reset released 8 ps from losing a cycle.** The release flip-flop was too slow. Fix: a
+  1.5 kΩ, 0.4 mA flip-flop output and a 0.4 mA follower.
+- **Divider outputs at 0.43 and 0.48 Vppd.** The output latches had not settled into their loads.
+  Fix: tails of 0.5, 0.4 and 0.3 mA.
+- **Reset pulse length moves with corner (5, 6 and 4 ck8 cycles).** It comes from CMOS delay gates.
+  Open, together with the release margin of 15 to 20 ps at slow.
+
+Demux and CMOS
+--------------
+
+- **cml2cmos at 375 ps.** A flat divider halved the swing, so the NMOS pair only partly switched. Fix:
+  a bridging cap_cmim across the top divider resistor and an 80 µA tail (200 ps).
+- **Demux at 60 mW against a 10 mW budget.** Five latches per demux12 at the tails of the first plan.
+  Fix so far: 0.6, 0.2 and 0.1 mA per latch at 4, 2 and 1 GHz (about 46 mW), still over budget.
+- **ck1 fan-out.** One cml2cmos drives the tree clock and all 16 tree clock pins, about 100 fF, so the
+  CMOS ck1 lands 150 to 210 ps after the data lines. The tree's window (data may change from −0.47 to
+  +0.43 ns about ck1 rising) still holds. Open: a clock buffer.
+- **Standard-cell tree too slow to simulate.** About 290 MOS a line took 30 CPU minutes a corner. Fix:
+  own single-phase flip-flops and latches, 89 MOS a line.
+- **Tree hold failure at slow.** With ck500 toggling on ck1 rising, only 59 ps remained. Fix: ck500
+  toggles on ck1 falling.
+
+Bias and DACs
+-------------
+
+- **npn13G2 avalanche.** Base current reverses above about 1.7 V of Vce. Fix: the reference unit and
+  error amplifier stay at 1.0 to 1.3 V.
+- **A longer device does not scale a DAC unit.** l = 10 µm carries 0.17 of a unit, not 0.1. Fix: series
+  stacks of unit devices for fractional LSBs.
+- **DAC drain at the knee.** A 63-unit DAC's drain sat at 0.15 V at slow. Fix: vcas at one Vbe plus
+  0.27 V.
+- **Simultaneous MSB changes on several DACs disturb vgn for about 1 µs.** Open; the lane's codes are
+  static.
+
+Lane
+----
+
+- **Supplies inside the lane read 0 V in the operating point.** ngspice mangles pins near the end of a
+  very long subcircuit line when their names equal a parameter (vcc, vdd), so the lane's supply pins
+  became new nodes. Fix: the supply pins come first in ``lane``.
+- **Sampler loads with a voltage source on the h1 pin.** Holding the pin at 0.8 V forward-biased the h1
+  pair by 1.7 V and sent the HBT self-heating to NaN. Fix: a 1 MΩ bench resistor, since the pin is a
+  current sink.

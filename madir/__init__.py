@@ -1,0 +1,1 @@
+"""MADIR receiver lane: block characterisation, bit-by-bit model and lane bench."""

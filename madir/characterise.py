@@ -1,0 +1,284 @@
+"""Block runs at the corner for the model: DC balance, front-end pulse, injection paths and h1 step."""
+
+import re
+
+import numpy as np
+
+from madir import lane, measure, model, spice
+from madir.lane import BenchError, PERIOD, UI
+
+PULSE_CURSORS = 12
+SETTLE = 1.5e-9
+
+
+def dac_units():
+    """idac6 unit parameters as the lane instantiates them."""
+    text = (spice.ROOT / "circuits" / "lane.sp").read_text()
+    units = {}
+    for name in lane.CODE_BITS:
+        found = re.search(rf"^x\S*dac_{name}\w*\s.*\bunit\s*=\s*([0-9.]+)", text, re.M | re.I)
+        if not found:
+            raise BenchError(f"circuits/lane.sp has no idac6 for {name} with a unit")
+        units[name] = float(found.group(1))
+    return units
+
+
+# DECK FRAGMENTS
+
+def front_end(units, ioff_code, hp_code=0, lp_code=0, iir_input=None):
+    """Bias, photodiode node, summing node, post-amplifier with its sampler loads, DACs, IIR-DFE."""
+    lines = [
+        "xbias iref vbn vgn vcas vcc vdd 0 bias",
+        "xesd pd vcc 0 input_esd",
+        "xsum pd tia_out rep_out hp_p hp_n lp_p lp_n ilp ioffm vbn vcc 0 summing_node",
+        "vioff ioffm ioffd 0",
+        "xpa rep_out tia_out sin_p sin_n vbn vcc 0 postamp",
+        "xla sin_p sin_n lck_p lck_n lfb_p lfb_n lla_p lla_n llq_p llq_n lih1 vbn vcc 0 sampler",
+        "xlb sin_p sin_n lck_p lck_n lfb_p lfb_n llb_p llb_n llr_p llr_n lih1 vbn vcc 0 sampler",
+        "vlck_p lck_p 0 {vcc-0.3}",
+        "vlck_n lck_n 0 {vcc}",
+        "vlfb_p lfb_p 0 {vcc}",
+        "vlfb_n lfb_n 0 {vcc-0.2}",
+        "rlih1 lih1 0 1meg",
+        f"xdac_ioff {lane.code_pins('ioff', 7)} ioffd vgn vcas vdd 0 idac6 unit={units['ioff']}",
+        f"xdac_hp {lane.code_pins('hp')} ihp vgn vcas vdd 0 idac6 unit={units['hp']}",
+        f"xdac_lp {lane.code_pins('lp')} ilp vgn vcas vdd 0 idac6 unit={units['lp']}",
+        lane.bit_sources("ioff", ioff_code, 7),
+        lane.bit_sources("hp", hp_code, 6),
+        lane.bit_sources("lp", lp_code, 6),
+        "xiir mx_p mx_n hp_p hp_n lp_p lp_n ihp vbn vcc 0 iir_dfe",
+        lane.supplies(),
+    ]
+    if iir_input is None:
+        lines += ["vmx_p mx_p 0 {vcc-0.1}", "vmx_n mx_n 0 {vcc-0.1}"]
+    else:
+        lines.append(iir_input)
+    return "\n".join(lines)
+
+
+# DC BALANCE
+
+def dc_at_codes(header, netlist, workdir, units, codes, name):
+    """Differential DC at the sampler input and DAC current for the given ioff codes, at the mean light."""
+    levels = spice.corner_values(header)
+    body = front_end(units, 0) + f"\nipd 0 pd dc {lane.I_MEAN:.4e}\ncpd pd 0 {{c_pd}}"
+    steps = ["set num_threads=1"]
+    for code in codes:
+        for bit in range(7):
+            level = levels["vdd"] if (code >> bit) & 1 else 0.0
+            steps.append(f"alter vioff_{bit} dc = {level}")
+        steps += ["op", "let dcv = v(sin_p) - v(sin_n)", "let iv = i(vioff)",
+                  f"echo code_{code} = $&dcv $&iv"]
+    control = "\n.control\n" + "\n".join(steps) + "\n.endc\n"
+    text = lane.deck("dc balance", header, netlist, body + control)
+    log = spice.run(text, workdir / name, name=name)
+    found = {}
+    for match in re.finditer(r"^code_(\d+) = (\S+) (\S+)", log, re.M):
+        found[int(match.group(1))] = (float(match.group(2)), float(match.group(3)))
+    if sorted(found) != sorted(codes):
+        raise BenchError(f"dc balance: {len(found)} of {len(codes)} codes were read")
+    return found
+
+
+def dc_balance(header, netlist, workdir, units):
+    """Balance of the ioff DAC against the mean photocurrent: rails first, then around the crossing."""
+    found = dc_at_codes(header, netlist, workdir, units, [0, 127], "dc_rails")
+    (dc0, i0), (dc1, i1) = found[0], found[127]
+    if np.sign(dc0) == np.sign(dc1):
+        raise BenchError(f"ioff cannot balance the mean photocurrent: {dc0:.4f} V at code 0, {dc1:.4f} V at 127")
+    estimate = int(np.clip(np.rint(127 * dc0 / (dc0 - dc1)), 2, 125))
+    near = [code for code in range(estimate - 3, estimate + 4) if 0 < code < 127]
+    found.update(dc_at_codes(header, netlist, workdir, units, near, "dc_near"))
+    codes = np.array(sorted(found))
+    dc = np.array([found[c][0] for c in codes])
+    current = np.array([found[c][1] for c in codes])
+    return codes, dc, current
+
+
+# FRONT-END PULSE
+
+def pulse_response(header, netlist, workdir, units, ioff_code):
+    """1 UI light pulse on the zero level: p(t) per unit symbol, t from the bit's leading edge."""
+    bits = [0] * 24 + [1] + [0] * (PULSE_CURSORS + 12)
+    start = SETTLE - 24 * UI
+    body = front_end(units, ioff_code) + "\n" + lane.light_pwl(bits, start)
+    stop = start + len(bits) * UI
+    text = lane.deck("front-end pulse", header, netlist, body)
+    waves = lane.run_transient("pulse", text, workdir / "pulse", ["v(sin_p)", "v(sin_n)"], stop)
+    t = waves["time"]
+    v = lane.differential(waves, ("sin_p", "sin_n"))
+    edge = start + 24 * UI
+    baseline = measure.sample(t, v, [edge - 0.2e-9])[0]
+    offsets = np.arange(0, (PULSE_CURSORS + 10) * UI, 1e-12)
+    response = (measure.sample(t, v, edge + offsets) - baseline) / 2
+    return offsets, response
+
+
+def cursors_at(offsets, response, tau, count):
+    times = tau + np.arange(count) * UI
+    if times[-1] > offsets[-1]:
+        raise BenchError("pulse response is too short for the cursors asked")
+    return np.interp(times, offsets, response)
+
+
+# INJECTION PATHS
+
+def injection_response(header, netlist, workdir, units, ioff_code, path):
+    """One isolated decision of a one through samplers, mux21 and iir_dfe; response at the sampler input."""
+    codes = {"hp": 0, "lp": 0, path: lane.CHARACTERISE_CODE}
+    clock_delay = 0.3e-9
+    bits = [0] * 40 + [1] + [0] * 24
+    start = clock_delay + 8 * PERIOD - 40 * UI + 0.5e-9
+    points = [(0.0, -0.1)]
+    for k, bit in enumerate(bits):
+        level = 0.1 if bit else -0.1
+        if level != points[-1][1]:
+            edge = start + k * UI
+            points += [(edge - 8e-12, points[-1][1]), (edge + 8e-12, level)]
+    pwl_p = " ".join(f"{t:.5e} {v:.3f}" for t, v in points)
+    pwl_n = " ".join(f"{t:.5e} {-v:.3f}" for t, v in points)
+    body = "\n".join([
+        front_end(units, ioff_code, codes["hp"], codes["lp"],
+                  iir_input="* iir_dfe driven by mux21 below"),
+        lane.clock_source(clock_delay),
+        "xckrx ck8_p ck8_n ckr_p ckr_n vbn vcc 0 clock_rx",
+        "xdd ckr_p ckr_n ckd_p ckd_n vbn vcc 0 data_delay",
+        f"vdp dsrc_p dcm pwl({pwl_p})",
+        f"vdn dsrc_n dcm pwl({pwl_n})",
+        "vdcm dcm 0 {vcc-0.5}",
+        "rdp dsrc_p dd_p 300",
+        "rdn dsrc_n dd_n 300",
+        "xse dd_p dd_n ckd_p ckd_n lato_p lato_n late_p late_n qe_p qe_n ih1e vbn vcc 0 sampler",
+        "xso dd_p dd_n ckd_n ckd_p late_p late_n lato_p lato_n qo_p qo_n ih1o vbn vcc 0 sampler",
+        f"xdac_h1e {lane.code_pins('h1')} ih1e vgn vcas vdd 0 idac6 unit={units['h1']}",
+        f"xdac_h1o {lane.code_pins('h1')} ih1o vgn vcas vdd 0 idac6 unit={units['h1']}",
+        lane.bit_sources("h1", 0, 6),
+        "xmux late_p late_n lato_p lato_n ckd_p ckd_n mx_p mx_n vbn vcc 0 mux21",
+        f"ipd 0 pd dc {lane.I_MEAN:.4e}",
+        "cpd pd 0 {c_pd}",
+    ])
+    stop = start + len(bits) * UI
+    saves = ["v(sin_p)", "v(sin_n)", "v(ckd_p)", "v(ckd_n)", "v(mx_p)", "v(mx_n)",
+             "v(xmux.ckl_p)", "v(xmux.ckl_n)", "v(xse.ckl_p)", "v(xse.ckl_n)"]
+    text = lane.deck(f"{path} injection", header, netlist, body)
+    waves = lane.run_transient(path, text, workdir / path, saves, stop)
+    t = waves["time"]
+    v = lane.differential(waves, ("sin_p", "sin_n"))
+    clock = lane.differential(waves, ("ckd_p", "ckd_n"))
+    instants = measure.crossings(t, clock) + lane.APERTURE
+    mux = lane.differential(waves, ("mx_p", "mx_n"))
+    rise = measure.crossings(t, mux, direction=1)
+    if rise.size != 1:
+        raise BenchError(f"{path} injection: mux21 output rose {rise.size} times, expected once")
+    deciding = instants[instants < rise[0]][-1]
+    baseline = measure.sample(t, v, [deciding - 0.1e-9])[0]
+    offsets = np.arange(0, 14 * UI, 1e-12)
+    response = -(measure.sample(t, v, deciding + offsets) - baseline) / 2 / lane.CHARACTERISE_CODE
+    skew = measure.skew(measure.crossings(t, lane.differential(waves, ("xse.ckl_p", "xse.ckl_n"))),
+                        measure.crossings(t, lane.differential(waves, ("xmux.ckl_p", "xmux.ckl_n"))))
+    return {"offsets": offsets, "response": response, "skew": skew,
+            "clock_instants": instants, "clock_delay": clock_delay, "mux_delay": rise[0] - deciding}
+
+
+# H1 STEP
+
+def h1_step(header, netlist, workdir, units):
+    """Input-referred h1 per code: summer output change for fb flipped, over the summer's gain."""
+    body = "\n".join([
+        "xbias iref vbn vgn vcas vcc vdd 0 bias",
+        lane.supplies(),
+        "xs in_p in_n ck_p ck_n fb_p fb_n lat_p lat_n q_p q_n ih1 vbn vcc 0 sampler",
+        f"xdac_h1 {lane.code_pins('h1')} ih1 vgn vcas vdd 0 idac6 unit={units['h1']}",
+        lane.bit_sources("h1", lane.CHARACTERISE_CODE, 6),
+        "vck_p ck_p 0 {vcc-0.3}",
+        "vck_n ck_n 0 {vcc}",
+        "vin_p in_p 0 {vcc-0.5}",
+        "vin_n in_n 0 {vcc-0.5}",
+        "vfb_p fb_p 0 {vcc}",
+        "vfb_n fb_n 0 {vcc-0.2}",
+    ])
+    vcc = spice.corner_values(header)["vcc"]
+    steps = ["set num_threads=1"]
+    cases = {"in_up": (0.01, 1), "in_down": (-0.01, 1), "fb_up": (0.0, 1), "fb_down": (0.0, -1)}
+    for name, (delta, fb) in cases.items():
+        steps += [
+            f"alter vin_p dc = {vcc - 0.5 + delta / 2:.6f}",
+            f"alter vin_n dc = {vcc - 0.5 - delta / 2:.6f}",
+            f"alter vfb_p dc = {vcc - (0.0 if fb > 0 else 0.2):.6f}",
+            f"alter vfb_n dc = {vcc - (0.2 if fb > 0 else 0.0):.6f}",
+            "op",
+            "let sumv = v(xs.sum_p) - v(xs.sum_n)",
+            f"echo {name} = $&sumv",
+        ]
+    control = "\n.control\n" + "\n".join(steps) + "\n.endc\n"
+    log = spice.run(lane.deck("h1 step", header, netlist, body + control), workdir / "h1", name="h1")
+    found = {}
+    for match in re.finditer(r"^(in_up|in_down|fb_up|fb_down) = (\S+)$", log, re.M):
+        found[match.group(1)] = float(match.group(2))
+    if set(found) != set(cases):
+        raise BenchError(f"h1 step: read {sorted(found)}")
+    gain = (found["in_up"] - found["in_down"]) / 0.02
+    if gain <= 0:
+        raise BenchError("h1 step: summer gain is not positive")
+    step = -(found["fb_up"] - found["fb_down"]) / 2 / gain / lane.CHARACTERISE_CODE
+    return step, gain
+
+
+# ALL
+
+def best_phase(offsets, response, responses_for):
+    """Sampling phase after the bit's leading edge that gives the widest model eye."""
+    peak = offsets[int(np.argmax(response))]
+    best = None
+    for tau in np.arange(peak - 25e-12, peak + 10.5e-12, 1e-12):
+        if tau < 0:
+            continue
+        responses = responses_for(cursors_at(offsets, response, tau, PULSE_CURSORS))
+        codes = model.solve_codes(responses)
+        eye = model.peak_distortion_eye(model.equalised(responses, codes["hp"], codes["lp"], codes["h1"]))
+        if best is None or eye > best[0]:
+            best = (eye, tau, responses, codes)
+    return best
+
+
+def run_all(header, netlist, workdir):
+    netlist = netlist + f"\n.param c_pd={lane.PHOTODIODE_CAP}\n"
+    units = dac_units()
+    codes_dc, dc, current = dc_balance(header, netlist, workdir, units)
+    ioff_code = model.solve_ioff(codes_dc, dc)
+    lsb = float((current[-1] - current[0]) / (codes_dc[-1] - codes_dc[0]))
+    slope = float((dc[-1] - dc[0]) / (codes_dc[-1] - codes_dc[0]))
+    z_dc = abs(slope / lsb) if lsb else float("nan")
+    offsets, response = pulse_response(header, netlist, workdir, units, ioff_code)
+    hp = injection_response(header, netlist, workdir, units, ioff_code, "hp")
+    lp = injection_response(header, netlist, workdir, units, ioff_code, "lp")
+    step, gain = h1_step(header, netlist, workdir, units)
+    count = PULSE_CURSORS
+    q_hp = cursors_at(hp["offsets"], hp["response"], 0.0, count)
+    q_lp = cursors_at(lp["offsets"], lp["response"], 0.0, count)
+
+    def responses_for(pulse):
+        return model.Responses(pulse=pulse, hp=q_hp, lp=q_lp, h1_step=step)
+
+    eye, tau, responses, codes = best_phase(offsets, response, responses_for)
+    codes["ioff"] = ioff_code
+    np.savez(workdir / "pulse.npz", offsets=offsets, response=response, tau=tau, cursors=responses.pulse)
+    if ioff_code <= 0 or ioff_code >= 127:
+        raise BenchError(f"ioff ended at a rail (code {ioff_code})")
+    figures = {
+        "h1_code": codes["h1"],
+        "hp_code": codes["hp"],
+        "lp_code": codes["lp"],
+        "ioff_code": ioff_code,
+        "h0_mv": 1e3 * responses.pulse[0],
+        "h1_step_mv": 1e3 * step,
+        "summer_gain": gain,
+        "z_dc_kohm": 1e-3 * z_dc,
+        "ioff_lsb_ua": 1e6 * lsb,
+        "sampling_phase_ps": 1e12 * tau,
+        "model_eye_height_mv": 1e3 * eye,
+        "mux_skew_ps": abs(1e12 * hp["skew"]),
+        "decision_to_mux_ps": 1e12 * hp["mux_delay"],
+    }
+    return {"codes": codes, "responses": responses, "tau": tau, "figures": figures,
+            "pulse": (offsets, response), "hp": hp, "lp": lp, "units": units}

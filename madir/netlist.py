@@ -1,0 +1,101 @@
+"""Flattening of SPICE subcircuits, to list the lv MOS devices of the lane with their nets."""
+
+import re
+from pathlib import Path
+
+LV_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
+GLOBAL_NETS = {"0", "gnd"}
+
+
+def _logical_lines(text):
+    lines = []
+    for raw in text.splitlines():
+        line = re.split(r"\s[$;]", raw, maxsplit=1)[0].rstrip()
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        if line.lstrip().startswith("+") and lines:
+            lines[-1] += " " + line.lstrip()[1:]
+        else:
+            lines.append(line.strip())
+    return lines
+
+
+def parse(text, base=None):
+    """Subcircuit definitions: name -> (pins, instance lines). Follows .include lines."""
+    subckts = {}
+    stack = []
+    for line in _logical_lines(text):
+        words = line.split()
+        keyword = words[0].lower()
+        if keyword == ".include" and base is not None:
+            path = Path(words[1].strip("'\""))
+            if not path.is_absolute():
+                path = Path(base) / path
+            if path.exists():
+                subckts.update(parse(path.read_text(), path.parent))
+        elif keyword == ".subckt":
+            pins = [w.lower() for w in words[2:] if "=" not in w and w.lower() != "params:"]
+            stack.append((words[1].lower(), pins, []))
+        elif keyword == ".ends":
+            if stack:
+                name, pins, body = stack.pop()
+                subckts[name] = (pins, body)
+        elif stack and keyword.startswith("x"):
+            stack[-1][2].append([w.lower() for w in words])
+    return subckts
+
+
+def lv_devices(subckts, top, prefix="", nets=None):
+    """Terminal net names (as ngspice saves them) of every lv MOS under subcircuit top."""
+    pins, body = subckts[top]
+    nets = nets or {pin: pin for pin in pins}
+    found = []
+
+    def net(name):
+        if name in nets:
+            return nets[name]
+        if name in GLOBAL_NETS:
+            return "0"
+        return f"{prefix}{name}"
+
+    for words in body:
+        args = [w for w in words[1:] if "=" not in w]
+        model = args[-1]
+        connections = args[:-1]
+        if model in LV_MODELS:
+            found.append([net(c) for c in connections[:4]])
+        elif model in subckts:
+            child_pins = subckts[model][0]
+            mapping = {pin: net(c) for pin, c in zip(child_pins, connections)}
+            found.extend(lv_devices(subckts, model, f"{prefix}{words[0]}.", mapping))
+    return found
+
+
+def instances(subckts, top, prefix="", nets=None):
+    """(ngspice prefix, subcircuit name, net map) for every instance under top, depth first."""
+    pins, body = subckts[top]
+    nets = nets or {pin: pin for pin in pins}
+    found = []
+
+    def net(name):
+        if name in nets:
+            return nets[name]
+        if name in GLOBAL_NETS:
+            return "0"
+        return f"{prefix}{name}"
+
+    for words in body:
+        args = [w for w in words[1:] if "=" not in w]
+        model = args[-1]
+        if model in subckts:
+            child_pins = subckts[model][0]
+            mapping = {pin: net(c) for pin, c in zip(child_pins, args[:-1])}
+            child_prefix = f"{prefix}{words[0]}."
+            found.append((child_prefix, model, mapping))
+            found.extend(instances(subckts, model, child_prefix, mapping))
+    return found
+
+
+def resolve(prefix, mapping, name):
+    """ngspice name of a net seen from inside an instance."""
+    return mapping.get(name, f"{prefix}{name}")

@@ -1,0 +1,179 @@
+"""PRBS7 testbench of the CMOS 1:4 tree: sixteen lines and their clock divider at one corner."""
+
+import os
+import resource
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from madir import spice
+from madir.measure import align_lines, average, crossings
+from madir.prbs import prbs7
+
+
+# STIMULUS
+
+LINES = 16
+PERIOD = 1e-9                  # ck1 period and bit time
+STOP = 148e-9
+DATA_DELAY = 0.12e-9           # d changes this long after ck1 rising
+EDGE = 40e-12                  # data and clock edges, 0 to 100 %
+SETTLE = 12e-9                 # captures before this hold start-up state
+POWER_WINDOW = (20e-9, 148e-9)  # whole ck125 periods
+
+
+def data_pwl(bits, vdd):
+    points = [(0.0, bits[0] * vdd)]
+    for n in range(1, len(bits)):
+        if bits[n] != bits[n - 1]:
+            middle = n * PERIOD + DATA_DELAY
+            points.append((middle - EDGE / 2, bits[n - 1] * vdd))
+            points.append((middle + EDGE / 2, bits[n] * vdd))
+    return " ".join(f"{t * 1e12:.1f}p {v:g}" for t, v in points)
+
+
+def deck(header, netlist, sent, vdd):
+    lines = ["tree testbench: PRBS7 on 16 lines", header, netlist]
+    lines.append("* SUPPLIES")
+    lines.append("vtree vdd_tree 0 {vdd}")
+    lines.append("vclock vdd_clock 0 {vdd}")
+    lines.append("")
+    lines.append("* CK1 FROM A CMOS DRIVER")
+    lines.append(f"vck1 ck1_source 0 pulse(0 {{vdd}} {PERIOD - EDGE / 2:.4g} {EDGE:.3g} {EDGE:.3g} "
+                 f"{PERIOD / 2 - EDGE:.4g} {PERIOD:.3g})")
+    lines.append("rck1 ck1_source ck1 100")
+    lines.append("")
+    lines.append("* DATA THROUGH 1 KOHM")
+    for i, bits in enumerate(sent):
+        lines.append(f"vd{i} d{i}_source 0 pwl({data_pwl(bits, vdd)})")
+        lines.append(f"rd{i} d{i}_source d{i} 1k")
+        lines.append(f"cd{i} d{i} 0 15f ; cml2cmos output and d1g port route")
+    lines.append("")
+    lines.append("* LINES AND CLOCKS")
+    for i in range(LINES):
+        outputs = " ".join(f"q{i}_{b}" for b in range(4))
+        lines.append(f"xtree{i} d{i} ck1 ck500 ck250 {outputs} vdd_tree 0 tree")
+    lines.append("xclock ck1 ck500 ck250 ck125 vdd_clock 0 tree_clock")
+    lines.append("")
+    saved = ["v(ck1_source)", "v(ck1)", "v(ck500)", "v(ck250)", "v(ck125)", "v(d0)",
+             "i(vtree)", "i(vclock)", "i(vck1)"]
+    saved += [f"v(q{i}_{b})" for i in range(LINES) for b in range(4)]
+    saved += [f"v(xtree0.{n})" for n in ("sn", "e500", "p0", "p1", "e250a")]
+    lines.append(".save " + " ".join(saved))
+    # The print step also caps ngspice's internal step: 10 ps nearly doubled the CPU time.
+    lines.append(f".tran 50p {STOP * 1e9:g}n")
+    lines.append(".control")
+    lines.append("set num_threads=1")
+    lines.append("set filetype=binary")
+    lines.append("run")
+    lines.append("write tree.raw")
+    lines.append(".endc")
+    lines.append(".end")
+    return "\n".join(lines) + "\n"
+
+
+# WAVEFORMS
+
+def separation(data_changes, clock_edges, start):
+    """Smallest time from a data change to the next clock edge, and from an edge to the next change."""
+    setup = hold = np.inf
+    for edge in clock_edges[clock_edges > start]:
+        before = data_changes[data_changes < edge]
+        after = data_changes[data_changes > edge]
+        if before.size:
+            setup = min(setup, edge - before[-1])
+        if after.size:
+            hold = min(hold, after[0] - edge)
+    return setup, hold
+
+
+def main():
+    header = spice.header_from_env()
+    corner = os.environ.get("SIGNOFF_CORNER", "typical")
+    values = spice.corner_values(header)
+    vdd = values["vdd"]
+    netlist = spice.netlist_from_env(["tree", "tree_clock"])
+    for name in ("tree", "tree_clock"):
+        if name not in spice.subckt_names(netlist):
+            raise spice.SimulationError(f"cell netlist has no {name}")
+    workdir = Path(os.environ.get("SIGNOFF_DIR") or spice.ROOT / "build" / "bench" / f"tree.{corner}")
+
+    bits = int(STOP / PERIOD) + 1
+    sent = [prbs7(bits, phase=8 * i) for i in range(LINES)]
+
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    spice.run(deck(header, netlist, sent, vdd), workdir, name="tree")
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+
+    wave = spice.read_raw(workdir / "tree.raw")
+    wanted = ["time", "v(ck1_source)", "v(ck250)", "i(vtree)", "i(vclock)", "i(vck1)"]
+    wanted += [f"v(q{i}_{b})" for i in range(LINES) for b in range(4)]
+    missing = [name for name in wanted if name not in wave]
+    if missing:
+        raise spice.SimulationError(f"raw file lacks {', '.join(missing)}")
+    time = wave["time"]
+    half = vdd / 2
+
+    # CAPTURE ON CK250 RISING
+    captures = crossings(time, wave["v(ck250)"], half, direction=1)
+    captures = captures[captures > SETTLE]
+    received = []
+    for i in range(LINES):
+        words = [np.interp(captures, time, wave[f"v(q{i}_{b})"]) > half for b in range(4)]
+        received.append([int(words[b][w]) for w in range(captures.size) for b in range(4)])
+    # Received bit k left the sampler about 4 ns before its capture, hence the window of shifts.
+    first_bit = int(captures[0] / PERIOD) if captures.size else 0
+    shifts = range(first_bit - 16, first_bit + 1)
+    errors, compared, alignment = align_lines(sent, received, shifts)
+    print(f"bit_errors = {errors}")
+    print(f"bits_compared = {compared}")
+    # From the ck1 falling edge that samples the earliest bit to its capture in the logic.
+    latency = captures[0] - (alignment + 0.5) * PERIOD
+    print(f"latency_ns = {latency * 1e9:.2f}")
+
+    # POWER
+    def mean(current):
+        return -average(time, current, *POWER_WINDOW)
+
+    tree_mw = mean(wave["i(vtree)"]) * vdd * 1e3
+    clock_mw = mean(wave["i(vclock)"]) * vdd * 1e3
+    # The ck1 driver belongs to cml2cmos; this is the power it spends on the tree clock load.
+    ck1_mw = mean(wave["i(vck1)"] * wave["v(ck1_source)"]) * 1e3
+    print(f"tree_uw = {tree_mw / LINES * 1e3:.1f}")
+    print(f"tree_clock_uw = {clock_mw * 1e3:.1f}")
+    print(f"ck1_driver_uw = {ck1_mw * 1e3:.1f}")
+    print(f"vdd_power_mw = {tree_mw + clock_mw:.3f}")
+
+    # TIMING
+    # Separations between data changes and the clock edge that samples them, line 0.
+    stages = [
+        ("sampler", "v(d0)", "v(ck1)", -1),
+        ("even500", "v(xtree0.sn)", "v(ck500)", 1),
+        ("odd500", "v(xtree0.sn)", "v(ck500)", -1),
+        ("even250", "v(xtree0.p0)", "v(ck250)", 1),
+        ("odd250", "v(xtree0.p1)", "v(ck250)", -1),
+        ("output", "v(q0_0)", "v(ck250)", 1),
+    ]
+    for name, data, clock, direction in stages:
+        if data not in wave or clock not in wave:
+            raise spice.SimulationError(f"raw file lacks {data} or {clock}")
+        changes = crossings(time, wave[data], half)
+        edges = crossings(time, wave[clock], half, direction=direction)
+        setup, hold = separation(changes, edges, SETTLE)
+        print(f"{name}_setup_ps = {setup * 1e12:.0f}")
+        print(f"{name}_hold_ps = {hold * 1e12:.0f}")
+    # Lockup latches close on the edge that changes their input, so the flop delay is the hold.
+    for name, data, clock in (("lock500", "v(xtree0.e500)", "v(ck500)"),
+                              ("lock250", "v(xtree0.e250a)", "v(ck250)")):
+        changes = crossings(time, wave[data], half)
+        edges = crossings(time, wave[clock], half, direction=1)
+        hold = separation(changes, edges, SETTLE)[1]
+        print(f"{name}_hold_ps = {hold * 1e12:.0f}")
+    print(f"cpu_s = {cpu:.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
