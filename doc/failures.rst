@@ -89,3 +89,18 @@ Lane
 - **Sampler loads with a voltage source on the h1 pin.** Holding the pin at 0.8 V forward-biased the h1
   pair by 1.7 V and sent the HBT self-heating to NaN. Fix: a 1 MΩ bench resistor, since the pin is a
   current sink.
+- **The whole lane has no operating point.** From zero, ngspice's gmin stepping, source stepping and
+  transient operating point all end in NaN, reported first as the HBT self-heating temperature
+  limiter and last as trouble in the bias block's vcas diode. The analog core alone (bias, front end,
+  clocks, samplers, mux21, iir_dfe, DACs) converges in about a minute once the bias nodes are seeded.
+  Adding the divider, the demux and the CMOS tree breaks it again, even with seeds for every added
+  block from its own operating point. Tried without success: rshunt, larger gmin, KLU (which refuses
+  nodesets on some nodes), a power-up ramp from zero (the bias block's 5.4 pF vgn node needs about
+  400 ns, and the ramp stops at a cml2cmos follower near 13 ns), and initial conditions with ``uic``
+  (the kit devices' internal nodes cannot be set, so the first step is inconsistent). The staged seeds
+  in ``madir/seed.py`` solve the core, then the core with the divider, then with the demux; the last
+  stage with the 16 CMOS lines is open.
+- **The model bench's DC balance run has no operating point.** The front end with two unclocked
+  sampler loads fails like the lane, even with the bias seeded. Open.
+- **Demux tails cut for power.** The 2 GHz and 1 GHz demux12 cells now run 0.2 and 0.1 mA per latch
+  (0.3 and 0.2 mA in the first plan); ``benches/demux.sp`` passed with these tails at the three corners.

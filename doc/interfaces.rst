@@ -114,3 +114,20 @@ Each block carries its own estimated wire loads as capacitors named ``cw_*`` on 
 it or cross it, and every MOS device has its junction areas and perimeters. Until the monitor slicer
 exists, its input load sits on the post-amplifier output and its h1 fan-out on each master latch
 output, as ``cw_mon*`` capacitors.
+
+Monitor path rules
+------------------
+
+The monitor slicer, its offset DAC, the scan delay and mon_capture are not built yet. When they are,
+they keep these rules, which come from the design review (C1 to C5):
+
+- The monitor uses the sampler's summer, degeneration and h1 pair unchanged, fed from the opposite
+  master latch with the mirrored h1 current. Both input-referred h1 steps are measured at each
+  corner, and the lane bench fails when they differ.
+- The divide-by-2 in mon_capture is reset by the divider's self-timed pulse, with mon_dly held at mid
+  code during the release, and both of its start states are simulated.
+- mon is captured once per word beside the tree and held for a whole ck125 period; its bit index in
+  the 128-bit word is fixed and constrained in the flow.
+- The sequencer runs OFFSET again after TRIM, about the trimmed monitor zero.
+- During the eye scan the monitor's h1 current is off; the map is counted for each value of d[n−1]
+  and shifted by h1 in logic.

@@ -4,7 +4,7 @@ import re
 
 import numpy as np
 
-from madir import lane, measure, model, spice
+from madir import lane, measure, model, seed, spice
 from madir.lane import BenchError, PERIOD, UI
 
 PULSE_CURSORS = 12
@@ -25,9 +25,13 @@ def dac_units():
 
 # DECK FRAGMENTS
 
+SEEDS = {"bias": ""}
+
+
 def front_end(units, ioff_code, hp_code=0, lp_code=0, iir_input=None):
     """Bias, photodiode node, summing node, post-amplifier with its sampler loads, DACs, IIR-DFE."""
     lines = [
+        SEEDS["bias"],
         "xbias iref vbn vgn vcas vcc vdd 0 bias",
         "xesd pd vcc 0 input_esd",
         "xsum pd tia_out rep_out hp_p hp_n lp_p lp_n ilp ioffm vbn vcc 0 summing_node",
@@ -185,6 +189,7 @@ def injection_response(header, netlist, workdir, units, ioff_code, path):
 def h1_step(header, netlist, workdir, units):
     """Input-referred h1 per code: summer output change for fb flipped, over the summer's gain."""
     body = "\n".join([
+        SEEDS["bias"],
         "xbias iref vbn vgn vcas vcc vdd 0 bias",
         lane.supplies(),
         "xs in_p in_n ck_p ck_n fb_p fb_n lat_p lat_n q_p q_n ih1 vbn vcc 0 sampler",
@@ -244,6 +249,7 @@ def best_phase(offsets, response, responses_for):
 def run_all(header, netlist, workdir):
     netlist = netlist + f"\n.param c_pd={lane.PHOTODIODE_CAP}\n"
     units = dac_units()
+    SEEDS["bias"] = seed.bias_top(header, netlist, workdir)
     codes_dc, dc, current = dc_balance(header, netlist, workdir, units)
     ioff_code = model.solve_ioff(codes_dc, dc)
     lsb = float((current[-1] - current[0]) / (codes_dc[-1] - codes_dc[0]))

@@ -2,7 +2,7 @@
 
 import numpy as np
 
-from madir import lane, measure, model, netlist as netlist_tools, spice
+from madir import lane, measure, model, netlist as netlist_tools, seed, spice
 from madir.lane import BenchError, UI
 from madir.prbs import prbs7
 
@@ -31,7 +31,8 @@ def lv_nodes(text):
     return devices
 
 
-def build_deck(header, netlist, codes, sent, start, clock_delay):
+def bench_body(codes, sent, start, clock_delay):
+    """Sources and the lane instance: supplies, clock, photodiode, reset request and static codes."""
     body = [
         f".param c_pd={lane.PHOTODIODE_CAP}",
         lane.supplies(),
@@ -42,7 +43,12 @@ def build_deck(header, netlist, codes, sent, start, clock_delay):
     ]
     for name in CODE_ORDER:
         body.append(lane.bit_sources(name, codes[name], lane.CODE_BITS[name]))
-    return lane.deck("MADIR lane", header, netlist, "\n".join(body), levels=lane.LEVELS)
+    return "\n".join(body) + "\n"
+
+
+def build_deck(header, netlist, codes, sent, start, clock_delay, seeds=""):
+    body = bench_body(codes, sent, start, clock_delay) + seeds
+    return lane.deck("MADIR lane", header, netlist, body, levels=lane.LEVELS)
 
 
 def run(header, netlist, workdir, found):
@@ -56,7 +62,8 @@ def run(header, netlist, workdir, found):
         start += lane.PERIOD
     stop = start + bits_total * UI
 
-    text = build_deck(header, netlist, codes, sent, start, clock_delay)
+    seeds = seed.staged_nodeset(header, netlist, workdir, bench_body(codes, sent, start, clock_delay))
+    text = build_deck(header, netlist, codes, sent, start, clock_delay, seeds)
 
     devices = lv_nodes(text)
     lv_saves = sorted({node for device in devices for node in device if node != "0"})

@@ -21,15 +21,36 @@ demux, 16 CML-to-CMOS converters and a CMOS 1:4 tree deliver 64 lines at 250 MHz
 
 ## Results
 
-Every figure below names the run that made it. "Schematic" means the transistor netlists of
-`circuits/` with estimated wire loads; nothing is extracted yet. The table is filled from
-`signoff sim signoff/madir.toml lane --corner typical` and the block benches.
+Every figure below names the bench that made it. All are from schematics (the transistor netlists of
+`circuits/` with estimated wire loads) at the typical corner unless a corner is named; nothing is
+extracted yet. None comes from the model.
 
-| figure | value | corner | source | run |
-|---|---|---|---|---|
-| PRBS7 bit errors, photocurrent to the 16 demux lines | pending | typical | schematic | lane bench |
+The transistor lane itself has not run yet: its DC operating point does not converge (see
+`doc/failures.rst`), so no PRBS bit has been compared on the whole lane and the lane rows stand in
+`signoff/pending` unmeasured.
 
-The full list of rows not yet met stands in `signoff/pending`, which CI prints.
+| figure | value | source | bench |
+|---|---|---|---|
+| TIA transimpedance, bandwidth | 2.33 kΩ, 2.67 GHz (slow 2.15, fast 3.29 GHz) | schematic | `benches/frontend.sp` |
+| front end at the sampler input, transimpedance and bandwidth | 4.70 kΩ, 2.90 GHz | schematic | `benches/frontend.sp` |
+| main cursor h0 of a 1 UI pulse at the sampler input | 65.9 mV (slow 51.8, fast 73.1) | schematic | `benches/frontend.sp` |
+| postcursors 2 to 8 after a least-squares HP and LP fit, 30 ps loop delay | 0.4 % of h0 (slow 1.0 %, fast 0.1 %) | schematic responses, fit by hand | `benches/frontend.sp` |
+| h1 left for the direct tap after the IIR-DFE | 40 % of h0 (slow 52 %, fast 29 %) | schematic | `benches/frontend.sp` |
+| sampler decisions, stressed 44-bit pattern | 0 errors (slow: 1 error) | schematic | `benches/sampler.sp` |
+| h1 tap step, input-referred | 0.224 mV/µA | schematic | `benches/sampler_h1.sp` |
+| h1 settling to 90 % at the other summer | 25 to 27 ps (slow 39 to 41 ps) | schematic | `benches/sampler_h1.sp` |
+| clock to mux21 output | 22.1 ps mean | schematic | `benches/sampler.sp` |
+| mux select to latch hold edge skew | 0.9 ps (slow 1.1, fast 0.7 ps) | schematic | `benches/sampler.sp` |
+| clock_rx plus data_delay insertion delay | 173 ps (slow 184, fast 159 ps) | schematic | `benches/clock.sp` |
+| divider: clocks resume, phase held over three reset requests | yes, 0.04 ps spread (all three corners) | schematic | `benches/divider.sp` |
+| demux: 16 lines against two 8 Gb/s PRBS streams | 0 errors in 288 bits, each corner | schematic | `benches/demux.sp` |
+| CMOS tree: PRBS7 on 16 lines | 0 errors in 2176 bits, each corner | schematic | `madir/tree_bench.py` (signoff `tree`) |
+| iref, unit tail, vgn unit | 49.8 µA, 98.8 µA, 4.98 µA | schematic | `benches/bias.sp` |
+| ioff DAC LSB, full scale | 0.505 µA, 64.1 µA, monotonic at every corner | schematic | `benches/idac.sp` |
+| power, sum of block benches | about 115 mW, 7.2 pJ/b at 16 Gb/s | schematic, by block | block benches |
+
+The energy figure is a sum of block benches, not the lane's supply currents, and the demux part of
+it (about 46 mW) comes from a run with the 2 GHz and 1 GHz tails at 0.2 and 0.1 mA.
 
 ## Codes
 
