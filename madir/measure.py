@@ -126,27 +126,26 @@ def interleave(lines, order):
 
 # EYE
 
-def eye_height(values, bits):
-    """Inner eye opening: lowest one minus highest zero (negative when closed)."""
+def _levels(values, bits, name):
     values = np.asarray(values, dtype=float)
     bits = _bits(bits, "bits")
     if values.shape != bits.shape:
-        raise MeasurementError("eye_height: values and bits differ in length")
+        raise MeasurementError(f"{name}: values and bits differ in length")
     ones, zeros = values[bits == 1], values[bits == 0]
     if ones.size == 0 or zeros.size == 0:
-        raise MeasurementError("eye_height: needs both ones and zeros")
+        raise MeasurementError(f"{name}: needs both ones and zeros")
+    return ones, zeros
+
+
+def eye_height(values, bits):
+    """Inner eye opening: lowest one minus highest zero (negative when closed)."""
+    ones, zeros = _levels(values, bits, "eye_height")
     return float(ones.min() - zeros.max())
 
 
 def eye_centre(values, bits):
     """Middle of the inner eye, relative to the slicer threshold at zero."""
-    values = np.asarray(values, dtype=float)
-    bits = _bits(bits, "bits")
-    if values.shape != bits.shape:
-        raise MeasurementError("eye_centre: values and bits differ in length")
-    ones, zeros = values[bits == 1], values[bits == 0]
-    if ones.size == 0 or zeros.size == 0:
-        raise MeasurementError("eye_centre: needs both ones and zeros")
+    ones, zeros = _levels(values, bits, "eye_centre")
     return float((ones.min() + zeros.max()) / 2)
 
 

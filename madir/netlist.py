@@ -47,49 +47,25 @@ def parse(text, base=None):
 
 def lv_devices(subckts, top, prefix="", nets=None):
     """Terminal net names (as ngspice saves them) of every lv MOS under subcircuit top."""
-    pins, body = subckts[top]
-    nets = nets or {pin: pin for pin in pins}
+    nets = nets or {pin: pin for pin in subckts[top][0]}
     found = []
-
-    def net(name):
-        if name in nets:
-            return nets[name]
-        if name in GLOBAL_NETS:
-            return "0"
-        return f"{prefix}{name}"
-
-    for words in body:
-        args = [w for w in words[1:] if "=" not in w]
-        model = args[-1]
-        connections = args[:-1]
-        if model in LV_MODELS:
-            found.append([net(c) for c in connections[:4]])
-        elif model in subckts:
-            child_pins = subckts[model][0]
-            mapping = {pin: net(c) for pin, c in zip(child_pins, connections)}
-            found.extend(lv_devices(subckts, model, f"{prefix}{words[0]}.", mapping))
+    for scope, model, mapping in [(prefix, top, nets)] + instances(subckts, top, prefix, nets):
+        for words in subckts[model][1]:
+            args = [w for w in words[1:] if "=" not in w]
+            if args[-1] in LV_MODELS:
+                found.append([resolve(scope, mapping, c) for c in args[:4]])
     return found
 
 
 def instances(subckts, top, prefix="", nets=None):
     """(ngspice prefix, subcircuit name, net map) for every instance under top, depth first."""
-    pins, body = subckts[top]
-    nets = nets or {pin: pin for pin in pins}
+    nets = nets or {pin: pin for pin in subckts[top][0]}
     found = []
-
-    def net(name):
-        if name in nets:
-            return nets[name]
-        if name in GLOBAL_NETS:
-            return "0"
-        return f"{prefix}{name}"
-
-    for words in body:
+    for words in subckts[top][1]:
         args = [w for w in words[1:] if "=" not in w]
         model = args[-1]
         if model in subckts:
-            child_pins = subckts[model][0]
-            mapping = {pin: net(c) for pin, c in zip(child_pins, args[:-1])}
+            mapping = {pin: resolve(prefix, nets, c) for pin, c in zip(subckts[model][0], args[:-1])}
             child_prefix = f"{prefix}{words[0]}."
             found.append((child_prefix, model, mapping))
             found.extend(instances(subckts, model, child_prefix, mapping))
@@ -98,4 +74,8 @@ def instances(subckts, top, prefix="", nets=None):
 
 def resolve(prefix, mapping, name):
     """ngspice name of a net seen from inside an instance."""
-    return mapping.get(name, f"{prefix}{name}")
+    if name in mapping:
+        return mapping[name]
+    if name in GLOBAL_NETS:
+        return "0"
+    return f"{prefix}{name}"
