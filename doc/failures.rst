@@ -98,9 +98,17 @@ Lane
   nodesets on some nodes), a power-up ramp from zero (the bias block's 5.4 pF vgn node needs about
   400 ns, and the ramp stops at a cml2cmos follower near 13 ns), and initial conditions with ``uic``
   (the kit devices' internal nodes cannot be set, so the first step is inconsistent). The staged seeds
-  in ``madir/seed.py`` solve the core, then the core with the divider, then with the demux; the last
-  stage with the 16 CMOS lines is open.
+  in ``madir/seed.py`` solve the core, then the core with the divider, then with the demux, each in
+  one to five CPU minutes at typical. The last stage, the whole lane with the 16 CMOS lines, converged
+  once at typical in a run by hand that took about 20 CPU minutes, which is too long for the lane bench.
 - **The model bench's DC balance run has no operating point.** The front end with two unclocked
   sampler loads fails like the lane, even with the bias seeded. Open.
+- **idac6 stacks lost under signoff.** The fractional DAC units were chosen with ``.if`` and ``.else``
+  branches, and the cell netlist that signoff writes keeps only one device of each name, so the stacks
+  lost their ``.else`` devices. Fix: every branch is built from a fixed stack of ten unit devices, and
+  the LSB is a multiple of 0.1 unit (the LP DAC moved from 0.25 to 0.2 unit, 1.0 µA). With every
+  branch steering, ``benches/idac.sp`` at typical reads a largest DNL of 1.4 LSB (0.14 to 0.28 before),
+  still monotonic with a smallest step of 0.81 LSB. The bench samples each code 970 ns after it
+  changes, and vgn's slow recovery after a major carry is the suspected cause. Open.
 - **Demux tails cut for power.** The 2 GHz and 1 GHz demux12 cells now run 0.2 and 0.1 mA per latch
   (0.3 and 0.2 mA in the first plan); ``benches/demux.sp`` passed with these tails at the three corners.

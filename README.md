@@ -46,7 +46,8 @@ The transistor lane itself has not run yet: its DC operating point does not conv
 | demux: 16 lines against two 8 Gb/s PRBS streams | 0 errors in 288 bits, each corner | schematic | `benches/demux.sp` |
 | CMOS tree: PRBS7 on 16 lines | 0 errors in 2176 bits, each corner | schematic | `madir/tree_bench.py` (signoff `tree`) |
 | iref, unit tail, vgn unit | 49.8 µA, 98.8 µA, 4.98 µA | schematic | `benches/bias.sp` |
-| ioff DAC LSB, full scale | 0.505 µA, 64.1 µA, monotonic at every corner | schematic | `benches/idac.sp` |
+| ioff DAC LSB, full scale | 0.497 µA, 63.1 µA, monotonic (smallest step 0.81 LSB, largest DNL 1.4 LSB) | schematic | `benches/idac.sp` |
+| h1 DAC LSB, full scale | 4.91 µA, 623 µA, monotonic | schematic | `benches/idac.sp` |
 | power, sum of block benches | about 115 mW, 7.2 pJ/b at 16 Gb/s | schematic, by block | block benches |
 
 The energy figure is a sum of block benches, not the lane's supply currents, and the demux part of
