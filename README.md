@@ -50,6 +50,9 @@ The transistor lane itself has not run yet: its DC operating point does not conv
 | h1 DAC LSB, full scale | 4.91 µA, 623 µA, monotonic | schematic | `benches/idac.sp` |
 | power, sum of block benches | about 115 mW, 7.2 pJ/b at 16 Gb/s | schematic, by block | block benches |
 
+One CI run (`.ci/run` on a clean clone, 8 cores) took 609 s of wall time and 41.5 CPU minutes; its
+last line was `SIGNOFF OPEN`, with the tree and divider rows met at the three corners.
+
 The energy figure is a sum of block benches, not the lane's supply currents, and the demux part of
 it (about 46 mW) comes from a run with the 2 GHz and 1 GHz tails at 0.2 and 0.1 mA.
 
