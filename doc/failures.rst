@@ -101,6 +101,8 @@ Lane
   in ``madir/seed.py`` solve the core, then the core with the divider, then with the demux, each in
   one to five CPU minutes at typical. The last stage, the whole lane with the 16 CMOS lines, converged
   once at typical in a run by hand that took about 20 CPU minutes, which is too long for the lane bench.
+  A second run from the same seeds, with other codes and another first bit of light, did not
+  converge, so the seeds are not yet robust.
 - **The model bench's DC balance run has no operating point.** The front end with two unclocked
   sampler loads fails like the lane, even with the bias seeded. Open.
 - **idac6 stacks lost under signoff.** The fractional DAC units were chosen with ``.if`` and ``.else``
