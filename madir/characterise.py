@@ -25,13 +25,9 @@ def dac_units():
 
 # DECK FRAGMENTS
 
-SEEDS = {"bias": ""}
-
-
 def front_end(units, ioff_code, hp_code=0, lp_code=0, iir_input=None):
     """Bias, photodiode node, summing node, post-amplifier with its sampler loads, DACs, IIR-DFE."""
     lines = [
-        SEEDS["bias"],
         "xbias iref vbn vgn vcas vcc vdd 0 bias",
         "xesd pd vcc 0 input_esd",
         "xsum pd tia_out rep_out hp_p hp_n lp_p lp_n ilp ioffm vbn vcc 0 summing_node",
@@ -189,7 +185,6 @@ def injection_response(header, netlist, workdir, units, ioff_code, path):
 def h1_step(header, netlist, workdir, units):
     """Input-referred h1 per code: summer output change for fb flipped, over the summer's gain."""
     body = "\n".join([
-        SEEDS["bias"],
         "xbias iref vbn vgn vcas vcc vdd 0 bias",
         lane.supplies(),
         "xs in_p in_n ck_p ck_n fb_p fb_n lat_p lat_n q_p q_n ih1 vbn vcc 0 sampler",
@@ -249,7 +244,8 @@ def best_phase(offsets, response, responses_for):
 def run_all(header, netlist, workdir):
     netlist = netlist + f"\n.param c_pd={lane.PHOTODIODE_CAP}\n"
     units = dac_units()
-    SEEDS["bias"] = seed.bias_top(header, netlist, workdir)
+    # The front-end benches reach their operating point only with the bias block seeded.
+    netlist = netlist + seed.nodeset(seed.bias_alone(header, netlist, workdir))
     codes_dc, dc, current = dc_balance(header, netlist, workdir, units)
     ioff_code = model.solve_ioff(codes_dc, dc)
     lsb = float((current[-1] - current[0]) / (codes_dc[-1] - codes_dc[0]))

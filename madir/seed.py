@@ -58,22 +58,15 @@ def rename(values, old, new):
 
 # BLOCKS ALONE
 
-def bias_alone(header, netlist, workdir):
+def bias_alone(header, netlist, workdir, prefix=""):
+    """Seeds for the bias block and its outputs, named as under an instance path such as xlane."""
     body = f"{lane.supplies()}\nxbias iref vbn vgn vcas vcc vdd 0 bias\nrload vbn 0 1meg\n"
     values = operating_point("bias seed", header, netlist, body, workdir, "seed_bias")
-    seeds = rename(values, "xbias.", "xlane.xbias.")
+    seeds = rename(values, "xbias.", f"{prefix}xbias.")
     for net in ("vbn", "vgn", "vcas"):
-        seeds[f"xlane.{net}"] = values[net]
+        seeds[f"{prefix}{net}"] = values[net]
     seeds["iref"] = values["iref"]
     return seeds
-
-
-def bias_top(header, netlist, workdir):
-    """Seeds for a bench that instantiates the bias block at the top as xbias."""
-    seeds = {}
-    for name, value in bias_alone(header, netlist, workdir).items():
-        seeds[name[len("xlane."):] if name.startswith("xlane.") else name] = value
-    return nodeset(seeds)
 
 
 def stand_in_vbn():
@@ -141,7 +134,7 @@ def staged_nodeset(header, netlist, workdir, lane_body):
         text = netlist + (spice.ROOT / "circuits" / "demux.sp").read_text()
         return operating_point(f"lane stage {name}", header, text, body, workdir, f"stage_{name}")
 
-    seeds = bias_alone(header, netlist, workdir)
+    seeds = bias_alone(header, netlist, workdir, "xlane.")
     core = stage("core", CORE_DROP, seeds)
     seeds = dict(core)
     seeds.update(divider_alone(header, netlist, workdir, core))
