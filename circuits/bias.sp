@@ -2,9 +2,9 @@
 
 * REFERENCE SERVO
 * The OTA draws its own bias from a resistor, so no loop here can rest at zero current.
-xrb pb vss vss rppd w=0.5u l=120u  ; about 10 uA
-xmpb pb pb vdd vdd sg13_lv_pmos w=2u l=2u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xmpt tail pb vdd vdd sg13_lv_pmos w=2u l=2u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xrb pb vss vss rppd w=0.5u l=30u  ; about 40 uA, a fast start for the tail mirror
+xmpb pb pb vdd vdd sg13_lv_pmos w=4u l=1u m=4 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xmpt tail pb vdd vdd sg13_lv_pmos w=4u l=1u m=10 ad=1.36p as=1.36p pd=8.68u ps=8.68u  ; 100 uA, slews vgn and its DAC gates
 
 * iref pin held at vdd/6
 xrs1 vdd set1 vss rppd w=0.5u l=39u
@@ -15,13 +15,18 @@ xrs5 set4 vset vss rppd w=0.5u l=39u
 xrs6 vset vss vss rppd w=0.5u l=39u
 
 * degenerated pmos pair
-xrda tail sa vss rppd w=0.5u l=20u  ; 10 kOhm, sets loop bandwidth
-xrdb tail sb vss rppd w=0.5u l=20u
-xmpa da iref sa vdd sg13_lv_pmos w=4u l=1u ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xmpo vgn vset sb vdd sg13_lv_pmos w=4u l=1u ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xmla da da vss vss sg13_lv_nmos w=1u l=2u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xmlo vgn da vss vss sg13_lv_nmos w=1u l=2u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xcgn vgn vss cap_cmim w=60u l=60u  ; dominant pole of the iref loop
+xrda tail sa vss rppd w=0.5u l=2u  ; 1 kOhm, keeps the tail out of triode at full imbalance
+xrdb tail sb vss rppd w=0.5u l=2u
+xmpa da iref sa vdd sg13_lv_pmos w=16u l=0.5u ad=5.44p as=5.44p pd=32.7u ps=32.7u  ; low Vsg, the tail keeps 0.2 V at slow
+xmpo vgn vset sb vdd sg13_lv_pmos w=16u l=0.5u ad=5.44p as=5.44p pd=32.7u ps=32.7u
+xmla da da vss vss sg13_lv_nmos w=3u l=2u ad=1.02p as=1.02p pd=6.68u ps=6.68u
+xmlo vgn da vss vss sg13_lv_nmos w=3u l=2u ad=1.02p as=1.02p pd=6.68u ps=6.68u
+xcgn vgn vss cap_cmim w=40u l=40u  ; dominant pole of the iref loop, with the DAC gates
+
+* START-UP
+* Conducts only while the iref pin sits a threshold above vgn, as it does before the servo
+* has started, and charges vgn from vdd in a few nanoseconds. Off by 0.2 V once settled.
+xmsu vdd iref vgn vss sg13_lv_nmos w=2u l=0.5u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
 * iref sink, ten vgn units at the pin voltage
 xmref iref vgn vss vss sg13_lv_nmos w=1u l=1u m=10 ad=0.34p as=0.34p pd=2.68u ps=2.68u
@@ -56,6 +61,9 @@ xcz cz vss cap_cmim w=40u l=40u  ; dominant pole of the vbn loop
 * vbn follower
 xqfo vcc amp vbn vss npn13G2 Nx=1
 xmfo vbn vgn vss vss sg13_lv_nmos w=1u l=1u m=20 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+* The tails' base charge kicks vbn at the clock rate, and the delay line's DC gain turns that
+* ripple into an offset that stops the clock. The decoupling holds vbn quiet above 100 MHz.
+xcbn vbn vss cap_cmim w=58u l=58u  ; 5 pF
 
 * WIRES
 cw_iref iref vss 10f

@@ -1,12 +1,6 @@
-.subckt lane vcc vdd vss pd ck8_p ck8_n iref rst_div h1_0 h1_1 h1_2 h1_3 h1_4 h1_5 hp_0 hp_1 hp_2 hp_3 hp_4 hp_5
-+ lp_0 lp_1 lp_2 lp_3 lp_4 lp_5 ioff_0 ioff_1 ioff_2 ioff_3 ioff_4 ioff_5 ioff_6 d1g_0 d1g_1 d1g_2
-+ d1g_3 d1g_4 d1g_5 d1g_6 d1g_7 d1g_8 d1g_9 d1g_10 d1g_11 d1g_12 d1g_13 d1g_14 d1g_15 d250_0 d250_1
-+ d250_2 d250_3 d250_4 d250_5 d250_6 d250_7 d250_8 d250_9 d250_10 d250_11 d250_12 d250_13 d250_14
-+ d250_15 d250_16 d250_17 d250_18 d250_19 d250_20 d250_21 d250_22 d250_23 d250_24 d250_25 d250_26
-+ d250_27 d250_28 d250_29 d250_30 d250_31 d250_32 d250_33 d250_34 d250_35 d250_36 d250_37 d250_38
-+ d250_39 d250_40 d250_41 d250_42 d250_43 d250_44 d250_45 d250_46 d250_47 d250_48 d250_49 d250_50
-+ d250_51 d250_52 d250_53 d250_54 d250_55 d250_56 d250_57 d250_58 d250_59 d250_60 d250_61 d250_62
-+ d250_63 ck250 ck125
+.subckt lane_core vcc vdd vss pd ck8_p ck8_n iref rst_div h1_0 h1_1 h1_2 h1_3 h1_4 h1_5 hp_0 hp_1 hp_2 hp_3 hp_4 hp_5
++ lp_0 lp_1 lp_2 lp_3 lp_4 lp_5 ioff_0 ioff_1 ioff_2 ioff_3 ioff_4 ioff_5 ioff_6
++ d1g_0 d1g_1 d1g_2 d1g_3 d1g_4 d1g_5 d1g_6 d1g_7 d1g_8 d1g_9 d1g_10 d1g_11 d1g_12 d1g_13 d1g_14 d1g_15 ck1c
 
 * BIAS
 xbias iref vbn vgn vcas vcc vdd vss bias
@@ -58,6 +52,23 @@ xc2c_13 dl13_p dl13_n d1g_13 vbn vcc vdd vss cml2cmos
 xc2c_14 dl14_p dl14_n d1g_14 vbn vcc vdd vss cml2cmos
 xc2c_15 dl15_p dl15_n d1g_15 vbn vcc vdd vss cml2cmos
 xc2c_ck1 ck1_p ck1_n ck1c vbn vcc vdd vss cml2cmos
+.ends lane_core
+
+.subckt lane vcc vdd vss pd ck8_p ck8_n iref rst_div h1_0 h1_1 h1_2 h1_3 h1_4 h1_5 hp_0 hp_1 hp_2 hp_3 hp_4 hp_5
++ lp_0 lp_1 lp_2 lp_3 lp_4 lp_5 ioff_0 ioff_1 ioff_2 ioff_3 ioff_4 ioff_5 ioff_6 d1g_0 d1g_1 d1g_2
++ d1g_3 d1g_4 d1g_5 d1g_6 d1g_7 d1g_8 d1g_9 d1g_10 d1g_11 d1g_12 d1g_13 d1g_14 d1g_15 d250_0 d250_1
++ d250_2 d250_3 d250_4 d250_5 d250_6 d250_7 d250_8 d250_9 d250_10 d250_11 d250_12 d250_13 d250_14
++ d250_15 d250_16 d250_17 d250_18 d250_19 d250_20 d250_21 d250_22 d250_23 d250_24 d250_25 d250_26
++ d250_27 d250_28 d250_29 d250_30 d250_31 d250_32 d250_33 d250_34 d250_35 d250_36 d250_37 d250_38
++ d250_39 d250_40 d250_41 d250_42 d250_43 d250_44 d250_45 d250_46 d250_47 d250_48 d250_49 d250_50
++ d250_51 d250_52 d250_53 d250_54 d250_55 d250_56 d250_57 d250_58 d250_59 d250_60 d250_61 d250_62
++ d250_63 ck250 ck125
+
+
+* UP TO THE DEMUX LINES
+xcore vcc vdd vss pd ck8_p ck8_n iref rst_div h1_0 h1_1 h1_2 h1_3 h1_4 h1_5 hp_0 hp_1 hp_2 hp_3 hp_4 hp_5
++ lp_0 lp_1 lp_2 lp_3 lp_4 lp_5 ioff_0 ioff_1 ioff_2 ioff_3 ioff_4 ioff_5 ioff_6
++ d1g_0 d1g_1 d1g_2 d1g_3 d1g_4 d1g_5 d1g_6 d1g_7 d1g_8 d1g_9 d1g_10 d1g_11 d1g_12 d1g_13 d1g_14 d1g_15 ck1c lane_core
 
 * CMOS TREE
 xtclk ck1c ck500 ck250 ck125 vdd vss tree_clock

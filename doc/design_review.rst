@@ -91,6 +91,63 @@ Faults of the first review
      - CML tails scale with rate (0.6, 0.3 and 0.2 mA at 4, 2 and 1 GHz).
      - ``lane.energy_pj_per_bit`` with ``lane.power_vcc_mw`` and ``lane.power_vdd_mw``
 
+Faults found after the first lane's blocks existed
+--------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 30 19
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R12
+     - A BIST margin map on the transistor lane needs every PRBS7 pattern at each of 64 monitor
+       codes, about 36 CPU hours a corner, and each code change disturbs the bias.
+     - high
+     - CI draws the map with the logic's eye scan on the corner's model, whose monitor terms are
+       measured on transistors in the same run; ``make bist`` draws a coarse transistor map at one
+       corner outside CI.
+     - open: the monitor and the eye scan are not built
+   * - R13
+     - The block benches sum to 115 mW before the monitor path (8.2 pJ/b with it), and the demux
+       alone measures 46 mW against a budget that allowed one latch tail per cell.
+     - high
+     - Demux budget 20 mW with tails sized for each stage's load and half period at slow; the lane
+       at typical, monitor and tree included, is held to about 120 mW from its own supplies.
+     - ``lane.energy_pj_per_bit`` with the power of each supply and the tree; the demux resizing is
+       open
+   * - R14
+     - Fitting the model and closing slow and fast on an untracked TIA (2.15 GHz at slow, 3.29 GHz
+       at fast) would reopen every corner row once the bandwidth is made to track.
+     - medium
+     - Bandwidth tracking comes first in the corners work, on the schematic at three corners.
+     - open: ``benches/frontend.sp`` at the three corners
+   * - R15
+     - The replica input's ESD sat inside the summing node, and the sign-off's extraction does not
+       take IHP ESD devices, so DRC, LVS and extraction could not all come from one run.
+     - medium
+     - The replica's ``input_esd`` moves to lane level on a ``rep_in`` port; the drawn cell holds
+       only HBTs, rppd, rsil and cap_cmim.
+     - open: moves with the drawn summing node
+   * - R16
+     - Benches share no results, so a fault meant to move a model row had no row that could show it.
+     - medium
+     - The fault names ``adaptation_settle``: a circuit slip in a block that the model is
+       characterised from, so training no longer settles.
+     - open: the logic and its training are not built
+   * - R17
+     - The five code DACs put 425 pF of gate on vgn, which the reference servo's few microamperes
+       charged in microseconds. In a power-up of the lane vgn was 0.02 V after 60 ns and every HBT
+       tail ran near twice its current.
+     - high
+     - One 1 µm² device a whole DAC unit and a narrow, long device for fractional LSBs (about
+       290 µm² on vgn), a 100 µA servo output stage, and a start-up device on vgn.
+     - ``lane.bias_settle_ns`` from the lane's own power-up; the bias power-up at slow and fast is
+       open until those corners run
+
 Cases of the second review
 --------------------------
 

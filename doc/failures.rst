@@ -50,6 +50,26 @@ Clocks
   1.5 kΩ, 0.4 mA flip-flop output and a 0.4 mA follower.
 - **Divider outputs at 0.43 and 0.48 Vppd.** The output latches had not settled into their loads.
   Fix: tails of 0.5, 0.4 and 0.3 mA.
+- **Switched-out delay loads floated their switch drains to about 2.2 V.** A cap_cmim whose switch
+  is off has no DC path, so the switch's drain follows the stage's common mode. The lv device then
+  sees nearly twice its rating, and the node's value depends on how the run started. Fix: a weak
+  bleeder (w = 0.15 µm, l = 5 µm, gate on the switch-on level) holds each switched-out node at vss,
+  about 100 kΩ, an open at 8 GHz.
+- **The clock stopped in the data delay after a power-up.** ``benches/clock.sp`` runs the delay line
+  from an operating point with an ideal vbn, and there it passes the clock. Fed from the bias block,
+  the line's last stages sat at one rail after the first clock edge, with the same result for square
+  and sine clocks and with the clock present from the start of the ramp. The tails' base charge
+  kicks vbn at the clock rate, and the line's DC gain of about 5.8 a stage turns that ripple into an
+  offset larger than the 8 GHz swing it carries. Fix: 5 pF of cap_cmim on vbn in the bias block. The
+  line still needs about 2 ns to recover from its first edge, so the benches start the clock from
+  zero differential and wait before data.
+- **The data delay dropped clock pulses in the lane.** Each stage's 1.5 kΩ load and about 45 fF
+  gave a time constant longer than half a clock period, so a stage gained about 1.3 at 8 GHz
+  against 5.8 at DC. The clock shrank to about 0.1 V a side by the last stages, and offsets from vbn
+  ripple and self-heating, amplified by the DC gain, stopped it or swallowed pulses (ckd's mean period
+  was 284 ps in the first lane run). Fix: 750 Ω loads at 0.4 mA, the same swing, so each stage gains
+  about 3 at 8 GHz and limits. The insertion delay fell from 163 to 121 ps and the block now draws
+  14 mW at typical, against a plan of 5 mW.
 - **Reset pulse length moves with corner (5, 6 and 4 ck8 cycles).** It comes from CMOS delay gates.
   Open, together with the release margin of 15 to 20 ps at slow.
 
@@ -79,6 +99,18 @@ Bias and DACs
   0.27 V.
 - **Simultaneous MSB changes on several DACs disturb vgn for about 1 µs.** Open; the lane's codes are
   static.
+- **The code DACs loaded vgn with 425 pF, and the bias took microseconds to start.** Every whole unit
+  was ten stacks of ten 1 µm² devices, so the five DACs hung 27,700 µm² of gate on vgn, and the
+  reference servo's 10 µA output stage charged it at about 0.06 V/µs. In a power-up ramp of the lane
+  vgn was 0.02 V 60 ns after the supplies and every HBT tail ran near twice its current. Fix: a whole
+  unit is one w = 1 µm, l = 1 µm device, and the two fractional LSBs have their own narrow, long
+  device (0.2 unit at w = 0.2 µm, l = 1.25 µm; about 0.1 unit at w = 0.15 µm, l = 2.5 µm), which
+  leaves about 290 µm² on vgn. The servo's output stage runs at 100 µA with wide, short input
+  devices, so its tail keeps headroom at slow, and a start-up device charges vgn while the iref pin
+  still sits a threshold above it. With the five DACs at lane codes and the lumped lane tails, vgn is
+  within 1 % of its final value 40 ns after the supply ramp at typical and fast, and 60 ns at slow.
+- **The servo's tail mirror started through 62 kΩ.** Its reference node took about 40 ns. Fix: 40 µA
+  through a quarter of the resistor.
 
 Lane
 ----
@@ -91,20 +123,28 @@ Lane
   current sink.
 - **The whole lane has no operating point.** From zero, ngspice's gmin stepping, source stepping and
   transient operating point all end in NaN, reported first as the HBT self-heating temperature
-  limiter and last as trouble in the bias block's vcas diode. The analog core alone (bias, front end,
-  clocks, samplers, mux21, iir_dfe, DACs) converges in about a minute once the bias nodes are seeded.
-  Adding the divider, the demux and the CMOS tree breaks it again, even with seeds for every added
-  block from its own operating point. Tried without success: rshunt, larger gmin, KLU (which refuses
-  nodesets on some nodes), a power-up ramp from zero (the bias block's 5.4 pF vgn node needs about
-  400 ns, and the ramp stops at a cml2cmos follower near 13 ns), and initial conditions with ``uic``
-  (the kit devices' internal nodes cannot be set, so the first step is inconsistent). The staged seeds
-  in ``madir/seed.py`` solve the core, then the core with the divider, then with the demux, each in
-  one to five CPU minutes at typical. The last stage, the whole lane with the 16 CMOS lines, converged
-  once at typical in a run by hand that took about 20 CPU minutes, which is too long for the lane bench.
-  A second run from the same seeds, with other codes and another first bit of light, did not
-  converge, so the seeds are not yet robust.
-- **The model bench's DC balance run has no operating point.** The front end with two unclocked
-  sampler loads fails like the lane, even with the bias seeded. Open.
+  limiter and last as trouble in the bias block's vcas diode. Seeds for every node only move where
+  the stepping starts, because the devices' internal and thermal nodes are what diverge, and the
+  CMOS tree's dynamic latch nodes have no DC solution under a static clock. Staged seeds reached the
+  whole lane once in about 20 CPU minutes and failed on the next run. Fix: no bench asks for an
+  operating point. Every block run and the lane run start from zero (``uic``) with the supplies,
+  the bandgap and the code levels ramped over 5 ns, the clock at zero differential and the light at
+  its mean, so ngspice integrates the power-up instead of solving it. The lane deck ends at the 16
+  cml2cmos outputs, each loaded by a tree sampler's input gates, and the tree keeps its own PRBS run
+  at the same corner. This needed the bias block to start in tens of nanoseconds (see Bias and DACs).
+- **The model bench's DC balance run had no operating point.** Same cause. Fix: one power-up run
+  steps the ioff code every 6 ns and reads the sampler input's mean over the last 2 ns of each code,
+  first at the rails, then at nine codes around the crossing.
+- **The power-up stopped at 32 ns in the ck1 cml2cmos follower.** With the 8 GHz clock at zero
+  differential, the divider runs free at its own rate once vbn is up, as a CML divider does, and
+  the 20 ps maximum step could not follow the follower's edges ("timestep too small"; gear
+  integration failed the same way). Fix: a 10 ps maximum step during the power-up, 67 CPU s for the
+  first 42 ns of the lane at typical.
+- **A coarse time step during the data changed the decisions.** A 20 ps maximum step during the
+  power-up saves most of the run's cost, and a PWL source whose corners fall every 5 ps held the
+  step near 5 ps afterwards. That matched a 2 ps run within 0.1 mV on the linear front end, but the
+  samplers then missed the isolated one of the injection run. Fix: corners every 2 ps, which keeps
+  the decisions of a 2 ps run at half its cost.
 - **idac6 stacks lost under signoff.** The fractional DAC units were chosen with ``.if`` and ``.else``
   branches, and the cell netlist that signoff writes keeps only one device of each name, so the stacks
   lost their ``.else`` devices. Fix: every branch is built from a fixed stack of ten unit devices, and

@@ -1,14 +1,19 @@
-"""Block runs at the corner for the model: DC balance, front-end pulse, injection paths and h1 step."""
+"""Block runs at the corner for the model: DC balance, front-end pulse, injection paths and h1 step.
+
+Every run is a power-up transient from zero, so none needs an operating point.
+"""
 
 import re
 
 import numpy as np
 
-from madir import lane, measure, model, seed, spice
+from madir import lane, measure, model, spice
 from madir.lane import BenchError, PERIOD, UI
 
 PULSE_CURSORS = 12
-SETTLE = 1.5e-9
+HOLD = 6e-9
+HOLD_READ = 2e-9
+STEP_EDGE = 0.2e-9
 
 
 def dac_units():
@@ -23,9 +28,24 @@ def dac_units():
     return units
 
 
+def stepped(levels, first_step=lane.CLOCK_START):
+    """PWL text of a source that rises with the supplies to levels[0], then steps every HOLD."""
+    points = [(0.0, 0.0), (lane.SUPPLY_RAMP, levels[0])]
+    for k, level in enumerate(levels[1:]):
+        edge = first_step + k * HOLD
+        points += [(edge, levels[k]), (edge + STEP_EDGE, level)]
+    return "pwl(" + " ".join(f"{t:.5e} {v:.6g}" for t, v in points) + ")"
+
+
+def hold_windows(count, first_step=lane.CLOCK_START):
+    """Read window (start, stop) of each held level, the last HOLD_READ of its hold."""
+    ends = [first_step + k * HOLD for k in range(count)]
+    return [(end - HOLD_READ, end) for end in ends]
+
+
 # DECK FRAGMENTS
 
-def front_end(units, ioff_code, hp_code=0, lp_code=0, iir_input=None):
+def front_end(units, ioff_code, hp_code=0, lp_code=0, iir_input=None, ioff_sources=None):
     """Bias, photodiode node, summing node, post-amplifier with its sampler loads, DACs, IIR-DFE."""
     lines = [
         "xbias iref vbn vgn vcas vcc vdd 0 bias",
@@ -35,22 +55,22 @@ def front_end(units, ioff_code, hp_code=0, lp_code=0, iir_input=None):
         "xpa rep_out tia_out sin_p sin_n vbn vcc 0 postamp",
         "xla sin_p sin_n lck_p lck_n lfb_p lfb_n lla_p lla_n llq_p llq_n lih1 vbn vcc 0 sampler",
         "xlb sin_p sin_n lck_p lck_n lfb_p lfb_n llb_p llb_n llr_p llr_n lih1 vbn vcc 0 sampler",
-        "vlck_p lck_p 0 {vcc-0.3}",
-        "vlck_n lck_n 0 {vcc}",
-        "vlfb_p lfb_p 0 {vcc}",
-        "vlfb_n lfb_n 0 {vcc-0.2}",
+        f"vlck_p lck_p 0 {lane.ramped('{vcc-0.3}')}",
+        f"vlck_n lck_n 0 {lane.ramped('{vcc}')}",
+        f"vlfb_p lfb_p 0 {lane.ramped('{vcc}')}",
+        f"vlfb_n lfb_n 0 {lane.ramped('{vcc-0.2}')}",
         "rlih1 lih1 0 1meg",
         f"xdac_ioff {lane.code_pins('ioff', 7)} ioffd vgn vcas vdd 0 idac6 unit={units['ioff']}",
         f"xdac_hp {lane.code_pins('hp')} ihp vgn vcas vdd 0 idac6 unit={units['hp']}",
         f"xdac_lp {lane.code_pins('lp')} ilp vgn vcas vdd 0 idac6 unit={units['lp']}",
-        lane.bit_sources("ioff", ioff_code, 7),
+        ioff_sources or lane.bit_sources("ioff", ioff_code, 7),
         lane.bit_sources("hp", hp_code, 6),
         lane.bit_sources("lp", lp_code, 6),
         "xiir mx_p mx_n hp_p hp_n lp_p lp_n ihp vbn vcc 0 iir_dfe",
         lane.supplies(),
     ]
     if iir_input is None:
-        lines += ["vmx_p mx_p 0 {vcc-0.1}", "vmx_n mx_n 0 {vcc-0.1}"]
+        lines += [f"vmx_p mx_p 0 {lane.ramped('{vcc-0.1}')}", f"vmx_n mx_n 0 {lane.ramped('{vcc-0.1}')}"]
     else:
         lines.append(iir_input)
     return "\n".join(lines)
@@ -59,35 +79,34 @@ def front_end(units, ioff_code, hp_code=0, lp_code=0, iir_input=None):
 # DC BALANCE
 
 def dc_at_codes(header, netlist, workdir, units, codes, name):
-    """Differential DC at the sampler input and DAC current for the given ioff codes, at the mean light."""
-    levels = spice.corner_values(header)
-    body = front_end(units, 0) + f"\nipd 0 pd dc {lane.I_MEAN:.4e}\ncpd pd 0 {{c_pd}}"
-    steps = ["set num_threads=1"]
-    for code in codes:
-        for bit in range(7):
-            level = levels["vdd"] if (code >> bit) & 1 else 0.0
-            steps.append(f"alter vioff_{bit} dc = {level}")
-        steps += ["op", "let dcv = v(sin_p) - v(sin_n)", "let iv = i(vioff)",
-                  f"echo code_{code} = $&dcv $&iv"]
-    control = "\n.control\n" + "\n".join(steps) + "\n.endc\n"
-    text = lane.deck("dc balance", header, netlist, body + control)
-    log = spice.run(text, workdir / name, name=name)
+    """Differential DC at the sampler input and DAC current for each ioff code, at the mean light."""
+    vdd = spice.corner_values(header)["vdd"]
+    sources = []
+    for bit in range(7):
+        levels = [vdd if (code >> bit) & 1 else 0.0 for code in codes]
+        sources.append(f"vioff_{bit} ioff_{bit} 0 {stepped(levels)}")
+    body = front_end(units, 0, ioff_sources="\n".join(sources))
+    body += f"\nipd 0 pd {lane.ramped(f'{lane.I_MEAN:.4e}')}\ncpd pd 0 {{c_pd}}"
+    stop = lane.CLOCK_START + (len(codes) - 1) * HOLD + 1e-12
+    text = lane.deck("dc balance", header, netlist, body)
+    waves = lane.run_transient(name, text, workdir / name, ["v(sin_p)", "v(sin_n)", "i(vioff)"], stop,
+                               lane.CLOCK_START - HOLD_READ - 1e-9, fine=False)
+    t = waves["time"]
+    v = lane.differential(waves, ("sin_p", "sin_n"))
     found = {}
-    for match in re.finditer(r"^code_(\d+) = (\S+) (\S+)", log, re.M):
-        found[int(match.group(1))] = (float(match.group(2)), float(match.group(3)))
-    if sorted(found) != sorted(codes):
-        raise BenchError(f"dc balance: {len(found)} of {len(codes)} codes were read")
+    for code, (t0, t1) in zip(codes, hold_windows(len(codes))):
+        found[code] = (measure.average(t, v, t0, t1), measure.average(t, waves["i(vioff)"], t0, t1))
     return found
 
 
 def dc_balance(header, netlist, workdir, units):
     """Balance of the ioff DAC against the mean photocurrent: rails first, then around the crossing."""
     found = dc_at_codes(header, netlist, workdir, units, [0, 127], "dc_rails")
-    (dc0, i0), (dc1, i1) = found[0], found[127]
+    (dc0, _), (dc1, _) = found[0], found[127]
     if np.sign(dc0) == np.sign(dc1):
         raise BenchError(f"ioff cannot balance the mean photocurrent: {dc0:.4f} V at code 0, {dc1:.4f} V at 127")
-    estimate = int(np.clip(np.rint(127 * dc0 / (dc0 - dc1)), 2, 125))
-    near = [code for code in range(estimate - 3, estimate + 4) if 0 < code < 127]
+    estimate = int(np.clip(np.rint(127 * dc0 / (dc0 - dc1)), 4, 123))
+    near = list(range(estimate - 4, estimate + 5))
     found.update(dc_at_codes(header, netlist, workdir, units, near, "dc_near"))
     codes = np.array(sorted(found))
     dc = np.array([found[c][0] for c in codes])
@@ -100,11 +119,12 @@ def dc_balance(header, netlist, workdir, units):
 def pulse_response(header, netlist, workdir, units, ioff_code):
     """1 UI light pulse on the zero level: p(t) per unit symbol, t from the bit's leading edge."""
     bits = [0] * 24 + [1] + [0] * (PULSE_CURSORS + 12)
-    start = SETTLE - 24 * UI
+    start = lane.CLOCK_START
     body = front_end(units, ioff_code) + "\n" + lane.light_pwl(bits, start)
     stop = start + len(bits) * UI
     text = lane.deck("front-end pulse", header, netlist, body)
-    waves = lane.run_transient("pulse", text, workdir / "pulse", ["v(sin_p)", "v(sin_n)"], stop)
+    waves = lane.run_transient("pulse", text, workdir / "pulse", ["v(sin_p)", "v(sin_n)"], stop,
+                               start - 1e-9)
     t = waves["time"]
     v = lane.differential(waves, ("sin_p", "sin_n"))
     edge = start + 24 * UI
@@ -128,7 +148,7 @@ def injection_response(header, netlist, workdir, units, ioff_code, path):
     codes = {"hp": 0, "lp": 0, path: lane.CHARACTERISE_CODE}
     clock_delay = 0.3e-9
     bits = [0] * 40 + [1] + [0] * 24
-    start = clock_delay + 8 * PERIOD - 40 * UI + 0.5e-9
+    start = lane.CLOCK_START + clock_delay + 24 * PERIOD - 40 * UI + 0.5e-9
     points = [(0.0, -0.1)]
     for k, bit in enumerate(bits):
         level = 0.1 if bit else -0.1
@@ -145,7 +165,7 @@ def injection_response(header, netlist, workdir, units, ioff_code, path):
         "xdd ckr_p ckr_n ckd_p ckd_n vbn vcc 0 data_delay",
         f"vdp dsrc_p dcm pwl({pwl_p})",
         f"vdn dsrc_n dcm pwl({pwl_n})",
-        "vdcm dcm 0 {vcc-0.5}",
+        f"vdcm dcm 0 {lane.ramped('{vcc-0.5}')}",
         "rdp dsrc_p dd_p 300",
         "rdn dsrc_n dd_n 300",
         "xse dd_p dd_n ckd_p ckd_n lato_p lato_n late_p late_n qe_p qe_n ih1e vbn vcc 0 sampler",
@@ -154,14 +174,14 @@ def injection_response(header, netlist, workdir, units, ioff_code, path):
         f"xdac_h1o {lane.code_pins('h1')} ih1o vgn vcas vdd 0 idac6 unit={units['h1']}",
         lane.bit_sources("h1", 0, 6),
         "xmux late_p late_n lato_p lato_n ckd_p ckd_n mx_p mx_n vbn vcc 0 mux21",
-        f"ipd 0 pd dc {lane.I_MEAN:.4e}",
+        f"ipd 0 pd {lane.ramped(f'{lane.I_MEAN:.4e}')}",
         "cpd pd 0 {c_pd}",
     ])
     stop = start + len(bits) * UI
     saves = ["v(sin_p)", "v(sin_n)", "v(ckd_p)", "v(ckd_n)", "v(mx_p)", "v(mx_n)",
              "v(xmux.ckl_p)", "v(xmux.ckl_n)", "v(xse.ckl_p)", "v(xse.ckl_n)"]
     text = lane.deck(f"{path} injection", header, netlist, body)
-    waves = lane.run_transient(path, text, workdir / path, saves, stop)
+    waves = lane.run_transient(path, text, workdir / path, saves, stop, lane.CLOCK_START)
     t = waves["time"]
     v = lane.differential(waves, ("sin_p", "sin_n"))
     clock = lane.differential(waves, ("ckd_p", "ckd_n"))
@@ -184,39 +204,30 @@ def injection_response(header, netlist, workdir, units, ioff_code, path):
 
 def h1_step(header, netlist, workdir, units):
     """Input-referred h1 per code: summer output change for fb flipped, over the summer's gain."""
+    vcc = spice.corner_values(header)["vcc"]
+    cases = {"in_up": (0.01, 1), "in_down": (-0.01, 1), "fb_up": (0.0, 1), "fb_down": (0.0, -1)}
+    levels = {
+        "in_p": [vcc - 0.5 + delta / 2 for delta, _ in cases.values()],
+        "in_n": [vcc - 0.5 - delta / 2 for delta, _ in cases.values()],
+        "fb_p": [vcc - (0.0 if fb > 0 else 0.2) for _, fb in cases.values()],
+        "fb_n": [vcc - (0.2 if fb > 0 else 0.0) for _, fb in cases.values()],
+    }
     body = "\n".join([
         "xbias iref vbn vgn vcas vcc vdd 0 bias",
         lane.supplies(),
         "xs in_p in_n ck_p ck_n fb_p fb_n lat_p lat_n q_p q_n ih1 vbn vcc 0 sampler",
         f"xdac_h1 {lane.code_pins('h1')} ih1 vgn vcas vdd 0 idac6 unit={units['h1']}",
         lane.bit_sources("h1", lane.CHARACTERISE_CODE, 6),
-        "vck_p ck_p 0 {vcc-0.3}",
-        "vck_n ck_n 0 {vcc}",
-        "vin_p in_p 0 {vcc-0.5}",
-        "vin_n in_n 0 {vcc-0.5}",
-        "vfb_p fb_p 0 {vcc}",
-        "vfb_n fb_n 0 {vcc-0.2}",
-    ])
-    vcc = spice.corner_values(header)["vcc"]
-    steps = ["set num_threads=1"]
-    cases = {"in_up": (0.01, 1), "in_down": (-0.01, 1), "fb_up": (0.0, 1), "fb_down": (0.0, -1)}
-    for name, (delta, fb) in cases.items():
-        steps += [
-            f"alter vin_p dc = {vcc - 0.5 + delta / 2:.6f}",
-            f"alter vin_n dc = {vcc - 0.5 - delta / 2:.6f}",
-            f"alter vfb_p dc = {vcc - (0.0 if fb > 0 else 0.2):.6f}",
-            f"alter vfb_n dc = {vcc - (0.2 if fb > 0 else 0.0):.6f}",
-            "op",
-            "let sumv = v(xs.sum_p) - v(xs.sum_n)",
-            f"echo {name} = $&sumv",
-        ]
-    control = "\n.control\n" + "\n".join(steps) + "\n.endc\n"
-    log = spice.run(lane.deck("h1 step", header, netlist, body + control), workdir / "h1", name="h1")
-    found = {}
-    for match in re.finditer(r"^(in_up|in_down|fb_up|fb_down) = (\S+)$", log, re.M):
-        found[match.group(1)] = float(match.group(2))
-    if set(found) != set(cases):
-        raise BenchError(f"h1 step: read {sorted(found)}")
+        f"vck_p ck_p 0 {lane.ramped('{vcc-0.3}')}",
+        f"vck_n ck_n 0 {lane.ramped('{vcc}')}",
+    ] + [f"v{pin} {pin} 0 {stepped(values)}" for pin, values in levels.items()])
+    stop = lane.CLOCK_START + (len(cases) - 1) * HOLD + 1e-12
+    text = lane.deck("h1 step", header, netlist, body)
+    waves = lane.run_transient("h1", text, workdir / "h1", ["v(xs.sum_p)", "v(xs.sum_n)"], stop,
+                               lane.CLOCK_START - HOLD_READ - 1e-9, fine=False)
+    t = waves["time"]
+    v = lane.differential(waves, ("xs.sum_p", "xs.sum_n"))
+    found = {name: measure.average(t, v, t0, t1) for name, (t0, t1) in zip(cases, hold_windows(len(cases)))}
     gain = (found["in_up"] - found["in_down"]) / 0.02
     if gain <= 0:
         raise BenchError("h1 step: summer gain is not positive")
@@ -242,15 +253,14 @@ def best_phase(offsets, response, responses_for):
 
 
 def run_all(header, netlist, workdir):
-    netlist = netlist + f"\n.param c_pd={lane.PHOTODIODE_CAP}\n"
     units = dac_units()
-    # The front-end benches reach their operating point only with the bias block seeded.
-    netlist = netlist + seed.nodeset(seed.bias_alone(header, netlist, workdir))
     codes_dc, dc, current = dc_balance(header, netlist, workdir, units)
     ioff_code = model.solve_ioff(codes_dc, dc)
     lsb = float((current[-1] - current[0]) / (codes_dc[-1] - codes_dc[0]))
     slope = float((dc[-1] - dc[0]) / (codes_dc[-1] - codes_dc[0]))
     z_dc = abs(slope / lsb) if lsb else float("nan")
+    if ioff_code <= 0 or ioff_code >= 127:
+        raise BenchError(f"ioff ended at a rail (code {ioff_code})")
     offsets, response = pulse_response(header, netlist, workdir, units, ioff_code)
     hp = injection_response(header, netlist, workdir, units, ioff_code, "hp")
     lp = injection_response(header, netlist, workdir, units, ioff_code, "lp")
@@ -265,8 +275,6 @@ def run_all(header, netlist, workdir):
     eye, tau, responses, codes = best_phase(offsets, response, responses_for)
     codes["ioff"] = ioff_code
     np.savez(workdir / "pulse.npz", offsets=offsets, response=response, tau=tau, cursors=responses.pulse)
-    if ioff_code <= 0 or ioff_code >= 127:
-        raise BenchError(f"ioff ended at a rail (code {ioff_code})")
     figures = {
         "h1_code": codes["h1"],
         "hp_code": codes["hp"],

@@ -1,19 +1,9 @@
-"""Model and lane benches: characterise the blocks at the corner, solve the codes, run the lane.
+"""Constants and deck pieces shared by the block runs and the lane run."""
 
-python3 -m madir.lane model   block runs, codes and model figures
-python3 -m madir.lane lane    the same, then the transistor lane with PRBS7 and the comparison
-"""
-
-import os
-import re
 import sys
-import time
 from pathlib import Path
 
-import numpy as np
-
-from madir import measure, model, spice
-from madir.prbs import prbs7
+from madir import spice
 
 CELLS = ["input_esd", "summing_node", "postamp", "iir_dfe", "sampler", "mux21", "idac6", "bias",
          "clock_rx", "data_delay", "divider", "retimer", "demux12", "cml2cmos", "tree", "tree_clock"]
@@ -31,11 +21,18 @@ I_MEAN = (I_ONE + I_ZERO) / 2
 EDGE_20_80 = 18e-12
 RAMP = EDGE_20_80 / 0.6
 PHOTODIODE_CAP = "204f"
-CLOCK_HIGH = "{vcc}"
-CLOCK_LOW = "{vcc-0.6}"
+CLOCK_SWING = 0.3
 CLOCK_EDGE = 20e-12
 BANDGAP = 1.2
 R_EXT = "w=1u l=78u"
+
+# POWER-UP
+# Every run starts from zero with the supplies ramped, so no deck asks Newton for the DC solution.
+# The bias settles within about 40 ns of the ramp at every corner; the clock starts after it.
+SUPPLY_RAMP = 5e-9
+CLOCK_START = 45e-9
+POWERUP_STEP = "10p"
+GRID_STEP = 2e-12
 
 # CODES
 CODE_BITS = {"h1": 6, "hp": 6, "lp": 6, "ioff": 7}
@@ -44,7 +41,6 @@ CHARACTERISE_CODE = 32
 # PROBES
 SAMPLER_INPUT = ("xlane.sin_p", "xlane.sin_n")
 DATA_CLOCK = ("xlane.ckd_p", "xlane.ckd_n")
-SUMMER_OUTPUT = ("sum_p", "sum_n")
 MUX_CLOCK = ("xmux.ckl_p", "xmux.ckl_n")
 LATCH_CLOCK = ("xse.ckl_p", "xse.ckl_n")
 # The summer's input path is about 20 ps slower than its clock path, so the effective sampling
@@ -54,7 +50,7 @@ APERTURE = -21e-12
 # LANE RUN
 PREAMBLE_BITS = 96
 COMPARED_BITS = 2 * 127
-TAIL_BITS = 96
+TAIL_BITS = 80
 LINE_ORDER = list(range(16))
 
 
@@ -68,10 +64,15 @@ def log(text):
 
 # DECK PIECES
 
+def ramped(level):
+    """A source value that rises from zero with the supplies."""
+    return f"pwl(0 0 {SUPPLY_RAMP:.3e} {level})"
+
+
 def bit_sources(name, code, width):
     lines = []
     for bit in range(width):
-        level = "{vdd}" if (code >> bit) & 1 else "0"
+        level = ramped("{vdd}") if (code >> bit) & 1 else "0"
         lines.append(f"v{name}_{bit} {name}_{bit} 0 {level}")
     return "\n".join(lines)
 
@@ -84,28 +85,42 @@ def code_pins(name, width=6):
 
 def supplies():
     return "\n".join([
-        "vvcc vcc 0 {vcc}",
-        "vvdd vdd 0 {vdd}",
-        f"vbg bg 0 {BANDGAP}",
+        f"vvcc vcc 0 {ramped('{vcc}')}",
+        f"vvdd vdd 0 {ramped('{vdd}')}",
+        f"vbg bg 0 {ramped(BANDGAP)}",
         f"xrext bg iref 0 rppd {R_EXT}",
     ])
 
 
-def clock_source(delay):
-    high, low = CLOCK_HIGH, CLOCK_LOW
-    width = PERIOD / 2 - CLOCK_EDGE
-    return "\n".join([
-        f"vckp ckp_src 0 pulse({low} {high} {delay:.4e} {CLOCK_EDGE:.3e} {CLOCK_EDGE:.3e} {width:.4e} {PERIOD:.4e})",
-        f"vckn ckn_src 0 pulse({high} {low} {delay:.4e} {CLOCK_EDGE:.3e} {CLOCK_EDGE:.3e} {width:.4e} {PERIOD:.4e})",
-        "rckp ckp_src ck8_p 50",
-        "rckn ckn_src ck8_n 50",
-    ])
+def clock_source(delay, start=CLOCK_START):
+    """8 GHz clock through 50 ohm: common mode ramped with vcc, balanced until start.
+
+    The first rising edge of ck8_p - ck8_n, a half step, falls at start + delay. A static clock
+    that holds one phase during the power-up heats one side of every CML stage, and the delay line's
+    DC gain then keeps that thermal offset after the clock starts, so the pins rest at zero
+    differential instead.
+    """
+    half = PERIOD / 2 - CLOCK_EDGE
+    first = start + delay
+    swing = CLOCK_SWING
+    lines = [f"vckcm ckcm 0 {ramped('{vcc-0.3}')}"]
+    for side, sign in (("p", 1), ("n", -1)):
+        low, high = -sign * swing, sign * swing
+        lines += [
+            f"vck{side} ck{side}_pulse ckcm pulse({low} {high} {first:.4e} {CLOCK_EDGE:.3e} "
+            f"{CLOCK_EDGE:.3e} {half:.4e} {PERIOD:.4e})",
+            f"vck{side}_hold ck{side}_src ck{side}_pulse pwl(0 {-low} {first:.4e} {-low} "
+            f"{first + CLOCK_EDGE:.4e} 0)",
+            f"rck{side} ck{side}_src ck8_{side} 50",
+        ]
+    return "\n".join(lines)
 
 
-def light_pwl(bits, start, zero=I_ZERO, one=I_ONE):
-    """Photocurrent PWL: bit k spans start + k UI, linear edges of 18 ps 20-80 %."""
-    points = [(0.0, one if bits[0] else zero)]
-    level = points[0][1]
+def light_pwl(bits, start, zero=I_ZERO, one=I_ONE, steady=I_MEAN):
+    """Photocurrent PWL: the mean level from the power-up, then bit k from start + k UI, 18 ps 20-80 %."""
+    first = one if bits[0] else zero
+    points = [(0.0, 0.0), (SUPPLY_RAMP, steady), (start - RAMP / 2, steady), (start + RAMP / 2, first)]
+    level = first
     for k, bit in enumerate(bits):
         target = one if bit else zero
         if target != level:
@@ -119,14 +134,32 @@ def light_pwl(bits, start, zero=I_ZERO, one=I_ONE):
 
 def deck(title, header, netlist, body, levels=()):
     includes = "".join(f".include {spice.ROOT / 'circuits' / (name + '.sp')}\n" for name in levels)
-    return f"* {title}\n{header}\n{netlist}\n{includes}\n{body}\n.end\n"
+    return f"* {title}\n{header}\n{netlist}\n.param c_pd={PHOTODIODE_CAP}\n{includes}\n{body}\n.end\n"
 
 
 # RAW FILES
 
-def run_transient(name, text, workdir, saves, stop, step="0.5p", max_step="2p"):
+def time_grid(start, stop):
+    """A source whose PWL corners set a breakpoint every GRID_STEP from start to stop.
+
+    The power-up runs at POWERUP_STEP; from start on, the corners hold the step near GRID_STEP,
+    as a small maximum step over the whole run would, at a fraction of the cost.
+    """
+    count = int((stop - start) / GRID_STEP) + 1
+    corners = " ".join(f"{start + k * GRID_STEP:.5e} {k % 2}" for k in range(count))
+    return f"vgrid grid 0 pwl(0 0 {corners})\nrgrid grid 0 1k"
+
+
+def run_transient(name, text, workdir, saves, stop, fine_from, fine=True, save_from=None):
+    """A power-up transient from zero (uic), saving the named vectors from fine_from on.
+
+    From fine_from the step is held near GRID_STEP, unless fine is False (levels held for
+    nanoseconds). save_from moves the start of the saved record.
+    """
+    save_from = fine_from if save_from is None else save_from
     control = "\n".join([
-        f".tran {step} {stop:.5e} 0 {max_step}",
+        time_grid(fine_from, stop) if fine else "",
+        f".tran 1p {stop:.5e} {save_from:.5e} {POWERUP_STEP} uic",
         ".save " + " ".join(saves),
         ".control",
         "set num_threads=1",
@@ -143,33 +176,3 @@ def differential(waves, pair):
     if p not in waves or n not in waves:
         raise BenchError(f"probe {pair} was not saved")
     return waves[p] - waves[n]
-
-
-def main(argv):
-    if len(argv) != 1 or argv[0] not in ("model", "lane"):
-        print(__doc__)
-        return 2
-    from madir import characterise, lanerun
-    started = time.process_time()
-    corner = os.environ.get("SIGNOFF_CORNER", "typical")
-    workdir = Path(os.environ.get("SIGNOFF_DIR") or spice.ROOT / "build" / "bench" / f"{argv[0]}.{corner}")
-    header = spice.header_from_env()
-    netlist = spice.netlist_from_env(CELLS)
-    try:
-        found = characterise.run_all(header, netlist, workdir)
-        codes = found["codes"]
-        for key, value in found["figures"].items():
-            print(f"{key} = {value:.6g}")
-        if argv[0] == "lane":
-            figures = lanerun.run(header, netlist, workdir, found)
-            for key, value in figures.items():
-                print(f"{key} = {value:.6g}")
-    except (spice.SimulationError, measure.MeasurementError, model.ModelError, BenchError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    log(f"codes {codes}; CPU {time.process_time() - started:.1f} s in Python")
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main(sys.argv[1:]))

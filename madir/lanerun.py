@@ -1,31 +1,53 @@
 """The transistor lane at the corner: PRBS7 light in, 16 demux lines out, eye, ISI, energy."""
 
+import resource
+
 import numpy as np
 
-from madir import lane, measure, model, netlist as netlist_tools, seed, spice
+from madir import lane, measure, model, netlist as netlist_tools, spice, tree_bench
 from madir.lane import BenchError, UI
 from madir.prbs import prbs7
 
 CODE_ORDER = ("h1", "hp", "lp", "ioff")
 EYE_OFFSETS = np.arange(-31e-12, 31.5e-12, 1e-12)
+ENERGY_WINDOW = 16e-9
+BIAS_NETS = ("vbn", "vgn", "vcas")
+BIAS_BAND = 0.01
+
+# TREE INPUT LOADS
+# The tree's latches hold dynamic nodes that no static clock can solve, so the lane deck ends at
+# the demux lines. Each line drives the gates of a tree sampler's first stage, and ck1c the clock
+# gates of the sixteen samplers and the tree clock's first inverter.
+TREE_LOADS = """.subckt tree_input d vdd vss
+xn load d vss vss sg13_lv_nmos w=0.42u l=0.13u ad=0.143p as=0.143p pd=1.52u ps=1.52u
+xp load d vdd vdd sg13_lv_pmos w=0.84u l=0.13u ad=0.286p as=0.286p pd=2.36u ps=2.36u
+.ends tree_input
+.subckt tree_clock_input ck vdd vss
+xn load ck vss vss sg13_lv_nmos w=0.84u l=0.13u m=16 ad=0.286p as=0.286p pd=2.36u ps=2.36u
+xp load ck vdd vdd sg13_lv_pmos w=1.68u l=0.13u m=16 ad=0.571p as=0.571p pd=4.04u ps=4.04u
+xinv ck_n ck vdd vss sg13g2_inv_1
+.ends tree_clock_input
+"""
 
 
 def lane_instance():
     pins = ["vcc", "vdd", "0", "pd", "ck8_p", "ck8_n", "iref", "rst_div"]
     for name in CODE_ORDER:
         pins += [f"{name}_{bit}" for bit in range(lane.CODE_BITS[name])]
-    pins += [f"d1g_{i}" for i in range(16)] + [f"d250_{i}" for i in range(64)]
-    pins += ["ck250", "ck125"]
-    return "xlane " + " ".join(pins) + " lane"
+    pins += [f"d1g_{i}" for i in range(16)] + ["ck1c"]
+    lines = ["xlane " + " ".join(pins) + " lane_core"]
+    lines += [f"xload_{i} d1g_{i} vdd 0 tree_input" for i in range(16)]
+    lines.append("xload_ck1 ck1c vdd 0 tree_clock_input")
+    return "\n".join(lines)
 
 
 def lv_nodes(text):
     subckts = netlist_tools.parse(text, spice.ROOT)
-    if "lane" not in subckts:
-        raise BenchError("the lane subcircuit was not found")
-    pins = subckts["lane"][0]
+    if "lane_core" not in subckts:
+        raise BenchError("the lane_core subcircuit was not found")
+    pins = subckts["lane_core"][0]
     nets = {pin: ("0" if pin == "vss" else pin) for pin in pins}
-    devices = netlist_tools.lv_devices(subckts, "lane", "xlane.", nets)
+    devices = netlist_tools.lv_devices(subckts, "lane_core", "xlane.", nets)
     if not devices:
         raise BenchError("no lv device found in the lane")
     return devices
@@ -34,7 +56,7 @@ def lv_nodes(text):
 def bench_body(codes, sent, start, clock_delay):
     """Sources and the lane instance: supplies, clock, photodiode, reset request and static codes."""
     body = [
-        f".param c_pd={lane.PHOTODIODE_CAP}",
+        TREE_LOADS,
         lane.supplies(),
         lane.clock_source(clock_delay),
         lane.light_pwl(sent, start),
@@ -46,9 +68,14 @@ def bench_body(codes, sent, start, clock_delay):
     return "\n".join(body) + "\n"
 
 
-def build_deck(header, netlist, codes, sent, start, clock_delay, seeds=""):
-    body = bench_body(codes, sent, start, clock_delay) + seeds
+def build_deck(header, netlist, codes, sent, start, clock_delay):
+    body = bench_body(codes, sent, start, clock_delay)
     return lane.deck("MADIR lane", header, netlist, body, levels=lane.LEVELS)
+
+
+def children_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
 
 
 def run(header, netlist, workdir, found):
@@ -56,38 +83,55 @@ def run(header, netlist, workdir, found):
     bits_total = lane.PREAMBLE_BITS + lane.COMPARED_BITS + lane.TAIL_BITS
     sent = prbs7(bits_total)
     clock_delay = found["hp"]["clock_delay"]
-    first_instant = found["hp"]["clock_instants"][0]
-    start = first_instant - found["tau"]
-    while start < 0.2e-9:
-        start += lane.PERIOD
+    instants = found["hp"]["clock_instants"]
+    first = instants[instants > lane.CLOCK_START + 2e-9][0]
+    start = first - found["tau"]
     stop = start + bits_total * UI
 
-    seeds = seed.staged_nodeset(header, netlist, workdir, bench_body(codes, sent, start, clock_delay))
-    text = build_deck(header, netlist, codes, sent, start, clock_delay, seeds)
-
+    text = build_deck(header, netlist, codes, sent, start, clock_delay)
     devices = lv_nodes(text)
     lv_saves = sorted({node for device in devices for node in device if node != "0"})
     probes = list(lane.SAMPLER_INPUT + lane.DATA_CLOCK)
     probes += [f"xlane.{node}" for node in lane.MUX_CLOCK + lane.LATCH_CLOCK]
-    probes += [f"d1g_{i}" for i in range(16)] + ["xlane.ck1c"]
+    probes += [f"d1g_{i}" for i in range(16)] + ["ck1c"]
+    probes += [f"xlane.{node}" for node in BIAS_NETS]
     saves = [f"v({node})" for node in sorted(set(probes) | set(lv_saves))] + ["i(vvcc)", "i(vvdd)"]
-    waves = lane.run_transient("lane", text, workdir / "lane", saves, stop)
+    before = children_cpu()
+    waves = lane.run_transient("lane", text, workdir / "lane", saves, stop, lane.CLOCK_START, save_from=0.0)
+    lane_cpu = children_cpu() - before
+
+    # BIAS START-UP
+    t_all = waves["time"]
+    settle = 0.0
+    for net in BIAS_NETS:
+        wave = waves[f"v(xlane.{net})"]
+        final = measure.sample(t_all, wave, [start])[0]
+        outside = np.nonzero((np.abs(wave - final) > BIAS_BAND * abs(final)) & (t_all < start))[0]
+        if outside.size:
+            settle = max(settle, t_all[outside[-1]])
+    bias_settle = settle - lane.SUPPLY_RAMP
+
+    # DATA WINDOW
+    window_start = np.searchsorted(t_all, start - 1e-9)
+    waves = {name: wave[window_start:] for name, wave in waves.items()}
     t = waves["time"]
     vdd = spice.corner_values(header)["vdd"]
     vcc = spice.corner_values(header)["vcc"]
 
     # BITS AT THE DEMUX LINES
-    captures = measure.crossings(t, waves["v(xlane.ck1c)"], level=vdd / 2, direction=-1)
+    captures = measure.crossings(t, waves["v(ck1c)"], level=vdd / 2, direction=-1)
+    captures = captures[captures > start]
     lines = [(measure.sample(t, waves[f"v(d1g_{i})"], captures) > vdd / 2).astype(int) for i in range(16)]
     received = measure.interleave(lines, lane.LINE_ORDER)
     window = slice(lane.PREAMBLE_BITS, lane.PREAMBLE_BITS + lane.COMPARED_BITS)
+    compared = np.array(sent[window])
     best = None
     for shift in range(0, received.size - lane.COMPARED_BITS + 1):
-        errors = int(np.count_nonzero(received[shift:shift + lane.COMPARED_BITS] != np.array(sent[window])))
+        errors = int(np.count_nonzero(received[shift:shift + lane.COMPARED_BITS] != compared))
         if best is None or errors < best[0]:
             best = (errors, shift)
     if best is None:
-        raise BenchError("too few captures at the demux lines")
+        raise BenchError(f"too few captures at the demux lines ({received.size} bits)")
     bit_errors = best[0]
 
     # EYE AT THE SAMPLER INPUT
@@ -119,7 +163,8 @@ def run(header, netlist, workdir, found):
 
     trace_time = np.arange(-UI, UI + 0.5e-12, 1e-12)
     traces = np.array([measure.sample(t, v_in, instant + trace_time) - term
-                       for instant, term in zip(instants, h1_term)])
+                       for instant, term in zip(instants, h1_term)
+                       if instant - UI > t[0] and instant + UI < t[-1]])
     np.savez(workdir / "eye.npz", trace_time_ps=1e12 * trace_time, traces=traces)
 
     # MODEL AGAINST TRANSISTORS
@@ -129,10 +174,14 @@ def run(header, netlist, workdir, found):
 
     # SUPPLIES
     t0 = start + lane.PREAMBLE_BITS * UI
-    t1 = t0 + 16e-9
+    t1 = t0 + ENERGY_WINDOW
     if t1 > t[-1]:
         raise BenchError("run too short for the energy window")
     powers = measure.supply_power(t, {"vcc": (vcc, -waves["i(vvcc)"]), "vdd": (vdd, -waves["i(vvdd)"])}, t0, t1)
+    tree = tree_bench.run(header, netlist, workdir / "tree")
+    if tree["bit_errors"] != 0:
+        raise BenchError(f"the tree bench at this corner had {tree['bit_errors']} errors")
+    powers["tree"] = 1e-3 * tree["vdd_power_mw"]
     energy = measure.energy_per_bit(powers, lane.BIT_RATE)
 
     # DEVICES AND CLOCKS
@@ -151,9 +200,12 @@ def run(header, netlist, workdir, found):
         "energy_pj_per_bit": 1e12 * energy,
         "power_vcc_mw": 1e3 * powers["vcc"],
         "power_vdd_mw": 1e3 * powers["vdd"],
+        "power_tree_mw": 1e3 * powers["tree"],
         "lv_vmax_v": lv_max,
         "eye_centre_mv": abs(1e3 * centre),
         "mux_skew_ps": abs(1e12 * skew),
         "model_eye_error_pct": model_error,
         "model_eye_height_mv": 1e3 * model_eye,
+        "bias_settle_ns": 1e9 * bias_settle,
+        "lane_cpu_s": lane_cpu,
     }

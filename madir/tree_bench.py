@@ -88,16 +88,13 @@ def separation(data_changes, clock_edges, start):
     return setup, hold
 
 
-def main():
-    header = spice.header_from_env()
-    corner = os.environ.get("SIGNOFF_CORNER", "typical")
-    values = spice.corner_values(header)
-    vdd = values["vdd"]
-    netlist = spice.netlist_from_env(["tree", "tree_clock"])
+def run(header, netlist, workdir):
+    """The 16-line tree with PRBS7 at the corner: figures by name, in print order."""
+    vdd = spice.corner_values(header)["vdd"]
     for name in ("tree", "tree_clock"):
         if name not in spice.subckt_names(netlist):
             raise spice.SimulationError(f"cell netlist has no {name}")
-    workdir = Path(os.environ.get("SIGNOFF_DIR") or spice.ROOT / "build" / "bench" / f"tree.{corner}")
+    figures = {}
 
     bits = int(STOP / PERIOD) + 1
     sent = [prbs7(bits, phase=8 * i) for i in range(LINES)]
@@ -127,11 +124,11 @@ def main():
     first_bit = int(captures[0] / PERIOD) if captures.size else 0
     shifts = range(first_bit - 16, first_bit + 1)
     errors, compared, alignment = align_lines(sent, received, shifts)
-    print(f"bit_errors = {errors}")
-    print(f"bits_compared = {compared}")
+    figures["bit_errors"] = errors
+    figures["bits_compared"] = compared
     # From the ck1 falling edge that samples the earliest bit to its capture in the logic.
     latency = captures[0] - (alignment + 0.5) * PERIOD
-    print(f"latency_ns = {latency * 1e9:.2f}")
+    figures["latency_ns"] = latency * 1e9
 
     # POWER
     def mean(current):
@@ -141,10 +138,10 @@ def main():
     clock_mw = mean(wave["i(vclock)"]) * vdd * 1e3
     # The ck1 driver belongs to cml2cmos; this is the power it spends on the tree clock load.
     ck1_mw = mean(wave["i(vck1)"] * wave["v(ck1_source)"]) * 1e3
-    print(f"tree_uw = {tree_mw / LINES * 1e3:.1f}")
-    print(f"tree_clock_uw = {clock_mw * 1e3:.1f}")
-    print(f"ck1_driver_uw = {ck1_mw * 1e3:.1f}")
-    print(f"vdd_power_mw = {tree_mw + clock_mw:.3f}")
+    figures["tree_uw"] = tree_mw / LINES * 1e3
+    figures["tree_clock_uw"] = clock_mw * 1e3
+    figures["ck1_driver_uw"] = ck1_mw * 1e3
+    figures["vdd_power_mw"] = tree_mw + clock_mw
 
     # TIMING
     # Separations between data changes and the clock edge that samples them, line 0.
@@ -162,16 +159,25 @@ def main():
         changes = crossings(time, wave[data], half)
         edges = crossings(time, wave[clock], half, direction=direction)
         setup, hold = separation(changes, edges, SETTLE)
-        print(f"{name}_setup_ps = {setup * 1e12:.0f}")
-        print(f"{name}_hold_ps = {hold * 1e12:.0f}")
+        figures[f"{name}_setup_ps"] = setup * 1e12
+        figures[f"{name}_hold_ps"] = hold * 1e12
     # Lockup latches close on the edge that changes their input, so the flop delay is the hold.
     for name, data, clock in (("lock500", "v(xtree0.e500)", "v(ck500)"),
                               ("lock250", "v(xtree0.e250a)", "v(ck250)")):
         changes = crossings(time, wave[data], half)
         edges = crossings(time, wave[clock], half, direction=1)
         hold = separation(changes, edges, SETTLE)[1]
-        print(f"{name}_hold_ps = {hold * 1e12:.0f}")
-    print(f"cpu_s = {cpu:.1f}")
+        figures[f"{name}_hold_ps"] = hold * 1e12
+    figures["cpu_s"] = cpu
+    return figures
+
+
+def main():
+    corner = os.environ.get("SIGNOFF_CORNER", "typical")
+    workdir = Path(os.environ.get("SIGNOFF_DIR") or spice.ROOT / "build" / "bench" / f"tree.{corner}")
+    figures = run(spice.header_from_env(), spice.netlist_from_env(["tree", "tree_clock"]), workdir)
+    for key, value in figures.items():
+        print(f"{key} = {value:.6g}")
     return 0
 
 
