@@ -13,9 +13,10 @@ $(VENV)/.installed: requirements.txt
 	$(PYTHON) -m pip install --no-cache-dir --quiet --disable-pip-version-check -r requirements.txt
 	touch $@
 
+# signoff sim exits 1 when a row is missed; the plots are still drawn from the run.
 lane: setup
-	signoff sim signoff/madir.toml lane --corner $(CORNER)
-	$(PYTHON) -m madir.plots build/signoff/madir.sim.lane/spec/lane/$(CORNER) doc/plots
+	signoff sim signoff/madir.toml lane --corner $(CORNER); status=$$?; \
+	$(PYTHON) -m madir.plots build/signoff/madir.sim.lane/spec/lane/$(CORNER) doc/plots && exit $$status
 
 test: setup
 	$(PYTHON) -m pytest -q tests

@@ -4,8 +4,10 @@
 * Each follower drives a divider to vss instead of a vbn sink, so it draws 39 uA rather than
 * 100 uA. The divider ratio holds the lv gates near 0.8 V at every corner, below vdd. It halves
 * the steady swing, and the bridging capacitors pass the whole swing at each edge. vbn is unused.
-xfollow_p vcc in_p shift_p vss npn13G2 Nx=1
-xfollow_n vcc in_n shift_n vss npn13G2 Nx=1
+* Self-heating is off in the followers: at 39 uA they warm by under 1 K, and when a falling edge
+* cuts one off, the model's temperature limiter meets NaN and stops the transient.
+xfollow_p vcc in_p shift_p vss npn13G2 Nx=1 selft=0
+xfollow_n vcc in_n shift_n vss npn13G2 Nx=1 selft=0
 xtop_p shift_p gate_p vss rppd w=0.5u l=38u $ 20 kohm
 xtop_n shift_n gate_n vss rppd w=0.5u l=38u
 xbottom_p gate_p vss vss rppd w=0.5u l=38u $ 20 kohm, 39 uA from 1.55 V

@@ -1,9 +1,9 @@
 .subckt data_delay ckin_p ckin_n ck_p ck_n vbn vcc vss
 
 * CODE LEVELS
-* The switch gates take a vcc divider at about vdd, because the block has no vdd pin.
-xrg1 vcc von vss rppd w=0.5u l=52u              $ 50 uA, von = 0.48 vcc
-xrg2 von vss vss rppd w=0.5u l=47.5u
+* The switch gates take a vcc divider below vdd, because the block has no vdd pin.
+xrg1 vcc von vss rppd w=0.5u l=52u              $ 57 uA, von = 0.4 vcc, so a bleeder gate stays under vdd from a negative drain
+xrg2 von vss vss rppd w=0.5u l=35u
 
 * STAGE 1
 xq1p d1n ckin_p t1 vss npn13G2 Nx=1

@@ -12,6 +12,7 @@ from madir.lane import BenchError, PERIOD, UI
 
 PULSE_CURSORS = 12
 HOLD = 6e-9
+INJECTION_LEAD = 3.5e-9
 HOLD_READ = 2e-9
 STEP_EDGE = 0.2e-9
 
@@ -143,12 +144,45 @@ def cursors_at(offsets, response, tau, count):
 
 # INJECTION PATHS
 
-def injection_response(header, netlist, workdir, units, ioff_code, path):
-    """One isolated decision of a one through samplers, mux21 and iir_dfe; response at the sampler input."""
+CLOCK_DELAY = 0.3e-9
+
+
+def sampling_instants(header, netlist, workdir):
+    """Sampling instants of the data path's clock, with the samplers and mux21 as its loads."""
+    body = "\n".join([
+        "xbias iref vbn vgn vcas vcc vdd 0 bias",
+        lane.supplies(),
+        lane.clock_source(CLOCK_DELAY),
+        "xckrx ck8_p ck8_n ckr_p ckr_n vbn vcc 0 clock_rx",
+        "xdd ckr_p ckr_n ckd_p ckd_n vbn vcc 0 data_delay",
+        f"vdcm dd 0 {lane.ramped('{vcc-0.5}')}",
+        "xse dd dd ckd_p ckd_n lato_p lato_n late_p late_n qe_p qe_n ih1e vbn vcc 0 sampler",
+        "xso dd dd ckd_n ckd_p late_p late_n lato_p lato_n qo_p qo_n ih1o vbn vcc 0 sampler",
+        "rh1e ih1e 0 1meg",
+        "rh1o ih1o 0 1meg",
+        "xmux late_p late_n lato_p lato_n ckd_p ckd_n mx_p mx_n vbn vcc 0 mux21",
+    ])
+    stop = lane.CLOCK_START + INJECTION_LEAD + 1e-9
+    text = lane.deck("sampling instants", header, netlist, body)
+    waves = lane.run_transient("clock", text, workdir / "clock", ["v(ckd_p)", "v(ckd_n)"], stop,
+                               lane.CLOCK_START)
+    instants = measure.crossings(waves["time"], lane.differential(waves, ("ckd_p", "ckd_n"))) + lane.APERTURE
+    periods = np.diff(instants[instants > lane.CLOCK_START + 2e-9])
+    if periods.size < 4 or np.any(np.abs(periods - UI) > 5e-12):
+        raise BenchError("the data clock is not running at 8 GHz after its start")
+    return instants
+
+
+def injection_response(header, netlist, workdir, units, ioff_code, path, instants):
+    """One isolated decision of a one through samplers, mux21 and iir_dfe; response at the sampler input.
+
+    The one is centred on a sampling instant from sampling_instants, so it is decided cleanly.
+    """
     codes = {"hp": 0, "lp": 0, path: lane.CHARACTERISE_CODE}
-    clock_delay = 0.3e-9
+    clock_delay = CLOCK_DELAY
     bits = [0] * 40 + [1] + [0] * 24
-    start = lane.CLOCK_START + clock_delay + 24 * PERIOD - 40 * UI + 0.5e-9
+    centre = instants[instants > lane.CLOCK_START + INJECTION_LEAD][0]
+    start = centre - UI / 2 - 40 * UI
     points = [(0.0, -0.1)]
     for k, bit in enumerate(bits):
         level = 0.1 if bit else -0.1
@@ -262,8 +296,9 @@ def run_all(header, netlist, workdir):
     if ioff_code <= 0 or ioff_code >= 127:
         raise BenchError(f"ioff ended at a rail (code {ioff_code})")
     offsets, response = pulse_response(header, netlist, workdir, units, ioff_code)
-    hp = injection_response(header, netlist, workdir, units, ioff_code, "hp")
-    lp = injection_response(header, netlist, workdir, units, ioff_code, "lp")
+    instants = sampling_instants(header, netlist, workdir)
+    hp = injection_response(header, netlist, workdir, units, ioff_code, "hp", instants)
+    lp = injection_response(header, netlist, workdir, units, ioff_code, "lp", instants)
     step, gain = h1_step(header, netlist, workdir, units)
     count = PULSE_CURSORS
     q_hp = cursors_at(hp["offsets"], hp["response"], 0.0, count)

@@ -48,9 +48,9 @@ LATCH_CLOCK = ("xse.ckl_p", "xse.ckl_n")
 APERTURE = -21e-12
 
 # LANE RUN
-PREAMBLE_BITS = 96
+PREAMBLE_BITS = 64
 COMPARED_BITS = 2 * 127
-TAIL_BITS = 80
+TAIL_BITS = 56
 LINE_ORDER = list(range(16))
 
 

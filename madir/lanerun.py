@@ -12,6 +12,9 @@ CODE_ORDER = ("h1", "hp", "lp", "ioff")
 EYE_OFFSETS = np.arange(-31e-12, 31.5e-12, 1e-12)
 ENERGY_WINDOW = 16e-9
 BIAS_NETS = ("vbn", "vgn", "vcas")
+# Two whole ck125 periods of the tree bench give its power; its own bench compares the bits.
+TREE_STOP = 36e-9
+TREE_POWER_WINDOW = (20e-9, 36e-9)
 BIAS_BAND = 0.01
 
 # TREE INPUT LOADS
@@ -178,7 +181,7 @@ def run(header, netlist, workdir, found):
     if t1 > t[-1]:
         raise BenchError("run too short for the energy window")
     powers = measure.supply_power(t, {"vcc": (vcc, -waves["i(vvcc)"]), "vdd": (vdd, -waves["i(vvdd)"])}, t0, t1)
-    tree = tree_bench.run(header, netlist, workdir / "tree")
+    tree = tree_bench.run(header, netlist, workdir / "tree", stop=TREE_STOP, power_window=TREE_POWER_WINDOW)
     if tree["bit_errors"] != 0:
         raise BenchError(f"the tree bench at this corner had {tree['bit_errors']} errors")
     powers["tree"] = 1e-3 * tree["vdd_power_mw"]

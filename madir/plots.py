@@ -48,7 +48,8 @@ def pulse_plot(data, out, title):
     rect = np.abs(np.sinc(frequency * UI_PS * 1e-12))
     gain = spectrum / np.maximum(rect, 1e-3)
     gain_db = 20 * np.log10(gain / gain[0])
-    keep = frequency <= 20e9
+    # The 1 UI pulse's spectrum has its first zero at 16 GHz, so the division stops short of it.
+    keep = frequency <= 14e9
     right.plot(1e-9 * frequency[keep], gain_db[keep], color="tab:blue")
     right.axvline(8, color="grey", linewidth=0.6)
     right.set_xlabel("frequency (GHz)")

@@ -33,7 +33,7 @@ def data_pwl(bits, vdd):
     return " ".join(f"{t * 1e12:.1f}p {v:g}" for t, v in points)
 
 
-def deck(header, netlist, sent, vdd):
+def deck(header, netlist, sent, vdd, stop=STOP):
     lines = ["tree testbench: PRBS7 on 16 lines", header, netlist]
     lines.append("* SUPPLIES")
     lines.append("vtree vdd_tree 0 {vdd}")
@@ -62,7 +62,7 @@ def deck(header, netlist, sent, vdd):
     saved += [f"v(xtree0.{n})" for n in ("sn", "e500", "p0", "p1", "e250a")]
     lines.append(".save " + " ".join(saved))
     # The print step also caps ngspice's internal step: 10 ps nearly doubled the CPU time.
-    lines.append(f".tran 50p {STOP * 1e9:g}n")
+    lines.append(f".tran 50p {stop * 1e9:g}n")
     lines.append(".control")
     lines.append("set num_threads=1")
     lines.append("set filetype=binary")
@@ -88,19 +88,22 @@ def separation(data_changes, clock_edges, start):
     return setup, hold
 
 
-def run(header, netlist, workdir):
-    """The 16-line tree with PRBS7 at the corner: figures by name, in print order."""
+def run(header, netlist, workdir, stop=STOP, power_window=POWER_WINDOW):
+    """The 16-line tree with PRBS7 at the corner: figures by name, in print order.
+
+    A shorter stop and power window serve a caller that needs only the tree's power.
+    """
     vdd = spice.corner_values(header)["vdd"]
     for name in ("tree", "tree_clock"):
         if name not in spice.subckt_names(netlist):
             raise spice.SimulationError(f"cell netlist has no {name}")
     figures = {}
 
-    bits = int(STOP / PERIOD) + 1
+    bits = int(stop / PERIOD) + 1
     sent = [prbs7(bits, phase=8 * i) for i in range(LINES)]
 
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    spice.run(deck(header, netlist, sent, vdd), workdir, name="tree")
+    spice.run(deck(header, netlist, sent, vdd, stop), workdir, name="tree")
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
 
@@ -132,7 +135,7 @@ def run(header, netlist, workdir):
 
     # POWER
     def mean(current):
-        return -average(time, current, *POWER_WINDOW)
+        return -average(time, current, *power_window)
 
     tree_mw = mean(wave["i(vtree)"]) * vdd * 1e3
     clock_mw = mean(wave["i(vclock)"]) * vdd * 1e3

@@ -21,40 +21,54 @@ demux, 16 CML-to-CMOS converters and a CMOS 1:4 tree deliver 64 lines at 250 MHz
 
 ## Results
 
-Every figure below names the bench that made it. All are from schematics (the transistor netlists of
-`circuits/` with estimated wire loads) at the typical corner unless a corner is named; nothing is
-extracted yet. None comes from the model.
+Every figure below names the run that made it. All are from schematics (the transistor netlists of
+`circuits/` with estimated wire loads); nothing is extracted yet and none comes from the model unless
+the row says so. The lane figures are from one lane bench run at typical (`make lane CORNER=typical`,
+which runs `signoff sim signoff/madir.toml lane --corner typical`).
 
-The transistor lane itself has not run yet: its DC operating point does not converge (see
-`doc/failures.rst`), so no PRBS bit has been compared on the whole lane and the lane rows stand in
-`signoff/pending` unmeasured.
-
-| figure | value | source | bench |
+| figure | value | source | run |
 |---|---|---|---|
+| PRBS7 errors at the 16 demux lines | 0 errors in 254 bits | schematic lane | lane bench, typical |
+| eye at the data sampler input, h1 term removed | 108.9 mV, 0.85 UI | schematic lane | lane bench, typical |
+| eye centre offset | 0.5 mV | schematic lane | lane bench, typical |
+| residual postcursors 2 to 8, least-squares codes | 1.8 % of h0 | schematic lane | lane bench, typical |
+| codes h1, hp, lp, ioff | 26, 23, 23, 56 | solved from the block runs | lane bench, typical |
+| model eye against the transistor eye, same bits and codes | 137.3 mV against 108.9 mV (26 % apart) | model and schematic | lane bench, typical |
+| power of vcc, vdd and the tree | 136.4 mW, 5.2 mW, 1.1 mW | schematic lane and tree | lane bench, typical |
+| energy per bit | 8.92 pJ/b | schematic lane and tree | lane bench, typical |
+| worst voltage across an lv device during the data | 1.235 V (cml2cmos output inverter, switching overshoot) | schematic lane | lane bench, typical |
+| mux select to latch hold edge skew | 1.0 ps | schematic lane | lane bench, typical |
+| bias within 1 % of its final value after the supply ramp | 28 ns | schematic lane | lane bench, typical |
+| CPU time: block runs, lane transient with tree | 173 s and 801 s of ngspice, 1133 s with the tree's 148 ns run (now 36 ns) | | lane bench, typical |
+| main cursor h0 at the sampler input | 70.5 mV (slow 57.0, fast 81.5) | schematic block runs | lane bench block runs |
+| lane at slow: errors, eye | 36 errors in 254 bits, 35.4 mV, 0.69 UI | schematic lane | lane script by hand at slow, outside signoff |
+| lane at fast: errors, eye, energy | 0 errors in 254 bits, 131.7 mV, 0.86 UI, 10.4 pJ/b | schematic lane | lane script by hand at fast, outside signoff |
 | TIA transimpedance, bandwidth | 2.33 kΩ, 2.67 GHz (slow 2.15, fast 3.29 GHz) | schematic | `benches/frontend.sp` |
-| front end at the sampler input, transimpedance and bandwidth | 4.70 kΩ, 2.90 GHz | schematic | `benches/frontend.sp` |
-| main cursor h0 of a 1 UI pulse at the sampler input | 65.9 mV (slow 51.8, fast 73.1) | schematic | `benches/frontend.sp` |
-| postcursors 2 to 8 after a least-squares HP and LP fit, 30 ps loop delay | 0.4 % of h0 (slow 1.0 %, fast 0.1 %) | schematic responses, fit by hand | `benches/frontend.sp` |
-| h1 left for the direct tap after the IIR-DFE | 40 % of h0 (slow 52 %, fast 29 %) | schematic | `benches/frontend.sp` |
 | sampler decisions, stressed 44-bit pattern | 0 errors (slow: 1 error) | schematic | `benches/sampler.sp` |
 | h1 tap step, input-referred | 0.224 mV/µA | schematic | `benches/sampler_h1.sp` |
 | h1 settling to 90 % at the other summer | 25 to 27 ps (slow 39 to 41 ps) | schematic | `benches/sampler_h1.sp` |
-| clock to mux21 output | 22.1 ps mean | schematic | `benches/sampler.sp` |
-| mux select to latch hold edge skew | 0.9 ps (slow 1.1, fast 0.7 ps) | schematic | `benches/sampler.sp` |
-| clock_rx plus data_delay insertion delay | 173 ps (slow 184, fast 159 ps) | schematic | `benches/clock.sp` |
+| clock_rx plus data_delay insertion delay, data_delay power | 128 ps, 14.1 mW | schematic | `benches/clock.sp` |
 | divider: clocks resume, phase held over three reset requests | yes, 0.04 ps spread (all three corners) | schematic | `benches/divider.sp` |
 | demux: 16 lines against two 8 Gb/s PRBS streams | 0 errors in 288 bits, each corner | schematic | `benches/demux.sp` |
 | CMOS tree: PRBS7 on 16 lines | 0 errors in 2176 bits, each corner | schematic | `madir/tree_bench.py` (signoff `tree`) |
-| iref, unit tail, vgn unit | 49.8 µA, 98.8 µA, 4.98 µA | schematic | `benches/bias.sp` |
-| ioff DAC LSB, full scale | 0.497 µA, 63.1 µA, monotonic (smallest step 0.81 LSB, largest DNL 1.4 LSB) | schematic | `benches/idac.sp` |
-| h1 DAC LSB, full scale | 4.91 µA, 623 µA, monotonic | schematic | `benches/idac.sp` |
-| power, sum of block benches | about 115 mW, 7.2 pJ/b at 16 Gb/s | schematic, by block | block benches |
+| ioff DAC LSB, full scale, largest DNL | 0.528 µA, 67.1 µA, 0.10 LSB | schematic | `benches/idac.sp` |
+| h1 DAC (unit 1) LSB, full scale, largest DNL | 5.20 µA, 661 µA (7 bits), 0.18 LSB | schematic | `benches/idac.sp` |
 
-One CI run (`.ci/run` on a clean clone, 8 cores) took 609 s of wall time and 41.5 CPU minutes; its
-last line was `SIGNOFF OPEN`, with the tree and divider rows met at the three corners.
+The PRBS row compares 2 x 127 bits after a settling preamble. That is a functional check of the
+lane and says nothing about its error rate.
 
-The energy figure is a sum of block benches, not the lane's supply currents, and the demux part of
-it (about 46 mW) comes from a run with the 2 GHz and 1 GHz tails at 0.2 and 0.1 mA.
+CI_LINE
+
+## Operating point
+
+No bench asks ngspice for a DC operating point. Every block run and the lane run are power-up
+transients from zero (`uic`): the supplies, the bandgap and the code levels rise over 5 ns, the
+light sits at its mean, and the 8 GHz clock rests at zero differential until 45 ns, after the bias
+has settled. The step is held at 10 ps during the power-up and near 2 ps from the clock start on.
+The lane deck ends at the 16 cml2cmos outputs, each loaded by the input gates of a tree sampler,
+because the tree's latches hold dynamic nodes with no DC solution under a static clock. The same
+lane script runs the 16-line tree at the corner with PRBS data and adds its supply power to the
+energy. `doc/failures.rst` keeps what failed on the way.
 
 ## Codes
 
@@ -64,7 +78,8 @@ unit-code responses through the real samplers and mux, the h1 step of the sample
 DC transfer of the ioff DAC at the mean photocurrent) and solves the codes from them: hp and lp by
 least squares on postcursors 2 to 8 over every code pair, h1 from what remains of the first
 postcursor, ioff at the balance point of the measured DC transfer. The RTL trained on the model
-replaces this solution later.
+replaces this solution later, so the residual ISI figure above is for least-squares codes, not
+for adapted ones.
 
 ## Tools
 
