@@ -109,9 +109,7 @@ def run(header, netlist, workdir, found):
     for net in BIAS_NETS:
         wave = waves[f"v(xlane.{net})"]
         final = measure.sample(t_all, wave, [start])[0]
-        outside = np.nonzero((np.abs(wave - final) > BIAS_BAND * abs(final)) & (t_all < start))[0]
-        if outside.size:
-            settle = max(settle, t_all[outside[-1]])
+        settle = max(settle, measure.settle_time(t_all, wave, final, BIAS_BAND, start))
     bias_settle = settle - lane.SUPPLY_RAMP
 
     # DATA WINDOW

@@ -201,6 +201,18 @@ def residual_isi_pct(values, bits, first=2, last=8):
     return float(100.0 * np.sum(np.abs(h[first:last + 1])) / h[0])
 
 
+def settle_time(t, v, reference, band, before):
+    """Last time before `before` at which v lies outside reference +- band * |reference|.
+
+    Returns t[0] when v never leaves the band.
+    """
+    t, v = _wave(t, v, "settle_time")
+    if not band > 0 or not np.isfinite(reference) or reference == 0:
+        raise MeasurementError("settle_time: band must be positive and the reference finite and non-zero")
+    outside = np.nonzero((np.abs(v - reference) > band * abs(reference)) & (t < before))[0]
+    return float(t[outside[-1]]) if outside.size else float(t[0])
+
+
 # SUPPLIES
 
 def average(t, v, start, stop):

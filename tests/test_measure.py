@@ -194,3 +194,29 @@ def test_align_lines_rejects_missing_and_garbled_input():
     for case in bad:
         with pytest.raises(MeasurementError):
             measure.align_lines(*case)
+
+
+def test_settle_time_known_answer():
+    t = np.linspace(0, 100e-9, 1001)
+    v = 0.4 * (1 - np.exp(-t / 10e-9))
+    # 1 % band: exp(-t/tau) < 0.01 from t = tau ln 100
+    assert measure.settle_time(t, v, 0.4, 0.01, 100e-9) == pytest.approx(10e-9 * np.log(100), abs=0.2e-9)
+    assert measure.settle_time(t, v, 0.4, 0.02, 100e-9) == pytest.approx(10e-9 * np.log(50), abs=0.2e-9)
+
+
+def test_settle_time_sees_a_late_excursion_and_a_settled_wave():
+    t = np.linspace(0, 100e-9, 1001)
+    v = np.full_like(t, 0.9)
+    v[700] = 0.5
+    assert measure.settle_time(t, v, 0.9, 0.01, 100e-9) == pytest.approx(70e-9)
+    assert measure.settle_time(t, v, 0.9, 0.01, 60e-9) == pytest.approx(0.0)
+
+
+def test_settle_time_rejects_garbled_input():
+    t = np.linspace(0, 1e-9, 11)
+    with pytest.raises(MeasurementError):
+        measure.settle_time(t, np.full(10, 1.0), 1.0, 0.01, 1e-9)
+    with pytest.raises(MeasurementError):
+        measure.settle_time(t, np.full(11, np.nan), 1.0, 0.01, 1e-9)
+    with pytest.raises(MeasurementError):
+        measure.settle_time(t, np.ones(11), 0.0, 0.01, 1e-9)
