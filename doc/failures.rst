@@ -109,6 +109,8 @@ Bias and DACs
   devices, so its tail keeps headroom at slow, and a start-up device charges vgn while the iref pin
   still sits a threshold above it. With the five DACs at lane codes and the lumped lane tails, vgn is
   within 1 % of its final value 40 ns after the supply ramp at typical and fast, and 60 ns at slow.
+  An ac run of the five lane DACs at their codes now reads 4.95 pF on vgn (416 pF for the stacks).
+  In the lane vbn is the slowest net, 28 to 34 ns, set by the vbn servo's 2.4 pF pole capacitor.
 - **The servo's tail mirror started through 62 kΩ.** Its reference node took about 40 ns. Fix: 40 µA
   through a quarter of the resistor.
 
@@ -144,7 +146,10 @@ Lane
   power-up saves most of the run's cost, and a PWL source whose corners fall every 5 ps held the
   step near 5 ps afterwards. That matched a 2 ps run within 0.1 mV on the linear front end, but the
   samplers then missed the isolated one of the injection run. Fix: corners every 2 ps, which keeps
-  the decisions of a 2 ps run at half its cost.
+  the decisions of a 2 ps run at half its cost. The reference lane's step guard, a 100 GHz sine on
+  its own RC node that holds the step near 2.5 ps by truncation error, halves the cost again, but in
+  the front-end pulse run it stopped at the first light edge ("timestep too small" at the LP
+  injection pair), so the lane benches keep the 2 ps corners.
 - **idac6 stacks lost under signoff.** The fractional DAC units were chosen with ``.if`` and ``.else``
   branches, and the cell netlist that signoff writes keeps only one device of each name, so the stacks
   lost their ``.else`` devices. Fix: every branch is built from a fixed stack of ten unit devices, and
@@ -154,3 +159,52 @@ Lane
   changes, and vgn's slow recovery after a major carry is the suspected cause. Open.
 - **Demux tails cut for power.** The 2 GHz and 1 GHz demux12 cells now run 0.2 and 0.1 mA per latch
   (0.3 and 0.2 mA in the first plan); ``benches/demux.sp`` passed with these tails at the three corners.
+
+Behavioural lane and block swaps
+--------------------------------
+
+The lane was closed on behavioural stand-ins first (``benches/reference/``, one file a block with
+the transistor block's pins and levels, run by ``python3 -m madir.reference``), then each block was
+swapped for its transistor subcircuit in signal-path order, keeping the earlier swaps, at typical.
+Every run starts from zero, with the codes h1 = 30, hp = 20, lp = 30 and ioff = 57 set by hand on
+the behavioural lane, and compares 254 PRBS7 bits at the demux lines. These runs are a reference
+and no signoff row reads them.
+
+=====================================  ======================  ===========  ==============
+blocks in transistors                  bias settled (ns)       CPU s        bit errors
+=====================================  ======================  ===========  ==============
+none                                   5                       121          0 of 254
+idac6                                  5                       161          0 of 254
++ summing_node, input_esd              5                       167          0 of 254
++ postamp                              5                       174          0 of 254
++ sampler                              5                       178          0 of 254
++ mux21                                5                       182          0 of 254
++ iir_dfe                              5                       188          0 of 254
++ clock_rx                             5                       205          0 of 254
++ data_delay                           5                       224          0 of 254
++ divider                              5                       258          0 of 254
++ retimer                              5                       247          0 of 254
++ demux12                              5                       364          0 of 254
++ cml2cmos                             5                       409          0 of 254
++ bias (every block)                   33 (vbn), 20 (vgn)      419          0 of 254
+=====================================  ======================  ===========  ==============
+
+The demux12 cells cost most (117 CPU s of 88 ns). Three swaps broke the run on the way, and each
+fix is in the ladder above.
+
+- **Sampler and mux21 tails at a 20 ps step.** Once the clock ran, ngspice met NaN in the slave
+  tail of the sampler (node stail2). That collector falls to 0.39 V at each clock crossing when ckd
+  swings 0.5 V a side, under the 0.45 V a vbn tail needs, and the mux21 tail does the same. Fix for
+  the run: a step near 2.5 ps from the clock start. The headroom itself is open.
+- **demux12 tails during the supply ramp at a 20 ps step.** NaN at 3.57 ns with vcc near 1.8 V.
+  Fix for the run: the fine step also over the ramp.
+- **The first data delay passed no clock.** This is the data delay failure of the Clocks section,
+  found here as the swap that stopped the lane, with no message from ngspice.
+- **Behavioural demux12 drew 30 A from vbn.** ngspice pastes a brace expression into a B-source
+  without parentheses, so ``{5*units + 2*followers}*unit(...)`` read as 30 + 4*unit(...). Fix: a
+  ``.param`` for the sum.
+
+The stand-ins agree with the transistor block benches within a few per cent (TIA 2.38 against
+2.33 kΩ at 2.67 GHz, h0 65.3 against 65.9 mV, summer gain 1.328 against 1.329), except that the
+injection paths are 4 to 13 % stronger, the sampler's pass window is wider (−15 to −33 ps against
+−18 to −24 ps), and the data delay stand-in was fitted to the 156 ps line, not the present 111 ps.

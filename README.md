@@ -64,11 +64,13 @@ CI_LINE
 No bench asks ngspice for a DC operating point. Every block run and the lane run are power-up
 transients from zero (`uic`): the supplies, the bandgap and the code levels rise over 5 ns, the
 light sits at its mean, and the 8 GHz clock rests at zero differential until 45 ns, after the bias
-has settled. The step is held at 10 ps during the power-up and near 2 ps from the clock start on.
+has settled. The step is held at 10 ps during the power-up and near 2 ps from the clock start on, by a
+PWL source on its own node whose corners fall every 2 ps.
 The lane deck ends at the 16 cml2cmos outputs, each loaded by the input gates of a tree sampler,
 because the tree's latches hold dynamic nodes with no DC solution under a static clock. The same
 lane script runs the 16-line tree at the corner with PRBS data and adds its supply power to the
-energy. `doc/failures.rst` keeps what failed on the way.
+energy. `doc/failures.rst` keeps what failed on the way, with the behavioural lane and the block swaps
+that found the data delay as the block that stopped the lane.
 
 ## Codes
 
@@ -105,12 +107,20 @@ Block benches run by hand on one corner:
 python3 -m madir.spice benches/frontend.sp typical input_esd summing_node postamp iir_dfe
 ```
 
+The behavioural reference lane (`benches/reference/`, never read by a signoff row) runs with any set
+of blocks in transistors, at typical:
+
+```
+python3 -m madir.reference steps                          # the swap ladder, one block at a time
+python3 -m madir.reference run NAME --transistor idac6,postamp
+```
+
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
 | `circuits/` | one SPICE subcircuit a block; `demux.sp` and `lane.sp` are the levels above the leaves |
-| `benches/` | plain ngspice block benches |
+| `benches/` | plain ngspice block benches; `benches/reference/` holds the behavioural stand-ins |
 | `madir/` | characterisation, bit-by-bit model, lane bench, measurements, plots |
 | `signoff/` | the configuration, the locked limits and the pending list |
 | `tests/` | pytest of the measurements and the model; `tests/cases/` holds inputs the project writes |
