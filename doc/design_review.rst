@@ -145,8 +145,8 @@ Faults found after the first lane's blocks existed
      - high
      - One 1 µm² device a whole DAC unit and a narrow, long device for fractional LSBs (about
        290 µm² on vgn), a 100 µA servo output stage, and a start-up device on vgn.
-     - ``lane.bias_settle_ns`` from the lane's own power-up; the bias power-up at slow and fast is
-       open until those corners run
+     - ``lane.bias_settle_ns`` from the lane's own power-up at each corner (28, 34 and 21 ns at
+       typical, slow and fast in the CI run)
 
 Cases of the second review
 --------------------------

@@ -38,11 +38,10 @@ which runs `signoff sim signoff/madir.toml lane --corner typical`).
 | energy per bit | 8.92 pJ/b | schematic lane and tree | lane bench, typical |
 | worst voltage across an lv device during the data | 1.235 V (cml2cmos output inverter, switching overshoot) | schematic lane | lane bench, typical |
 | mux select to latch hold edge skew | 1.0 ps | schematic lane | lane bench, typical |
-| bias within 1 % of its final value after the supply ramp | 28 ns | schematic lane | lane bench, typical |
-| CPU time: block runs, lane transient with tree | 173 s and 801 s of ngspice, 1133 s with the tree's 148 ns run (now 36 ns) | | lane bench, typical |
+| bias within 1 % of its final value after the supply ramp | 28 ns (slow 34, fast 21) | schematic lane | lane bench, CI run |
 | main cursor h0 at the sampler input | 70.5 mV (slow 57.0, fast 81.5) | schematic block runs | lane bench block runs |
-| lane at slow: errors, eye | 36 errors in 254 bits, 35.4 mV, 0.69 UI | schematic lane | lane script by hand at slow, outside signoff |
-| lane at fast: errors, eye, energy | 0 errors in 254 bits, 131.7 mV, 0.86 UI, 10.4 pJ/b | schematic lane | lane script by hand at fast, outside signoff |
+| lane at slow: errors, eye | 36 errors in 254 bits, 35.4 mV, 0.69 UI | schematic lane | lane bench, CI run |
+| lane at fast: errors, eye, energy | 0 errors in 254 bits, 131.7 mV, 0.86 UI, 10.4 pJ/b | schematic lane | lane bench, CI run |
 | TIA transimpedance, bandwidth | 2.33 kΩ, 2.67 GHz (slow 2.15, fast 3.29 GHz) | schematic | `benches/frontend.sp` |
 | sampler decisions, stressed 44-bit pattern | 0 errors (slow: 1 error) | schematic | `benches/sampler.sp` |
 | h1 tap step, input-referred | 0.224 mV/µA | schematic | `benches/sampler_h1.sp` |
@@ -57,7 +56,11 @@ which runs `signoff sim signoff/madir.toml lane --corner typical`).
 The PRBS row compares 2 x 127 bits after a settling preamble. That is a functional check of the
 lane and says nothing about its error rate.
 
-CI_LINE
+One CI run (`.ci/run` on a clean clone of this lane's code, 8 cores) took 1193 s of wall time and
+76.4 CPU minutes. Its last line was `SIGNOFF OPEN`, with 9 of 30 specification rows met: both typical
+PRBS rows, `prbs_bits` at every corner, `eye_width` and `residual_isi` on the schematic, the tree rows
+and the divider rows. The lane bench cost 1145 CPU s of ngspice at typical in that run (172 s of
+block runs, 932 s of lane transient, the rest the tree), against about 720 s planned.
 
 ## Operating point
 
