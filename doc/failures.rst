@@ -146,10 +146,14 @@ Lane
   power-up saves most of the run's cost, and a PWL source whose corners fall every 5 ps held the
   step near 5 ps afterwards. That matched a 2 ps run within 0.1 mV on the linear front end, but the
   samplers then missed the isolated one of the injection run. Fix: corners every 2 ps, which keeps
-  the decisions of a 2 ps run at half its cost. The reference lane's step guard, a 100 GHz sine on
-  its own RC node that holds the step near 2.5 ps by truncation error, halves the cost again, but in
-  the front-end pulse run it stopped at the first light edge ("timestep too small" at the LP
-  injection pair), so the lane benches keep the 2 ps corners.
+  the decisions of a 2 ps run at half its cost.
+- **The 2 ps corners cost five steps each.** ngspice cuts the step after every breakpoint, so the
+  lane's data window ran at a mean step of 0.37 ps and the lane transient took 930 CPU s at
+  typical. Fix: the reference lane's step guard, a 100 GHz sine pair in quadrature on its own RC
+  node, holds the step near 2.5 ps by truncation error alone. The lane transient then takes about
+  370 CPU s, with the same decisions at typical and fast and an eye within 0.4 mV. The block runs
+  keep the corners: with the guard the front-end pulse run stopped at its first light edge
+  ("timestep too small" at the LP pair, whose emitter node has no current at lp code 0).
 - **idac6 stacks lost under signoff.** The fractional DAC units were chosen with ``.if`` and ``.else``
   branches, and the cell netlist that signoff writes keeps only one device of each name, so the stacks
   lost their ``.else`` devices. Fix: every branch is built from a fixed stack of ten unit devices, and

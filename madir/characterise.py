@@ -91,7 +91,7 @@ def dc_at_codes(header, netlist, workdir, units, codes, name):
     stop = lane.CLOCK_START + (len(codes) - 1) * HOLD + 1e-12
     text = lane.deck("dc balance", header, netlist, body)
     waves = lane.run_transient(name, text, workdir / name, ["v(sin_p)", "v(sin_n)", "i(vioff)"], stop,
-                               lane.CLOCK_START - HOLD_READ - 1e-9, fine=False)
+                               lane.CLOCK_START - HOLD_READ - 1e-9, fine=None)
     t = waves["time"]
     v = lane.differential(waves, ("sin_p", "sin_n"))
     found = {}
@@ -258,7 +258,7 @@ def h1_step(header, netlist, workdir, units):
     stop = lane.CLOCK_START + (len(cases) - 1) * HOLD + 1e-12
     text = lane.deck("h1 step", header, netlist, body)
     waves = lane.run_transient("h1", text, workdir / "h1", ["v(xs.sum_p)", "v(xs.sum_n)"], stop,
-                               lane.CLOCK_START - HOLD_READ - 1e-9, fine=False)
+                               lane.CLOCK_START - HOLD_READ - 1e-9, fine=None)
     t = waves["time"]
     v = lane.differential(waves, ("xs.sum_p", "xs.sum_n"))
     found = {name: measure.average(t, v, t0, t1) for name, (t0, t1) in zip(cases, hold_windows(len(cases)))}

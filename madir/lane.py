@@ -3,6 +3,8 @@
 import sys
 from pathlib import Path
 
+import numpy as np
+
 from madir import spice
 
 CELLS = ["input_esd", "summing_node", "postamp", "iir_dfe", "sampler", "mux21", "idac6", "bias",
@@ -33,6 +35,7 @@ SUPPLY_RAMP = 5e-9
 CLOCK_START = 45e-9
 POWERUP_STEP = "10p"
 GRID_STEP = 2e-12
+GUARD_FREQUENCY = 100e9
 
 # CODES
 CODE_BITS = {"h1": 6, "hp": 6, "lp": 6, "ioff": 7}
@@ -150,15 +153,38 @@ def time_grid(start, stop):
     return f"vgrid grid 0 pwl(0 0 {corners})\nrgrid grid 0 1k"
 
 
-def run_transient(name, text, workdir, saves, stop, fine_from, fine=True, save_from=None):
+def step_guard(start, ramp_end=0.0):
+    """A 100 GHz sine pair in quadrature on its own RC node, before ramp_end and from start on.
+
+    Its truncation error holds the step near 2.5 ps without breakpoints, which cost the grid
+    about five steps each. Both window edges fall on whole guard periods, where both sines are
+    zero, so no source jumps.
+    """
+    edges = [np.ceil(edge * GUARD_FREQUENCY - 1e-6) / GUARD_FREQUENCY for edge in (start, ramp_end)]
+    window = f"(time < {edges[1]:.6e} || time > {edges[0]:.6e})"
+    phase = f"2*pi*{GUARD_FREQUENCY:.4e}*time"
+    return "\n".join([
+        f"bguard_s guard_s 0 v = {window} ? sin({phase}) : 0",
+        f"bguard_c guard_c 0 v = {window} ? cos({phase}) - 1 : 0",
+        "rguard_s guard_s guard_s_rc 1k",
+        "rguard_c guard_c guard_c_rc 1k",
+        "cguard_s guard_s_rc 0 10f",
+        "cguard_c guard_c_rc 0 10f",
+    ])
+
+
+def run_transient(name, text, workdir, saves, stop, fine_from, fine="grid", save_from=None):
     """A power-up transient from zero (uic), saving the named vectors from fine_from on.
 
-    From fine_from the step is held near GRID_STEP, unless fine is False (levels held for
-    nanoseconds). save_from moves the start of the saved record.
+    From fine_from the step is held near 2 ps by the grid, or near 2.5 ps by the guard, or left
+    to the power-up limit when fine is None (levels held for nanoseconds). save_from moves the
+    start of the saved record.
     """
     save_from = fine_from if save_from is None else save_from
+    steps = {"grid": lambda: time_grid(fine_from, stop), "guard": lambda: step_guard(fine_from),
+             None: lambda: ""}
     control = "\n".join([
-        time_grid(fine_from, stop) if fine else "",
+        steps[fine](),
         f".tran 1p {stop:.5e} {save_from:.5e} {POWERUP_STEP} uic",
         ".save " + " ".join(saves),
         ".control",

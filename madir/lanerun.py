@@ -100,7 +100,8 @@ def run(header, netlist, workdir, found):
     probes += [f"xlane.{node}" for node in BIAS_NETS]
     saves = [f"v({node})" for node in sorted(set(probes) | set(lv_saves))] + ["i(vvcc)", "i(vvdd)"]
     before = children_cpu()
-    waves = lane.run_transient("lane", text, workdir / "lane", saves, stop, lane.CLOCK_START, save_from=0.0)
+    waves = lane.run_transient("lane", text, workdir / "lane", saves, stop, lane.CLOCK_START, fine="guard",
+                               save_from=0.0)
     lane_cpu = children_cpu() - before
 
     # BIAS START-UP

@@ -46,7 +46,6 @@ BIAS_NETS = ("vbn", "vgn", "vcas")
 # 100 GHz sine pair in quadrature on its own RC holds the truncation-error step near 2.5 ps in
 # those two windows. The static power-up between them runs at the 20 ps limit. Both window edges
 # fall on whole guard periods, where the guard is zero, so no source jumps.
-GUARD_FREQUENCY = 100e9
 GUARD_RAMP_END = 6e-9
 
 # DATA PHASE
@@ -187,16 +186,7 @@ def light(bits, start):
 
 
 def step_guard():
-    window = f"(time < {GUARD_RAMP_END:.4e} || time > {CLOCK_START:.4e})"
-    phase = f"2*pi*{GUARD_FREQUENCY:.4e}*time"
-    return "\n".join([
-        f"bguard_s guard_s 0 v = {window} ? sin({phase}) : 0",
-        f"bguard_c guard_c 0 v = {window} ? cos({phase}) - 1 : 0",
-        "rguard_s guard_s guard_s_rc 1k",
-        "rguard_c guard_c guard_c_rc 1k",
-        "cguard_s guard_s_rc 0 10f",
-        "cguard_c guard_c_rc 0 10f",
-    ])
+    return lane.step_guard(CLOCK_START, GUARD_RAMP_END)
 
 
 def code_sources(codes):

@@ -67,8 +67,9 @@ block runs, 932 s of lane transient, the rest the tree), against about 720 s pla
 No bench asks ngspice for a DC operating point. Every block run and the lane run are power-up
 transients from zero (`uic`): the supplies, the bandgap and the code levels rise over 5 ns, the
 light sits at its mean, and the 8 GHz clock rests at zero differential until 45 ns, after the bias
-has settled. The step is held at 10 ps during the power-up and near 2 ps from the clock start on, by a
-PWL source on its own node whose corners fall every 2 ps.
+has settled. The step is held at 10 ps during the power-up. From the clock start on, a 100 GHz sine pair on its
+own RC node holds it near 2.5 ps in the lane run, and a PWL source whose corners fall every 2 ps
+holds it near 2 ps in the block runs.
 The lane deck ends at the 16 cml2cmos outputs, each loaded by the input gates of a tree sampler,
 because the tree's latches hold dynamic nodes with no DC solution under a static clock. The same
 lane script runs the 16-line tree at the corner with PRBS data and adds its supply power to the
