@@ -102,6 +102,8 @@ cml2cmos      in_p in_n out vbn vcc vdd vss
 tree          d ck1 ck500 ck250 q0 q1 q2 q3 vdd vss
 tree_clock    ck1 ck500 ck250 ck125 vdd vss
 bias          iref vbn vgn vcas vcc vdd vss
+lane_core     the lane up to the 16 cml2cmos outputs: lane's pins less d250, ck250 and ck125,
+              with ck1c (the CMOS ck1) last; the lane benches simulate this level
 lane          see the README
 ============  ========================================================================================
 

@@ -23,25 +23,26 @@ demux, 16 CML-to-CMOS converters and a CMOS 1:4 tree deliver 64 lines at 250 MHz
 
 Every figure below names the run that made it. All are from schematics (the transistor netlists of
 `circuits/` with estimated wire loads); nothing is extracted yet and none comes from the model unless
-the row says so. The lane figures are from one lane bench run at typical (`make lane CORNER=typical`,
-which runs `signoff sim signoff/madir.toml lane --corner typical`).
+the row says so. The lane figures are from the lane bench in one CI run (`signoff run`), the same
+bench that `make lane CORNER=typical` runs through `signoff sim`.
 
 | figure | value | source | run |
 |---|---|---|---|
-| PRBS7 errors at the 16 demux lines | 0 errors in 254 bits | schematic lane | lane bench, typical |
-| eye at the data sampler input, h1 term removed | 108.9 mV, 0.85 UI | schematic lane | lane bench, typical |
-| eye centre offset | 0.5 mV | schematic lane | lane bench, typical |
-| residual postcursors 2 to 8, least-squares codes | 1.8 % of h0 | schematic lane | lane bench, typical |
-| codes h1, hp, lp, ioff | 26, 23, 23, 56 | solved from the block runs | lane bench, typical |
-| model eye against the transistor eye, same bits and codes | 137.3 mV against 108.9 mV (26 % apart) | model and schematic | lane bench, typical |
-| power of vcc, vdd and the tree | 136.4 mW, 5.2 mW, 1.1 mW | schematic lane and tree | lane bench, typical |
-| energy per bit | 8.92 pJ/b | schematic lane and tree | lane bench, typical |
-| worst voltage across an lv device during the data | 1.235 V (cml2cmos output inverter, switching overshoot) | schematic lane | lane bench, typical |
-| mux select to latch hold edge skew | 1.0 ps | schematic lane | lane bench, typical |
+| PRBS7 errors at the 16 demux lines | 0 errors in 254 bits | schematic lane | lane bench, CI run, typical |
+| eye at the data sampler input, h1 term removed | 109.3 mV, 0.85 UI | schematic lane | lane bench, CI run, typical |
+| eye centre offset | 0.5 mV | schematic lane | lane bench, CI run, typical |
+| residual postcursors 2 to 8, least-squares codes | 2.0 % of h0 | schematic lane | lane bench, CI run, typical |
+| codes h1, hp, lp, ioff | 26, 23, 23, 56 | solved from the block runs | lane bench, CI run, typical |
+| model eye against the transistor eye, same bits and codes | 137.3 mV against 109.3 mV (26 % apart) | model and schematic | lane bench, CI run, typical |
+| power of vcc, vdd and the tree | 136.4 mW, 5.2 mW, 1.1 mW | schematic lane and tree | lane bench, CI run, typical |
+| energy per bit | 8.92 pJ/b | schematic lane and tree | lane bench, CI run, typical |
+| worst voltage across an lv device during the data | 1.235 V (cml2cmos output inverter, switching overshoot) | schematic lane | lane bench, CI run, typical |
+| mux select to latch hold edge skew | 1.0 ps | schematic lane | lane bench, CI run, typical |
 | bias within 1 % of its final value after the supply ramp | 28 ns (slow 34, fast 21) | schematic lane | lane bench, CI run |
-| main cursor h0 at the sampler input | 70.5 mV (slow 57.0, fast 81.5) | schematic block runs | lane bench block runs |
-| lane at slow: errors, eye | 36 errors in 254 bits, 35.4 mV, 0.69 UI | schematic lane | lane bench, CI run |
-| lane at fast: errors, eye, energy | 0 errors in 254 bits, 131.7 mV, 0.86 UI, 10.4 pJ/b | schematic lane | lane bench, CI run |
+| main cursor h0 at the sampler input | 70.5 mV (slow 57.0, fast 81.5) | schematic block runs | lane bench, CI run |
+| CPU time of the lane bench at typical | 655 s of ngspice: 204 s block runs, 389 s lane transient, the rest the tree | | lane bench, CI run |
+| lane at slow: errors, eye | 26 errors in 254 bits, 33.8 mV, 0.68 UI | schematic lane | lane bench, CI run |
+| lane at fast: errors, eye, energy | 0 errors in 254 bits, 131.9 mV, 0.86 UI, 10.4 pJ/b | schematic lane | lane bench, CI run |
 | TIA transimpedance, bandwidth | 2.33 kΩ, 2.67 GHz (slow 2.15, fast 3.29 GHz) | schematic | `benches/frontend.sp` |
 | sampler decisions, stressed 44-bit pattern | 0 errors (slow: 1 error) | schematic | `benches/sampler.sp` |
 | h1 tap step, input-referred | 0.224 mV/µA | schematic | `benches/sampler_h1.sp` |
@@ -56,11 +57,10 @@ which runs `signoff sim signoff/madir.toml lane --corner typical`).
 The PRBS row compares 2 x 127 bits after a settling preamble. That is a functional check of the
 lane and says nothing about its error rate.
 
-One CI run (`.ci/run` on a clean clone of this lane's code, 8 cores) took 1193 s of wall time and
-76.4 CPU minutes. Its last line was `SIGNOFF OPEN`, with 9 of 30 specification rows met: both typical
+One CI run (`.ci/run` on a clean clone with an empty HOME, 8 cores) took 752 s of wall time and
+57.8 CPU minutes. Its last line was `SIGNOFF OPEN`, with 9 of 30 specification rows met: both typical
 PRBS rows, `prbs_bits` at every corner, `eye_width` and `residual_isi` on the schematic, the tree rows
-and the divider rows. The lane bench cost 1145 CPU s of ngspice at typical in that run (172 s of
-block runs, 932 s of lane transient, the rest the tree), against about 720 s planned.
+and the divider rows.
 
 ## Operating point
 
