@@ -61,8 +61,8 @@ xcz cz vss cap_cmim w=40u l=40u  ; dominant pole of the vbn loop
 * vbn follower
 xqfo vcc amp vbn vss npn13G2 Nx=1
 xmfo vbn vgn vss vss sg13_lv_nmos w=1u l=1u m=20 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-* The tails' base charge kicks vbn at the clock rate, and the delay line's DC gain turns that
-* ripple into an offset that stops the clock. The decoupling holds vbn quiet above 100 MHz.
+* The tails' base charge kicks vbn at the clock rate. The decoupling holds that ripple to a few
+* mV, which CML stages with high DC gain would otherwise carry as an offset.
 xcbn vbn vss cap_cmim w=58u l=58u  ; 5 pF
 
 * WIRES

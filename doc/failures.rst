@@ -57,12 +57,12 @@ Clocks
   about 100 kΩ, an open at 8 GHz.
 - **The clock stopped in the data delay after a power-up.** ``benches/clock.sp`` runs the delay line
   from an operating point with an ideal vbn, and there it passes the clock. Fed from the bias block,
-  the line's last stages sat at one rail after the first clock edge, with the same result for square
-  and sine clocks and with the clock present from the start of the ramp. The tails' base charge
-  kicks vbn at the clock rate, and the line's DC gain of about 5.8 a stage turns that ripple into an
-  offset larger than the 8 GHz swing it carries. Fix: 5 pF of cap_cmim on vbn in the bias block. The
-  line still needs about 2 ns to recover from its first edge, so the benches start the clock from
-  zero differential and wait before data.
+  the line's last stages sat at one rail after the first clock edge, for square and sine clocks
+  and with the clock present from the start of the ramp. The tails' base charge kicks vbn at the
+  clock rate, and the line's DC gain of about 5.8 a stage turns that ripple into an offset larger
+  than the 8 GHz swing it carries. 5 pF of cap_cmim on vbn in the bias block restarted the clock in
+  a clock-path run, but not in the lane (next item), so the cause was mended in the line itself. The
+  cap stays, and holds the ripple to a few mV.
 - **The data delay dropped clock pulses in the lane.** Each stage's 1.5 kΩ load and about 45 fF
   gave a time constant longer than half a clock period, so a stage gained about 1.3 at 8 GHz
   against 5.8 at DC. The clock shrank to about 0.1 V a side by the last stages, and offsets from vbn

@@ -22,9 +22,9 @@ def main(argv):
     header = spice.header_from_env()
     netlist = spice.netlist_from_env(lane.CELLS)
     try:
-        before = lanerun.children_cpu()
+        before = spice.children_cpu()
         found = characterise.run_all(header, netlist, workdir)
-        lane.log(f"block runs: {lanerun.children_cpu() - before:.0f} CPU s")
+        lane.log(f"block runs: {spice.children_cpu() - before:.0f} CPU s")
         for key, value in found["figures"].items():
             print(f"{key} = {value:.6g}")
         if argv[0] == "lane":
@@ -35,7 +35,7 @@ def main(argv):
         print(f"error: {error}", file=sys.stderr)
         return 1
     lane.log(f"codes {found['codes']}; CPU {time.process_time() - started:.1f} s in Python, "
-             f"{lanerun.children_cpu():.0f} s in ngspice")
+             f"{spice.children_cpu():.0f} s in ngspice")
     return 0
 
 

@@ -147,20 +147,30 @@ def cursors_at(offsets, response, tau, count):
 CLOCK_DELAY = 0.3e-9
 
 
+def decision_path(data_p, data_n):
+    """Clock source, clock_rx, data_delay, both samplers on data_p and data_n, and mux21.
+
+    The h1 pins ih1e and ih1o are left to the caller.
+    """
+    return "\n".join([
+        lane.clock_source(CLOCK_DELAY),
+        "xckrx ck8_p ck8_n ckr_p ckr_n vbn vcc 0 clock_rx",
+        "xdd ckr_p ckr_n ckd_p ckd_n vbn vcc 0 data_delay",
+        f"xse {data_p} {data_n} ckd_p ckd_n lato_p lato_n late_p late_n qe_p qe_n ih1e vbn vcc 0 sampler",
+        f"xso {data_p} {data_n} ckd_n ckd_p late_p late_n lato_p lato_n qo_p qo_n ih1o vbn vcc 0 sampler",
+        "xmux late_p late_n lato_p lato_n ckd_p ckd_n mx_p mx_n vbn vcc 0 mux21",
+    ])
+
+
 def sampling_instants(header, netlist, workdir):
     """Sampling instants of the data path's clock, with the samplers and mux21 as its loads."""
     body = "\n".join([
         "xbias iref vbn vgn vcas vcc vdd 0 bias",
         lane.supplies(),
-        lane.clock_source(CLOCK_DELAY),
-        "xckrx ck8_p ck8_n ckr_p ckr_n vbn vcc 0 clock_rx",
-        "xdd ckr_p ckr_n ckd_p ckd_n vbn vcc 0 data_delay",
+        decision_path("dd", "dd"),
         f"vdcm dd 0 {lane.ramped('{vcc-0.5}')}",
-        "xse dd dd ckd_p ckd_n lato_p lato_n late_p late_n qe_p qe_n ih1e vbn vcc 0 sampler",
-        "xso dd dd ckd_n ckd_p late_p late_n lato_p lato_n qo_p qo_n ih1o vbn vcc 0 sampler",
         "rh1e ih1e 0 1meg",
         "rh1o ih1o 0 1meg",
-        "xmux late_p late_n lato_p lato_n ckd_p ckd_n mx_p mx_n vbn vcc 0 mux21",
     ])
     stop = lane.CLOCK_START + INJECTION_LEAD + 1e-9
     text = lane.deck("sampling instants", header, netlist, body)
@@ -179,7 +189,6 @@ def injection_response(header, netlist, workdir, units, ioff_code, path, instant
     The one is centred on a sampling instant from sampling_instants, so it is decided cleanly.
     """
     codes = {"hp": 0, "lp": 0, path: lane.CHARACTERISE_CODE}
-    clock_delay = CLOCK_DELAY
     bits = [0] * 40 + [1] + [0] * 24
     centre = instants[instants > lane.CLOCK_START + INJECTION_LEAD][0]
     start = centre - UI / 2 - 40 * UI
@@ -194,20 +203,15 @@ def injection_response(header, netlist, workdir, units, ioff_code, path, instant
     body = "\n".join([
         front_end(units, ioff_code, codes["hp"], codes["lp"],
                   iir_input="* iir_dfe driven by mux21 below"),
-        lane.clock_source(clock_delay),
-        "xckrx ck8_p ck8_n ckr_p ckr_n vbn vcc 0 clock_rx",
-        "xdd ckr_p ckr_n ckd_p ckd_n vbn vcc 0 data_delay",
+        decision_path("dd_p", "dd_n"),
         f"vdp dsrc_p dcm pwl({pwl_p})",
         f"vdn dsrc_n dcm pwl({pwl_n})",
         f"vdcm dcm 0 {lane.ramped('{vcc-0.5}')}",
         "rdp dsrc_p dd_p 300",
         "rdn dsrc_n dd_n 300",
-        "xse dd_p dd_n ckd_p ckd_n lato_p lato_n late_p late_n qe_p qe_n ih1e vbn vcc 0 sampler",
-        "xso dd_p dd_n ckd_n ckd_p late_p late_n lato_p lato_n qo_p qo_n ih1o vbn vcc 0 sampler",
         f"xdac_h1e {lane.code_pins('h1')} ih1e vgn vcas vdd 0 idac6 unit={units['h1']}",
         f"xdac_h1o {lane.code_pins('h1')} ih1o vgn vcas vdd 0 idac6 unit={units['h1']}",
         lane.bit_sources("h1", 0, 6),
-        "xmux late_p late_n lato_p lato_n ckd_p ckd_n mx_p mx_n vbn vcc 0 mux21",
         f"ipd 0 pd {lane.ramped(f'{lane.I_MEAN:.4e}')}",
         "cpd pd 0 {c_pd}",
     ])
@@ -231,7 +235,7 @@ def injection_response(header, netlist, workdir, units, ioff_code, path, instant
     skew = measure.skew(measure.crossings(t, lane.differential(waves, ("xse.ckl_p", "xse.ckl_n"))),
                         measure.crossings(t, lane.differential(waves, ("xmux.ckl_p", "xmux.ckl_n"))))
     return {"offsets": offsets, "response": response, "skew": skew,
-            "clock_instants": instants, "clock_delay": clock_delay, "mux_delay": rise[0] - deciding}
+            "clock_instants": instants, "clock_delay": CLOCK_DELAY, "mux_delay": rise[0] - deciding}
 
 
 # H1 STEP

@@ -98,10 +98,9 @@ def supplies():
 def clock_source(delay, start=CLOCK_START):
     """8 GHz clock through 50 ohm: common mode ramped with vcc, balanced until start.
 
-    The first rising edge of ck8_p - ck8_n, a half step, falls at start + delay. A static clock
-    that holds one phase during the power-up heats one side of every CML stage, and the delay line's
-    DC gain then keeps that thermal offset after the clock starts, so the pins rest at zero
-    differential instead.
+    The first rising edge of ck8_p - ck8_n, a half step, falls at start + delay. Until then the
+    pins rest at zero differential, so every CML pair of the clock path powers up balanced, as in
+    the clock bench's operating point.
     """
     half = PERIOD / 2 - CLOCK_EDGE
     first = start + delay
@@ -181,10 +180,16 @@ def run_transient(name, text, workdir, saves, stop, fine_from, fine="grid", save
     start of the saved record.
     """
     save_from = fine_from if save_from is None else save_from
-    steps = {"grid": lambda: time_grid(fine_from, stop), "guard": lambda: step_guard(fine_from),
-             None: lambda: ""}
+    if fine == "grid":
+        step_source = time_grid(fine_from, stop)
+    elif fine == "guard":
+        step_source = step_guard(fine_from)
+    elif fine is None:
+        step_source = ""
+    else:
+        raise ValueError(f"run_transient: unknown fine step {fine!r}")
     control = "\n".join([
-        steps[fine](),
+        step_source,
         f".tran 1p {stop:.5e} {save_from:.5e} {POWERUP_STEP} uic",
         ".save " + " ".join(saves),
         ".control",

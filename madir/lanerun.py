@@ -1,7 +1,5 @@
 """The transistor lane at the corner: PRBS7 light in, 16 demux lines out, eye, ISI, energy."""
 
-import resource
-
 import numpy as np
 
 from madir import lane, measure, model, netlist as netlist_tools, spice, tree_bench
@@ -12,10 +10,10 @@ CODE_ORDER = ("h1", "hp", "lp", "ioff")
 EYE_OFFSETS = np.arange(-31e-12, 31.5e-12, 1e-12)
 ENERGY_WINDOW = 16e-9
 BIAS_NETS = ("vbn", "vgn", "vcas")
+BIAS_BAND = 0.01
 # Two whole ck125 periods of the tree bench give its power; its own bench compares the bits.
 TREE_STOP = 36e-9
 TREE_POWER_WINDOW = (20e-9, 36e-9)
-BIAS_BAND = 0.01
 
 # TREE INPUT LOADS
 # The tree's latches hold dynamic nodes that no static clock can solve, so the lane deck ends at
@@ -76,11 +74,6 @@ def build_deck(header, netlist, codes, sent, start, clock_delay):
     return lane.deck("MADIR lane", header, netlist, body, levels=lane.LEVELS)
 
 
-def children_cpu():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
-
-
 def run(header, netlist, workdir, found):
     codes = found["codes"]
     bits_total = lane.PREAMBLE_BITS + lane.COMPARED_BITS + lane.TAIL_BITS
@@ -99,10 +92,10 @@ def run(header, netlist, workdir, found):
     probes += [f"d1g_{i}" for i in range(16)] + ["ck1c"]
     probes += [f"xlane.{node}" for node in BIAS_NETS]
     saves = [f"v({node})" for node in sorted(set(probes) | set(lv_saves))] + ["i(vvcc)", "i(vvdd)"]
-    before = children_cpu()
+    before = spice.children_cpu()
     waves = lane.run_transient("lane", text, workdir / "lane", saves, stop, lane.CLOCK_START, fine="guard",
                                save_from=0.0)
-    lane_cpu = children_cpu() - before
+    lane_cpu = spice.children_cpu() - before
 
     # BIAS START-UP
     t_all = waves["time"]

@@ -5,7 +5,6 @@ import hashlib
 import json
 import os
 import re
-import resource
 import signal
 import subprocess
 import sys
@@ -279,7 +278,7 @@ def simulate(text, workdir, limit):
     raw = workdir / "lane.raw"
     raw.unlink(missing_ok=True)
     env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(spice.PDK_ROOT), OMP_NUM_THREADS="1")
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    before = spice.children_cpu()
     with open(workdir / "lane.log", "w") as log:
         proc = subprocess.Popen(["ngspice", "-b", "-r", raw.name, "lane.sp"], cwd=workdir, env=env,
                                 stdout=log, stderr=subprocess.STDOUT)
@@ -304,8 +303,7 @@ def simulate(text, workdir, limit):
                 proc.wait()
             stopped = True
     proc.wait()
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+    cpu = spice.children_cpu() - before
     names, values = raw_points(raw) if raw.exists() else ([], np.zeros((0, 0)))
     waves = {name: values[:, i] for i, name in enumerate(names)}
     return waves, trace, cpu, stopped, (workdir / "lane.log").read_text(errors="replace"), proc.returncode

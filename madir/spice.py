@@ -2,6 +2,7 @@
 
 import os
 import re
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -119,6 +120,12 @@ def run(deck, workdir, name="run", timeout=3600):
         line = fatal.group(0) if fatal else f"exit {proc.returncode}"
         raise SimulationError(f"{deck_path}: {line}")
     return log
+
+
+def children_cpu():
+    """User and system CPU seconds of every finished child process, ngspice runs included."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
 
 
 def measures(log):

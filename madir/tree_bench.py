@@ -1,7 +1,6 @@
 """PRBS7 testbench of the CMOS 1:4 tree: sixteen lines and their clock divider at one corner."""
 
 import os
-import resource
 import sys
 from pathlib import Path
 
@@ -102,10 +101,9 @@ def run(header, netlist, workdir, stop=STOP, power_window=POWER_WINDOW):
     bits = int(stop / PERIOD) + 1
     sent = [prbs7(bits, phase=8 * i) for i in range(LINES)]
 
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    before = spice.children_cpu()
     spice.run(deck(header, netlist, sent, vdd, stop), workdir, name="tree")
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+    cpu = spice.children_cpu() - before
 
     wave = spice.read_raw(workdir / "tree.raw")
     wanted = ["time", "v(ck1_source)", "v(ck250)", "i(vtree)", "i(vclock)", "i(vck1)"]
