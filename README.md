@@ -40,7 +40,7 @@ bench that `make lane CORNER=typical` runs through `signoff sim`.
 | mux select to latch hold edge skew | 1.0 ps | schematic lane | lane bench, CI run, typical |
 | bias within 1 % of its final value after the supply ramp | 28 ns (slow 34, fast 21) | schematic lane | lane bench, CI run |
 | main cursor h0 at the sampler input | 70.5 mV (slow 57.0, fast 81.5) | schematic block runs | lane bench, CI run |
-| CPU time of the lane bench at typical | 655 s of ngspice: 204 s block runs, 389 s lane transient, the rest the tree | | lane bench, CI run |
+| CPU time of the lane bench at typical | 639 s of ngspice, 358 s of it the lane transient | | lane bench, CI run |
 | lane at slow: errors, eye | 26 errors in 254 bits, 33.8 mV, 0.68 UI | schematic lane | lane bench, CI run |
 | lane at fast: errors, eye, energy | 0 errors in 254 bits, 131.9 mV, 0.86 UI, 10.4 pJ/b | schematic lane | lane bench, CI run |
 | TIA transimpedance, bandwidth | 2.33 kΩ, 2.67 GHz (slow 2.15, fast 3.29 GHz) | schematic | `benches/frontend.sp` |
@@ -57,8 +57,8 @@ bench that `make lane CORNER=typical` runs through `signoff sim`.
 The PRBS row compares 2 x 127 bits after a settling preamble. That is a functional check of the
 lane and says nothing about its error rate.
 
-One CI run (`.ci/run` on a clean clone with an empty HOME, 8 cores) took 752 s of wall time and
-57.8 CPU minutes. Its last line was `SIGNOFF OPEN`, with 9 of 30 specification rows met: both typical
+One CI run (`.ci/run` on a clean clone with an empty HOME, 8 cores) took 762 s of wall time and
+58.4 CPU minutes. Its last line was `SIGNOFF OPEN`, with 9 of 30 specification rows met: both typical
 PRBS rows, `prbs_bits` at every corner, `eye_width` and `residual_isi` on the schematic, the tree rows
 and the divider rows.
 
