@@ -142,6 +142,13 @@ Lane
   the 20 ps maximum step could not follow the follower's edges ("timestep too small"; gear
   integration failed the same way). Fix: a 10 ps maximum step during the power-up, 67 CPU s for the
   first 42 ns of the lane at typical.
+- **The injection runs lost their isolated one when the data delay changed.** The one was placed
+  for a fixed clock insertion delay, and at 111 ps the sampling instant fell on its edge, so no
+  decision reached mux21. Fix: a short run of the clock path with its sampler and mux21 loads
+  measures the sampling instants first, and the one is centred on one of them at every corner.
+- **The power-up stopped in the ck1 cml2cmos follower at the fast corner.** With a 10 ps step the
+  HBT temperature limiter met NaN when the follower cut off under the free-running divider. Fix:
+  self-heating off in the cml2cmos followers (selft = 0), which warm by under 1 K at 39 µA.
 - **A coarse time step during the data changed the decisions.** A 20 ps maximum step during the
   power-up saves most of the run's cost, and a PWL source whose corners fall every 5 ps held the
   step near 5 ps afterwards. That matched a 2 ps run within 0.1 mV on the linear front end, but the
