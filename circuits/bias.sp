@@ -19,8 +19,10 @@ xrda tail sa vss rppd w=0.5u l=2u  ; 1 kOhm, keeps the tail out of triode at ful
 xrdb tail sb vss rppd w=0.5u l=2u
 xmpa da iref sa vdd sg13_lv_pmos w=16u l=0.5u ad=5.44p as=5.44p pd=32.7u ps=32.7u  ; low Vsg, the tail keeps 0.2 V at slow
 xmpo vgn vset sb vdd sg13_lv_pmos w=16u l=0.5u ad=5.44p as=5.44p pd=32.7u ps=32.7u
-xmla da da vss vss sg13_lv_nmos w=3u l=2u ad=1.02p as=1.02p pd=6.68u ps=6.68u
-xmlo vgn da vss vss sg13_lv_nmos w=3u l=2u ad=1.02p as=1.02p pd=6.68u ps=6.68u
+* Wide, short loads sit near 0.5 V, so the pair keeps its drain headroom when hot; with
+* w=3u l=2u they rose to 0.7 V and the iref pin fell to 0.13 V at 85 C.
+xmla da da vss vss sg13_lv_nmos w=12u l=1u ad=4.08p as=4.08p pd=24.68u ps=24.68u
+xmlo vgn da vss vss sg13_lv_nmos w=12u l=1u ad=4.08p as=4.08p pd=24.68u ps=24.68u
 xcgn vgn vss cap_cmim w=40u l=40u  ; dominant pole of the iref loop, with the DAC gates
 
 * START-UP

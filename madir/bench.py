@@ -1,7 +1,8 @@
-"""Model and lane benches: characterise the blocks at the corner, solve the codes, run the lane.
+"""Model and lane benches: characterise the blocks at the corner, train the logic on the model, run the lane.
 
-python3 -m madir.bench model   block runs, codes and model figures
-python3 -m madir.bench lane    the same, then the transistor lane with PRBS7 and the comparison
+python3 -m madir.bench model                 block runs, model figures and training
+python3 -m madir.bench model --case PATH     the same, and the corner's parameter set written to PATH
+python3 -m madir.bench lane                  the same, then the transistor lane with the trained codes
 """
 
 import os
@@ -9,33 +10,100 @@ import sys
 import time
 from pathlib import Path
 
-from madir import characterise, lane, lanerun, measure, model, spice
+from madir import characterise, lane, lanerun, measure, model, monitor_runs, noise, spice, training
+
+# Sampling jitter is not simulated. Every model figure states this assumed rms value.
+JITTER_SIGMA = 1e-12
+TRAINING_SEED = 1
+
+
+def monitor_model(terms, scan):
+    """The model's monitor terms from the monitor's block run and the clock run's scan delays."""
+    return {
+        "offset": terms["offset_mid"],
+        "gain": 1.0,  # every term is referred to the monitor's input
+        "h1_step": terms["h1_step"],
+        "off_step": terms["threshold_step"],
+        "off_mid": monitor_runs.MID_CODE,
+        "dly_step": scan["step"],
+        "dly_mid": scan["mid"],
+    }
+
+
+def model_figures(params, codes, front):
+    eye = model.statistical_eye(params, codes)
+    low = model.ber_30uapp(params)
+    lane.log(f"model: {low['assumption']}")
+    return {
+        "noise_sigma_mv": 1e3 * front["sigma"],
+        "input_noise_na": 1e9 * front["input_current"],
+        "jitter_sigma_ps": 1e12 * JITTER_SIGMA,
+        "model_eye_height_mv": 1e3 * model.model_eye(params, codes),
+        "stat_eye_height_mv": 1e3 * eye.eye_height,
+        "stat_eye_width_ui": eye.eye_width / params.ui,
+        "ber_estimate": eye.ber_estimate,
+        "ber_30uapp": low["ber"],
+        "eye_30uapp_mv": 1e3 * low["eye_height"],
+    }
 
 
 def main(argv):
-    if len(argv) != 1 or argv[0] not in ("model", "lane"):
+    case = None
+    if len(argv) == 3 and argv[0] == "model" and argv[1] == "--case":
+        case = Path(argv[2])
+    elif len(argv) != 1 or argv[0] not in ("model", "lane"):
         print(__doc__)
         return 2
+    mode = argv[0]
     started = time.process_time()
     corner = os.environ.get("SIGNOFF_CORNER", "typical")
-    workdir = Path(os.environ.get("SIGNOFF_DIR") or spice.ROOT / "build" / "bench" / f"{argv[0]}.{corner}")
+    workdir = Path(os.environ.get("SIGNOFF_DIR") or spice.ROOT / "build" / "bench" / f"{mode}.{corner}")
     header = spice.header_from_env()
     netlist = spice.netlist_from_env(lane.CELLS)
     try:
         before = spice.children_cpu()
         found = characterise.run_all(header, netlist, workdir)
+        terms = monitor_runs.monitor_terms(header, netlist, workdir, found["units"])
+        front = noise.run(header, netlist, workdir / "noise", found["units"], found["codes"])
         lane.log(f"block runs: {spice.children_cpu() - before:.0f} CPU s")
+        params = model.from_characterisation(found, front["sigma"], JITTER_SIGMA,
+                                             monitor_model(terms, found["scan"]), corner=corner)
+        if case is not None:
+            model.write_case(params, case)
         for key, value in found["figures"].items():
             print(f"{key} = {value:.6g}")
-        if argv[0] == "lane":
-            figures = lanerun.run(header, netlist, workdir, found)
+        for key, value in {"monitor_gain": terms["gain"], "monitor_step_mv": 1e3 * terms["threshold_step"],
+                           "monitor_h1_step_mv": 1e3 * terms["h1_step"],
+                           "monitor_offset_mv": 1e3 * terms["offset_mid"]}.items():
+            print(f"{key} = {value:.6g}")
+
+        # TRAINING
+        before = spice.children_cpu() + time.process_time()
+        trained = training.train(params, seed=TRAINING_SEED, workdir=workdir / "training", require_ready=False)
+        lane.log(f"training: {trained['state']} after {trained['word_clocks']} word clocks, "
+                 f"{spice.children_cpu() + time.process_time() - before:.0f} CPU s")
+        if not trained["ready"]:
+            lane.log(f"training: not settled; settle_word_clocks is the run's bound, "
+                     f"{trained['settle_word_clocks']} word clocks")
+        print(f"settle_word_clocks = {trained['settle_word_clocks']}")
+        codes = trained["codes"]
+        for key, value in codes.items():
+            print(f"trained_{key} = {value}")
+        for key, value in model_figures(params, codes, front).items():
+            print(f"{key} = {value:.6g}")
+
+        if mode == "lane":
+            if not trained["ready"]:
+                raise lane.BenchError(f"the logic did not reach READY on the model ({trained['state']}), "
+                                      f"so the lane has no codes")
+            figures = lanerun.run(header, netlist, workdir, found, codes, params)
             for key, value in figures.items():
                 print(f"{key} = {value:.6g}")
-    except (spice.SimulationError, measure.MeasurementError, model.ModelError, lane.BenchError) as error:
+    except (spice.SimulationError, measure.MeasurementError, model.ModelError, lane.BenchError,
+            training.TrainingError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    lane.log(f"codes {found['codes']}; CPU {time.process_time() - started:.1f} s in Python, "
-             f"{spice.children_cpu():.0f} s in ngspice")
+    lane.log(f"CPU {time.process_time() - started:.1f} s in Python, {spice.children_cpu():.0f} s in children")
     return 0
 
 

@@ -163,7 +163,10 @@ def decision_path(data_p, data_n):
 
 
 def sampling_instants(header, netlist, workdir):
-    """Sampling instants of the data path's clock, with the samplers and mux21 as its loads."""
+    """Sampling instants of the data path's clock, with the samplers and mux21 as its loads, and the
+    monitor clock's delay at a few mon_dly codes, with the monitor slicer and mon_capture as its loads."""
+    vdd = spice.corner_values(header)["vdd"]
+    first_step = lane.CLOCK_START + INJECTION_LEAD + 1e-9
     body = "\n".join([
         "xbias iref vbn vgn vcas vcc vdd 0 bias",
         lane.supplies(),
@@ -171,16 +174,84 @@ def sampling_instants(header, netlist, workdir):
         f"vdcm dd 0 {lane.ramped('{vcc-0.5}')}",
         "rh1e ih1e 0 1meg",
         "rh1o ih1o 0 1meg",
+        "xsd ckr_p ckr_n cks_p cks_n " + " ".join(f"mon_dly_{bit}" for bit in range(6)) + " vbn vcc 0 scan_delay",
+        "xmon dd dd cks_p cks_n lato_p lato_n mq_p mq_n moff_p moff_n ih1m vbn vcc 0 monitor_slicer",
+        "xdac_mon " + " ".join(f"mon_off_{bit}" for bit in range(6)) + " moff_n moff_p vgn vcas vdd 0 offset_dac",
+        lane.bit_sources("mon_off", 32, 6),
+        "rh1m ih1m 0 1meg",
+        "xcap mq_p mq_n cks_p cks_n ck1h_p ck1h_n mc_p mc_n vbn vcc 0 mon_capture",
+        f"vck1h_p ck1h_p 0 {lane.ramped('{vcc-0.3}')}",
+        f"vck1h_n ck1h_n 0 {lane.ramped('{vcc}')}",
+        scan_levels(SCAN_CODES, vdd, first_step),
     ])
-    stop = lane.CLOCK_START + INJECTION_LEAD + 1e-9
+    stop = first_step + (len(SCAN_CODES) - 1) * SCAN_HOLD + 1e-12
     text = lane.deck("sampling instants", header, netlist, body)
-    waves = lane.run_transient("clock", text, workdir / "clock", ["v(ckd_p)", "v(ckd_n)"], stop,
-                               lane.CLOCK_START)
+    waves = lane.run_transient("clock", text, workdir / "clock",
+                               ["v(ckd_p)", "v(ckd_n)", "v(cks_p)", "v(cks_n)"], stop, lane.CLOCK_START)
     instants = measure.crossings(waves["time"], lane.differential(waves, ("ckd_p", "ckd_n"))) + lane.APERTURE
-    periods = np.diff(instants[instants > lane.CLOCK_START + 2e-9])
+    early = instants[(instants > lane.CLOCK_START + 2e-9) & (instants < first_step)]
+    periods = np.diff(early)
     if periods.size < 4 or np.any(np.abs(periods - UI) > 5e-12):
         raise BenchError("the data clock is not running at 8 GHz after its start")
-    return instants
+    delays = monitor_phase(waves, first_step)
+    return instants[instants < first_step], delays
+
+
+# MONITOR PHASE
+
+SCAN_CODES = (32, 0, 63)
+SCAN_HOLD = 3e-9
+SCAN_READ = 1.5e-9
+
+
+def scan_levels(codes, vdd, first_step):
+    """PWL of each mon_dly pin: codes[0] from the power-up, then the others every SCAN_HOLD."""
+    lines = []
+    for bit in range(6):
+        levels = [vdd if (code >> bit) & 1 else 0.0 for code in codes]
+        points = [(0.0, 0.0), (lane.SUPPLY_RAMP, levels[0])]
+        for k, level in enumerate(levels[1:]):
+            edge = first_step + k * SCAN_HOLD
+            points += [(edge, levels[k]), (edge + STEP_EDGE, level)]
+        text = " ".join(f"{t:.5e} {v:.6g}" for t, v in points)
+        lines.append(f"vmon_dly_{bit} mon_dly_{bit} 0 pwl({text})")
+    return "\n".join(lines)
+
+
+def monitor_phase(waves, first_step, codes=SCAN_CODES):
+    """Lead of the monitor's clock (cks) on the data clock (ckd) per held mon_dly code, s.
+
+    Both clocks reach alike latch stages through alike followers, so the crossing times compare
+    directly. Returns a dict of code to delay, positive when the monitor samples later.
+    """
+    t = waves["time"]
+    data = measure.crossings(t, lane.differential(waves, ("ckd_p", "ckd_n")), direction=1)
+    scan = measure.crossings(t, lane.differential(waves, ("cks_p", "cks_n")), direction=1)
+    found = {}
+    for k, code in enumerate(codes):
+        end = first_step + k * SCAN_HOLD
+        start = end - SCAN_READ
+        edges = scan[(scan > start) & (scan < end)]
+        if edges.size < 4:
+            raise BenchError(f"monitor clock: {edges.size} edges at mon_dly {code}, the scan delay is not running")
+        ahead = np.array([data[data <= edge][-1] if np.any(data <= edge) else np.nan for edge in edges])
+        delay = edges - ahead
+        if np.any(np.isnan(delay)):
+            raise BenchError("monitor clock: no data clock edge before the monitor's")
+        # a lag of more than half a period is a lead of the other edge
+        delay = np.where(delay > PERIOD / 2, delay - PERIOD, delay)
+        found[code] = float(np.mean(delay))
+    return found
+
+
+def monitor_delay_terms(delays):
+    """mon_dly step (s per code) and the code that meets the data phase, from the held codes."""
+    codes = np.array(sorted(delays), dtype=float)
+    values = np.array([delays[int(code)] for code in codes])
+    step, intercept = np.polyfit(codes, values, 1)
+    if not step > 0:
+        raise BenchError(f"monitor clock: the scan delay falls with its code ({1e12 * step:.3g} ps per code)")
+    return float(step), float(-intercept / step)
 
 
 def injection_response(header, netlist, workdir, units, ioff_code, path, instants):
@@ -282,9 +353,11 @@ def best_phase(offsets, response, responses_for):
     for tau in np.arange(peak - 25e-12, peak + 10.5e-12, 1e-12):
         if tau < 0:
             continue
-        responses = responses_for(cursors_at(offsets, response, tau, PULSE_CURSORS))
+        precursor = float(cursors_at(offsets, response, tau - UI, 1)[0]) if tau >= UI else 0.0
+        responses = responses_for(cursors_at(offsets, response, tau, PULSE_CURSORS), precursor)
         codes = model.solve_codes(responses)
-        eye = model.peak_distortion_eye(model.equalised(responses, codes["hp"], codes["lp"], codes["h1"]))
+        eye = model.peak_distortion_eye(model.equalised(responses, codes["hp"], codes["lp"], codes["h1"]),
+                                        responses.precursor)
         if best is None or eye > best[0]:
             best = (eye, tau, responses, codes)
     return best
@@ -300,7 +373,8 @@ def run_all(header, netlist, workdir):
     if ioff_code <= 0 or ioff_code >= 127:
         raise BenchError(f"ioff ended at a rail (code {ioff_code})")
     offsets, response = pulse_response(header, netlist, workdir, units, ioff_code)
-    instants = sampling_instants(header, netlist, workdir)
+    instants, scan_delays = sampling_instants(header, netlist, workdir)
+    dly_step, dly_mid = monitor_delay_terms(scan_delays)
     hp = injection_response(header, netlist, workdir, units, ioff_code, "hp", instants)
     lp = injection_response(header, netlist, workdir, units, ioff_code, "lp", instants)
     step, gain = h1_step(header, netlist, workdir, units)
@@ -308,18 +382,20 @@ def run_all(header, netlist, workdir):
     q_hp = cursors_at(hp["offsets"], hp["response"], 0.0, count)
     q_lp = cursors_at(lp["offsets"], lp["response"], 0.0, count)
 
-    def responses_for(pulse):
-        return model.Responses(pulse=pulse, hp=q_hp, lp=q_lp, h1_step=step)
+    def responses_for(pulse, precursor):
+        return model.Responses(pulse=pulse, hp=q_hp, lp=q_lp, h1_step=step, precursor=precursor)
 
     eye, tau, responses, codes = best_phase(offsets, response, responses_for)
     codes["ioff"] = ioff_code
-    np.savez(workdir / "pulse.npz", offsets=offsets, response=response, tau=tau, cursors=responses.pulse)
+    np.savez(workdir / "pulse.npz", offsets=offsets, response=response, tau=tau, cursors=responses.pulse,
+             precursor=responses.precursor)
     figures = {
         "h1_code": codes["h1"],
         "hp_code": codes["hp"],
         "lp_code": codes["lp"],
         "ioff_code": ioff_code,
         "h0_mv": 1e3 * responses.pulse[0],
+        "precursor_mv": 1e3 * responses.precursor,
         "h1_step_mv": 1e3 * step,
         "summer_gain": gain,
         "z_dc_kohm": 1e-3 * z_dc,
@@ -328,6 +404,9 @@ def run_all(header, netlist, workdir):
         "model_eye_height_mv": 1e3 * eye,
         "mux_skew_ps": abs(1e12 * hp["skew"]),
         "decision_to_mux_ps": 1e12 * hp["mux_delay"],
+        "mon_dly_step_ps": 1e12 * dly_step,
+        "mon_dly_mid": dly_mid,
     }
-    return {"codes": codes, "responses": responses, "tau": tau, "figures": figures,
+    return {"codes": codes, "responses": responses, "tau": tau, "figures": figures, "dc": (codes_dc, dc, current),
+            "scan": {"step": dly_step, "mid": dly_mid, "delays": scan_delays},
             "pulse": (offsets, response), "hp": hp, "lp": lp, "units": units}

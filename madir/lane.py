@@ -8,7 +8,8 @@ import numpy as np
 from madir import spice
 
 CELLS = ["input_esd", "summing_node", "postamp", "iir_dfe", "sampler", "mux21", "idac6", "bias",
-         "clock_rx", "data_delay", "divider", "retimer", "demux12", "cml2cmos", "tree", "tree_clock"]
+         "clock_rx", "data_delay", "divider", "retimer", "demux12", "cml2cmos", "tree", "tree_clock",
+         "monitor_slicer", "offset_dac", "scan_delay", "mon_capture"]
 LEVELS = ["demux", "lane"]
 
 BIT_RATE = 16e9
@@ -39,6 +40,8 @@ GUARD_FREQUENCY = 100e9
 
 # CODES
 CODE_BITS = {"h1": 6, "hp": 6, "lp": 6, "ioff": 7}
+MONITOR_BITS = {"mon_off": 6, "mon_dly": 6}
+LANE_CODES = {**CODE_BITS, **MONITOR_BITS}
 CHARACTERISE_CODE = 32
 
 # PROBES

@@ -6,10 +6,15 @@ from madir import lane, measure, model, netlist as netlist_tools, spice, tree_be
 from madir.lane import BenchError, UI
 from madir.prbs import prbs7
 
-CODE_ORDER = ("h1", "hp", "lp", "ioff")
+CODE_ORDER = ("h1", "hp", "lp", "ioff", "mon_off", "mon_dly")
 EYE_OFFSETS = np.arange(-31e-12, 31.5e-12, 1e-12)
 ENERGY_WINDOW = 16e-9
 BIAS_NETS = ("vbn", "vgn", "vcas")
+# Block groups of lane_core, each behind its own zero-volt supply sense.
+SUPPLY_GROUPS = {
+    "front": "vcc", "decide": "vcc", "clock": "vcc", "demux": "vcc", "level": "vcc", "bias": "vcc", "monitor": "vcc",
+    "dac": "vdd", "divider": "vdd", "cmos": "vdd",
+}
 BIAS_BAND = 0.01
 # Two whole ck125 periods of the tree bench give its power; its own bench compares the bits.
 TREE_STOP = 36e-9
@@ -34,11 +39,12 @@ xinv ck_n ck vdd vss sg13g2_inv_1
 def lane_instance():
     pins = ["vcc", "vdd", "0", "pd", "ck8_p", "ck8_n", "iref", "rst_div"]
     for name in CODE_ORDER:
-        pins += [f"{name}_{bit}" for bit in range(lane.CODE_BITS[name])]
-    pins += [f"d1g_{i}" for i in range(16)] + ["ck1c"]
+        pins += [f"{name}_{bit}" for bit in range(lane.LANE_CODES[name])]
+    pins += [f"d1g_{i}" for i in range(16)] + ["ck1c", "mon"]
     lines = ["xlane " + " ".join(pins) + " lane_core"]
     lines += [f"xload_{i} d1g_{i} vdd 0 tree_input" for i in range(16)]
     lines.append("xload_ck1 ck1c vdd 0 tree_clock_input")
+    lines.append("xload_mon mon vdd 0 tree_input")
     return "\n".join(lines)
 
 
@@ -65,7 +71,7 @@ def bench_body(codes, sent, start, clock_delay):
         lane_instance(),
     ]
     for name in CODE_ORDER:
-        body.append(lane.bit_sources(name, codes[name], lane.CODE_BITS[name]))
+        body.append(lane.bit_sources(name, codes[name], lane.LANE_CODES[name]))
     return "\n".join(body) + "\n"
 
 
@@ -74,8 +80,10 @@ def build_deck(header, netlist, codes, sent, start, clock_delay):
     return lane.deck("MADIR lane", header, netlist, body, levels=lane.LEVELS)
 
 
-def run(header, netlist, workdir, found):
-    codes = found["codes"]
+def run(header, netlist, workdir, found, codes, params):
+    missing = [name for name in CODE_ORDER if name not in codes]
+    if missing:
+        raise BenchError(f"the lane has no code for {', '.join(missing)}")
     bits_total = lane.PREAMBLE_BITS + lane.COMPARED_BITS + lane.TAIL_BITS
     sent = prbs7(bits_total)
     clock_delay = found["hp"]["clock_delay"]
@@ -92,6 +100,7 @@ def run(header, netlist, workdir, found):
     probes += [f"d1g_{i}" for i in range(16)] + ["ck1c"]
     probes += [f"xlane.{node}" for node in BIAS_NETS]
     saves = [f"v({node})" for node in sorted(set(probes) | set(lv_saves))] + ["i(vvcc)", "i(vvdd)"]
+    saves += [f"i(v.xlane.vsense_{group})" for group in SUPPLY_GROUPS]
     before = spice.children_cpu()
     waves = lane.run_transient("lane", text, workdir / "lane", saves, stop, lane.CLOCK_START, fine="guard",
                                save_from=0.0)
@@ -178,6 +187,13 @@ def run(header, netlist, workdir, found):
         raise BenchError(f"the tree bench at this corner had {tree['bit_errors']} errors")
     powers["tree"] = 1e-3 * tree["vdd_power_mw"]
     energy = measure.energy_per_bit(powers, lane.BIT_RATE)
+    levels = {"vcc": vcc, "vdd": vdd}
+    groups = measure.supply_power(
+        t, {group: (levels[supply], waves[f"i(v.xlane.vsense_{group})"]) for group, supply in SUPPLY_GROUPS.items()},
+        t0, t1)
+    unassigned = powers["vcc"] + powers["vdd"] - sum(groups.values())
+    if abs(unassigned) > 0.01 * (powers["vcc"] + powers["vdd"]):
+        raise BenchError(f"the block groups miss {1e3 * unassigned:.2f} mW of the lane's supplies")
 
     # DEVICES AND CLOCKS
     node_waves = {name[2:-1]: value for name, value in waves.items() if name.startswith("v(")}
@@ -196,6 +212,7 @@ def run(header, netlist, workdir, found):
         "power_vcc_mw": 1e3 * powers["vcc"],
         "power_vdd_mw": 1e3 * powers["vdd"],
         "power_tree_mw": 1e3 * powers["tree"],
+        **{f"power_{group}_{SUPPLY_GROUPS[group]}_mw": 1e3 * value for group, value in groups.items()},
         "lv_vmax_v": lv_max,
         "eye_centre_mv": abs(1e3 * centre),
         "mux_skew_ps": abs(1e12 * skew),

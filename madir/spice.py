@@ -102,7 +102,7 @@ osdi '{osdi}/mosvar.osdi'
 """
 
 
-def run(deck, workdir, name="run", timeout=3600):
+def run(deck, workdir, name="run"):
     """Run one batch deck in its own folder. Returns the log text; raises on any error."""
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
@@ -111,7 +111,7 @@ def run(deck, workdir, name="run", timeout=3600):
     deck_path.write_text(deck)
     env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(PDK_ROOT), OMP_NUM_THREADS="1")
     proc = subprocess.run(["ngspice", "-b", deck_path.name], cwd=workdir, env=env,
-                          capture_output=True, text=True, timeout=timeout)
+                          capture_output=True, text=True)
     log = proc.stdout + proc.stderr
     (workdir / f"{name}.log").write_text(log)
     fatal = re.search(r"^(Error|ERROR|.*fatal error|.*Timestep too small|.*singular matrix|"

@@ -1,0 +1,19 @@
+// Reset release synchronised to one clock, asserted at once.
+module reset_sync (
+  input  logic clock,
+  input  logic reset_in_n,
+  output logic reset_n
+);
+
+  logic first;
+
+  always_ff @(posedge clock or negedge reset_in_n)
+    if (!reset_in_n) begin
+      first   <= 1'b0;
+      reset_n <= 1'b0;
+    end else begin
+      first   <= 1'b1;
+      reset_n <= first;
+    end
+
+endmodule
