@@ -1,5 +1,5 @@
-sampler pair and mux21, PRBS with h1 ISI and +-10 mV sensitivity bits
-.param h1ch=30m ih1start=120u dphase=-22p rsource=300
+sampler pair and mux21, PRBS with h1 ISI and small bits after large opposite ones
+.param h1ch=30m ih1start=120u dphase=-15p rsource=200 small=10m
 
 * SUPPLIES
 vcc vcc 0 {vcc}
@@ -8,20 +8,37 @@ vodd vcc vcc_odd 0
 vmux vcc vcc_mux 0
 
 * BIAS UNIT
-ibn vcc vbn 100u
-vdiode vbn cbias 0
-xqbias cbias vbn ebias 0 npn13G2 Nx=1
+* The follower carries the tails' base current. Without it the base current took a fifth
+* of the unit's 100 uA at slow, and every tail ran short by as much.
+ibn vcc cbias 100u
+vdiode cbias cdiode 0
+xqbias cdiode vbn ebias 0 npn13G2 Nx=1
 xrbias ebias 0 0 rppd w=1u l=5.5u
+xqhelp vcc cbias vbn 0 npn13G2 Nx=1
+xrhelp vbn 0 0 rppd w=1u l=30u
 
-* CLOCK 8 GHz, 50 ohm
-vckp cksrc_p 0 pulse({vcc-0.3} {vcc} 0 17p 17p 45.5p 125p)
-vckn cksrc_n 0 pulse({vcc} {vcc-0.3} 0 17p 17p 45.5p 125p)
-rckp cksrc_p ck_p 50
-rckn cksrc_n ck_n 50
+* CLOCK 8 GHz
+* data_delay's output stage as seen from ckd: 0.55 V a side behind its 250 ohm loads, with the
+* clock spine and the divider's input follower as the rest of the load.
+vckp cksrc_p 0 pulse({vcc-0.55} {vcc} 2.5p 12p 12p 50.5p 125p)
+vckn cksrc_n 0 pulse({vcc} {vcc-0.55} 2.5p 12p 12p 50.5p 125p)
+rckp cksrc_p ck_p 250
+rckn cksrc_n ck_n 250
+cspine_p ck_p 0 20f
+cspine_n ck_n 0 20f
+xqdivp vcc ck_p fdiv_p 0 npn13G2 Nx=1
+xrdivp fdiv_p sdiv_p 0 rppd w=1u l=2.66u
+xqsdivp sdiv_p vbn edivp 0 npn13G2 Nx=1 m=2
+xredivp edivp 0 0 rppd w=1u l=5.5u m=2
+xqdivn vcc ck_n fdiv_n 0 npn13G2 Nx=1
+xrdivn fdiv_n sdiv_n 0 rppd w=1u l=2.66u
+xqsdivn sdiv_n vbn edivn 0 npn13G2 Nx=1 m=2
+xredivn edivn 0 0 rppd w=1u l=5.5u m=2
 
-* DATA: y plus channel h1 times d[n-1], common mode vcc-0.5
+* DATA: y plus channel h1 times d[n-1], common mode vcc-0.5, behind the post-amplifier's
+* output impedance (165 to 195 ohm)
 * y holds 34 bits (4 preamble and 30 of PRBS7) at 20 to 60 mV with 4 mV of h2, then
-* +-10 mV bit pairs after +-120 mV pairs, so each sampler decides 10 mV against its
+* +-small bit pairs after +-120 mV pairs, so each sampler decides a small bit against its
 * own large opposite decision in both directions. Bit k is centred on clock edge k.
 vy ydata 0 pwl(
 + 0.00p 0.04 31.25p 0.04 48.25p -0.04 93.75p -0.04
@@ -42,11 +59,11 @@ vy ydata 0 pwl(
 + 1860.75p 0.016 1906.25p 0.016 1923.25p 0.064 1968.75p 0.064
 + 1985.75p -0.056 2031.25p -0.056 2048.25p -0.046 2093.75p -0.046
 + 2110.75p 0.12 2156.25p 0.12 2173.25p 0.12 2218.75p 0.12
-+ 2235.75p -0.01 2281.25p -0.01 2298.25p -0.01 2343.75p -0.01
++ 2235.75p {-small} 2281.25p {-small} 2298.25p {-small} 2343.75p {-small}
 + 2360.75p -0.12 2406.25p -0.12 2423.25p -0.12 2468.75p -0.12
-+ 2485.75p 0.01 2531.25p 0.01 2548.25p 0.01 2593.75p 0.01
++ 2485.75p {small} 2531.25p {small} 2548.25p {small} 2593.75p {small}
 + 2610.75p 0.12 2656.25p 0.12 2673.25p 0.12 2718.75p 0.12
-+ 2735.75p -0.01 2781.25p -0.01 2798.25p -0.01 2843.75p -0.01
++ 2735.75p {-small} 2781.25p {-small} 2798.25p {-small} 2843.75p {-small}
 + ) td={dphase}
 vprev dprev 0 pwl(
 + 0.00p 0 31.25p 0 48.25p 1 93.75p 1
@@ -108,9 +125,11 @@ vfbn pfb_n 0 {vcc-0.2}
 vpck_p pck_p 0 {vcc}
 vpck_n pck_n 0 {vcc-0.3}
 ihprobe pih1 0 {ih1start}
-ibnprobe vcc vbnprobe 100u
-xqprobe vbnprobe vbnprobe eprobe 0 npn13G2 Nx=1
+ibnprobe vcc cprobe 100u
+xqprobe cprobe vbnprobe eprobe 0 npn13G2 Nx=1
 xrprobe eprobe 0 0 rppd w=1u l=5.5u
+xqprobeh vcc cprobe vbnprobe 0 npn13G2 Nx=1
+xrprobeh vbnprobe 0 0 rppd w=1u l=30u
 xprobe pin_p pin_n pck_p pck_n pfb_p pfb_n plat_p plat_n pq_p pq_n pih1 vbnprobe vcc 0 sampler
 
 .control
@@ -137,8 +156,8 @@ set pass_min = 1
 set pass_max = -1
 set fewest = 1000
 set passing = 0
-set fewest_phase = -21e-12
-foreach phase -9e-12 -12e-12 -15e-12 -18e-12 -21e-12 -24e-12 -27e-12 -30e-12 -33e-12
+set fewest_phase = -15e-12
+foreach phase 0 -1.5e-12 -3e-12 -4.5e-12 -6e-12 -7.5e-12 -9e-12 -10.5e-12 -12e-12 -13.5e-12 -15e-12 -16.5e-12 -18e-12 -19.5e-12 -21e-12 -22.5e-12 -24e-12 -25.5e-12
   alterparam dphase = $phase
   reset
   alter iheven dc = $ih1_value
@@ -163,9 +182,11 @@ foreach phase -9e-12 -12e-12 -15e-12 -18e-12 -21e-12 -24e-12 -27e-12 -30e-12 -33
     let expect = 2 * bits[k] - 1
     if qv * expect < 0
       let errors = errors + 1
+      echo phase $phase q error at bit $&k
     end
     if mv * expect < 0
       let errors = errors + 1
+      echo phase $phase mux error at bit $&k
     end
     let k = k + 1
   end
@@ -194,7 +215,8 @@ if $pass_max < $pass_min
 else
   let phase_pass_early_ps = $pass_max * 1e12
   let phase_pass_late_ps = $pass_min * 1e12
-  print phase_pass_early_ps phase_pass_late_ps
+  let window_ps = (phase_pass_early_ps - phase_pass_late_ps) + 1.5
+  print phase_pass_early_ps phase_pass_late_ps window_ps
 end
 set centre = $&centre
 alterparam dphase = $centre
@@ -242,6 +264,18 @@ end
 let bits_checked = nbits - 2
 print bits_checked qerr muxerr
 
+* MASTER LATCH ON A SMALL BIT
+* Bit 36 is a zero of -small after two +120 mV bits, decided by the even master at the
+* rising ckl crossing. Its output is printed with the sign of the right decision, at the
+* hold edge and 40 ps later, by when the odd summer's tap must have settled.
+meas tran t_hold36 when ckle=0 rise=1 from=2250p
+let t_later36 = t_hold36 + 40e-12
+meas tran lat_hold36 find late at=t_hold36
+meas tran lat_later36 find late at=t_later36
+let lat_hold_mv = -lat_hold36 * 1e3
+let lat_40ps_mv = -lat_later36 * 1e3
+print lat_hold_mv lat_40ps_mv
+
 * CLOCK TO MUX OUTPUT, after each change of the bit sequence
 let delays = 0
 let count = 0
@@ -280,16 +314,32 @@ let ck_to_ckl_ps = (t_latch - t_pin) * 1e12
 print skew_ps ck_to_ckl_ps
 
 * SWINGS after start-up
+meas tran ck_max max cke from=0.5n
+meas tran ck_min min cke from=0.5n
 meas tran lat_max max late from=0.5n
 meas tran lat_min min late from=0.5n
 meas tran q_max max qe from=0.5n
 meas tran q_min min qe from=0.5n
 meas tran out_max max outd from=0.5n
 meas tran out_min min outd from=0.5n
+let ck_vppd = ck_max - ck_min
 let lat_vppd = lat_max - lat_min
 let q_vppd = q_max - q_min
 let out_vppd = out_max - out_min
-print lat_vppd q_vppd out_vppd
+print ck_vppd lat_vppd q_vppd out_vppd
+
+* TAIL HEADROOM: lowest collector of each vbn tail under a clock pair
+meas tran stail2_min min v(xeven.stail2) from=0.5n
+meas tran mtail_min min v(xeven.mtail) from=0.5n
+meas tran mux_tail_min min v(xmux.tail) from=0.5n
+let tail_min_v = stail2_min
+if mtail_min < tail_min_v
+  let tail_min_v = mtail_min
+end
+if mux_tail_min < tail_min_v
+  let tail_min_v = mux_tail_min
+end
+print stail2_min mtail_min mux_tail_min tail_min_v
 
 * POWER
 meas tran i_even avg i(veven) from=0.5n
@@ -304,5 +354,46 @@ let p_mux_mw = i_mux * vcc_value * 1e3
 meas tran i_diode avg i(vdiode) from=0.5n
 let i_ref_ua = i_diode * 1e6
 print i_even_ma i_mux_ma p_even_mw p_odd_mw p_mux_mw i_ref_ua
+
+* SENSITIVITY: the smallest +-small pairs decided right at the centre phase, with every
+* larger amplitude also right
+set smallest = 10
+set failed = 0
+foreach amplitude 8 4 2 1 0.5
+  alterparam small = {$amplitude * 1e-3}
+  reset
+  alter iheven dc = $ih1_value
+  alter ihodd dc = $ih1_value
+  tran 0.25p 2983p
+  let qe = v(qe_p) - v(qe_n)
+  let qo = v(qo_p) - v(qo_n)
+  let errors = 0
+  let k = 2
+  while k < nbits
+    let tq = 8.5e-12 + k * 62.5e-12 + 100e-12
+    if k - 2 * floor(k / 2) = 0
+      meas tran qv find qe at=$&tq
+    else
+      meas tran qv find qo at=$&tq
+    end
+    if qv * (2 * bits[k] - 1) < 0
+      let errors = errors + 1
+    end
+    let k = k + 1
+  end
+  echo small $amplitude mV errors $&errors
+  if errors > 0
+    set failed = 1
+  end
+  if $failed = 0
+    set smallest = $amplitude
+  end
+end
+if $pass_max < $pass_min
+  echo no sensitivity figure, no phase passes at 10 mV
+else
+  let sensitivity_mv = $smallest
+  print sensitivity_mv
+end
 .endc
 .end

@@ -1,11 +1,14 @@
 sampler summer gain, h1 step and h1 settling
-.param ih1a=60u ih1b=120u rsource=300
+.param ih1a=60u ih1b=120u rsource=200
 
 * SUPPLIES AND BIAS UNIT
+* The follower carries the tails' base current, so the unit keeps its whole 100 uA.
 vcc vcc 0 {vcc}
-ibn vcc vbn 100u
-xqbias vbn vbn ebias 0 npn13G2 Nx=1
+ibn vcc cbias 100u
+xqbias cbias vbn ebias 0 npn13G2 Nx=1
 xrbias ebias 0 0 rppd w=1u l=5.5u
+xqhelp vcc cbias vbn 0 npn13G2 Nx=1
+xrhelp vbn 0 0 rppd w=1u l=30u
 
 * STATIC SAMPLER: clock held high, fb held at a one
 vin din 0 0
@@ -17,19 +20,24 @@ bfn sfb_n 0 v={vcc-0.1}-v(dfb)/2
 vsck_p sck_p 0 {vcc}
 vsck_n sck_n 0 {vcc-0.3}
 ihs sih1 0 {ih1a}
-ibnstatic vcc vbnstatic 100u
-xqstatic vbnstatic vbnstatic estatic 0 npn13G2 Nx=1
+ibnstatic vcc cstatic 100u
+xqstatic cstatic vbnstatic estatic 0 npn13G2 Nx=1
 xrstatic estatic 0 0 rppd w=1u l=5.5u
+xqstatich vcc cstatic vbnstatic 0 npn13G2 Nx=1
+xrstatich vbnstatic 0 0 rppd w=1u l=30u
 xstatic sin_p sin_n sck_p sck_n sfb_p sfb_n slat_p slat_n sq_p sq_n sih1 vbnstatic vcc 0 sampler
 
 * PAIR FOR H1 SETTLING
 * The even sampler decides +-20 mV (the smallest eye at slow) with its own tap held
 * balanced, so its master latch regenerates from a small value after each edge.
 * The odd summer sees a flat input and only the tap.
-vckp cksrc_p 0 pulse({vcc-0.3} {vcc} 0 17p 17p 45.5p 125p)
-vckn cksrc_n 0 pulse({vcc} {vcc-0.3} 0 17p 17p 45.5p 125p)
-rckp cksrc_p ck_p 50
-rckn cksrc_n ck_n 50
+* data_delay's output stage drives ckd: 0.55 V a side behind 250 ohm, with the clock spine
+vckp cksrc_p 0 pulse({vcc-0.55} {vcc} 2.5p 12p 12p 50.5p 125p)
+vckn cksrc_n 0 pulse({vcc} {vcc-0.55} 2.5p 12p 12p 50.5p 125p)
+rckp cksrc_p ck_p 250
+rckn cksrc_n ck_n 250
+cspine_p ck_p 0 20f
+cspine_n ck_n 0 20f
 vde ddata 0 pulse(-0.02 0.02 42.5p 17p 17p 108p 250p)
 bep esrc_p 0 v={vcc-0.5}+v(ddata)/2
 ben esrc_n 0 v={vcc-0.5}-v(ddata)/2
@@ -110,5 +118,16 @@ let v_down = -0.8 * level
 meas tran t_902 when sumo=$&v_down fall=1 from=$&t_edge2
 let h1_settle_fall_ps = (t_902 - t_edge2) * 1e12
 print h1_settle_rise_ps h1_settle_fall_ps
+
+* TAP AT THE DECISION: the odd summer's tap term at the odd master's next hold edge,
+* as a fraction of the static level
+let cklo = v(xodd.ckl_p) - v(xodd.ckl_n)
+meas tran t_hold_rise when cklo=0 rise=1 from=$&t_edge
+meas tran t_hold_fall when cklo=0 rise=1 from=$&t_edge2
+meas tran tap_rise find sumo at=t_hold_rise
+meas tran tap_fall find sumo at=t_hold_fall
+let h1_hold_ratio_rise = tap_rise / level
+let h1_hold_ratio_fall = -tap_fall / level
+print h1_hold_ratio_rise h1_hold_ratio_fall
 .endc
 .end

@@ -23,10 +23,14 @@ xload_out amp mirror vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68
 xtail common vss vss rppd w=0.5u l=6.5u $ 3.5 kohm, about 80 uA
 
 * OUTPUT INVERTERS
+* Before an inverter turns, its fast gate edge couples charge through the gate to drain capacitance
+* and lifts its output past the rail, by up to 35 mV over vdd. The rhigh across the output inverter
+* holds mid and out some 20 mV inside the rails, so the coupled charge never takes a device past vdd.
 xinv1_n mid amp vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 xinv1_p mid amp vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xinv2_n out mid vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xinv2_p out mid vdd vdd sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xbleed mid out vss rhigh w=0.5u l=10u $ 30 kohm, 40 uA through the conducting devices
 
 * WIRES
 cw_out out vss 10f $ route to the tree flip-flop

@@ -1,7 +1,7 @@
 .subckt summing_node pd tia_out rep_out hp_p hp_n lp_p lp_n ilp ioff vbn vcc vss
 
 * TIA
-xq_in tia_out pd tia_emitter vss npn13G2 Nx=2  $ 0.57 mA, Nx=2 halves the share of the HBT's own re
+xq_in tia_out pd tia_emitter vss npn13G2 Nx=2  $ 0.6 mA, Nx=2 halves the share of the HBT's own re
 xr_emitter tia_emitter vss vss rppd w=8u l=0.4u  $ 22 ohm
 xr_collector vcc tia_out vss rsil w=0.5u l=60u  $ 860 ohm, +3100 ppm/K lifts the gain when hot
 xq_follow vcc tia_out tia_feedback vss npn13G2 Nx=1
@@ -9,7 +9,7 @@ xq_follow_tail tia_feedback vbn follow_emitter vss npn13G2 Nx=1 m=3  $ 0.3 mA
 xr_follow_tail follow_emitter vss vss rppd w=1u l=5.5u m=3
 xr_feedback tia_feedback pd vss rppd w=1u l=9.5u  $ R_F 2.5k, 2.35 kohm and 2.7 GHz closed
 xq_sink tia_out supply_sense sink_emitter vss npn13G2 Nx=1
-xr_sink sink_emitter vss vss rsil w=0.5u l=34u  $ 500 ohm
+xr_sink sink_emitter vss vss rsil w=0.5u l=38u  $ 550 ohm
 
 * REPLICA
 xq_rep_in rep_out rep_in rep_emitter vss npn13G2 Nx=2
@@ -20,19 +20,17 @@ xq_rep_follow_tail rep_feedback vbn rep_follow_emitter vss npn13G2 Nx=1 m=3
 xr_rep_follow_tail rep_follow_emitter vss vss rppd w=1u l=5.5u m=3
 xr_rep_feedback rep_feedback rep_in vss rppd w=1u l=9.5u
 xq_rep_sink rep_out supply_sense rep_sink_emitter vss npn13G2 Nx=1
-xr_rep_sink rep_sink_emitter vss vss rsil w=0.5u l=34u
+xr_rep_sink rep_sink_emitter vss vss rsil w=0.5u l=38u
 xc_dummy rep_in vss cap_cmim w=11.6u l=11.6u  $ 204 fF, 250 fF with its ESD
 xesd_rep rep_in vcc vss input_esd
 
 * SUPPLY SENSE
-* The sinks take what vcc gives above a fixed 1.47 V drop and a Vbe, so the collector drop of
-* xq_in, and with it the loop gain and bandwidth, no longer follow vcc. At the slow corner the
-* sinks nearly turn off and xq_in gets all the headroom. The drop rides on one vbn unit, so a
-* 1 % change of that current moves the bandwidth by about 1.5 %.
-xr_sense vcc supply_sense vss rppd w=1u l=55u  $ 14.3k
+* The sinks take what vcc leaves above a fixed 1.47 V drop and a Vbe, so the current of xq_in,
+* and with it the loop gain and bandwidth, no longer follows vcc. The drop is one vbn unit in
+* rppd, so a 1 % error in that unit current moves the bandwidth by about 1.5 %.
+xr_sense vcc supply_sense vss rppd w=1u l=57.8u  $ 15k
 xq_sense supply_sense vbn sense_emitter vss npn13G2 Nx=1  $ 0.1 mA
 xr_sense_tail sense_emitter vss vss rppd w=1u l=5.5u
-xc_sense vcc supply_sense cap_cmim w=10u l=10u  $ carries vcc steps to both sinks alike
 
 * HP COUPLER
 xc_hp_p hp_p pd cap_cmim w=1.4u l=1.4u  $ 3 fF, mid code near 320 uA

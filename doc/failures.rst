@@ -79,7 +79,19 @@ Demux and CMOS
 - **cml2cmos at 375 ps.** A flat divider halved the swing, so the NMOS pair only partly switched. Fix:
   a bridging cap_cmim across the top divider resistor and an 80 µA tail (200 ps).
 - **Demux at 60 mW against a 10 mW budget.** Five latches per demux12 at the tails of the first plan.
-  Fix so far: 0.6, 0.2 and 0.1 mA per latch at 4, 2 and 1 GHz (about 46 mW), still over budget.
+  First fix: 0.6, 0.2 and 0.1 mA per latch at 4, 2 and 1 GHz (about 46 mW), still over budget.
+- **Demux at 46 mW.** Tails were chosen by habit in 0.1 mA units, with a 0.1 mA floor per follower.
+  Fix: 50 µA latch units and 25 µA follower units, each stage sized for its load and half period at
+  slow (0.2, 0.1 and 0.05 mA latches at 4, 2 and 1 GHz), 19.4 mW at typical in ``benches/demux.sp``.
+- **2 GHz outputs at 324 mVppd at slow.** 27 µA clock followers opened the output latches about 20 ps
+  late. Fix: 54 µA (341 mVppd at the sampling edge).
+- **cml2cmos output 34 mV over vdd.** Before the output inverter switches, its gate edge couples
+  through the gate-drain capacitance and pushes the output past the rail. Slower edges shrank the kick
+  but never removed it. Fix: a 30 kΩ rhigh from the first inverter's output to the line, whose 40 µA
+  holds both nodes about 20 mV inside the rails (worst lv voltage 1.179 V at typical, 1.241 V at fast,
+  ``benches/demux.sp``).
+- **NaN in the demux bench's power-up at a 10 ps step.** With the divider free-running, the HBT
+  self-heating limiter met NaN, with the old cells and the new. Fix: the bench runs at a 2 ps step.
 - **ck1 fan-out.** One cml2cmos drives the tree clock and all 16 tree clock pins, about 100 fF, so the
   CMOS ck1 lands 150 to 210 ps after the data lines. The tree's window (data may change from −0.47 to
   +0.43 ns about ck1 rising) still holds. Open: a clock buffer.
@@ -111,8 +123,52 @@ Bias and DACs
   within 1 % of its final value 40 ns after the supply ramp at typical and fast, and 60 ns at slow.
   An ac run of the five lane DACs at their codes now reads 4.95 pF on vgn (416 pF for the stacks).
   In the lane vbn is the slowest net, 28 to 34 ns, set by the vbn servo's 2.4 pF pole capacitor.
+- **The iref servo lost regulation at 85 °C.** Its pMOS pair had about 0.1 V across it, because the
+  nMOS mirror load (w = 3 µm, l = 2 µm) sat at 0.66 to 0.72 V. At typical and 85 °C the iref pin fell
+  to 0.13 V instead of 0.2 V, and at fast and 85 °C to 0.08 V with every tail unit near 735 µA, which
+  the offset DAC's step showed first (4.6 and 7.3 mV). Fix: the loads are w = 12 µm, l = 1 µm; the pin
+  now holds 0.198 to 0.215 V at every corner and temperature, and the DAC step 3.5 to 3.6 mV.
+- **Offset DAC switches.** One switch per element gave the four-unit element about 7 % less current
+  per unit. Fix: one switch per unit. At codes 0 and 63 one output cascode carried no current and its
+  emitter floated up 0.3 V, so the first step read 3.18 mV after 2 ns. Fix: one fixed unit on each
+  side.
 - **The servo's tail mirror started through 62 kΩ.** Its reference node took about 40 ns. Fix: 40 µA
   through a quarter of the resistor.
+
+Monitor
+-------
+
+- **Monitor hysteresis of about 4 mV with a static input.** When the slave starts to track, its input
+  pair kicks charge back into the master's outputs. A stronger master did not help. Fix: a dummy
+  transistor with base and emitter shorted from each master output to the slave output on the same
+  side, at twice the size. About 0.7 mV of window is left at typical and 2 mV at slow.
+- **Monitor h1 step 9 % low.** Sending half of ih1 to vcc gave 0.91 of the data sampler's step, and a
+  5:4 split wasted current. Fix: the tap pair drives a point 220 Ω down the 400 Ω load, 1.00 to 1.02
+  of the sampler's step at every corner.
+- **Trim search without a threshold in 3 of 20 samples.** Decisions alternated near the threshold, so
+  no single change of decision could be found. Fix: the trim bench counts decisions per input sweep.
+- **NaN at the slave tail with a 10 ps step once the clock runs.** Fix: the trim bench carries the
+  step guard of the lane runs.
+
+Model and logic
+---------------
+
+- **A precursor the model did not have.** A least-squares fit of the transistor lane's samples on the
+  sent bits matched the model's cursors within 2 mV but left ±13 mV that followed the next bit
+  exactly. The front end's 1 UI pulse peaks 93 ps after the bit's edge, so 1 UI before the data phase
+  it is already 11 mV. Without it the model's eye was 137 mV against 108 mV on transistors, and the
+  phase search, which maximised that eye, sampled late. Fix: the model carries p₋₁·d[n+1] in every
+  figure and the phase search counts it.
+- **ioff missed its 1 LSB target from OFFSET alone.** Before equalisation a monitor sample spreads by
+  about ±14 mV (precursor and noise). Fix: ioff is adapted in ADAPT as well and leaves as its mean
+  over the last block.
+- **A dark input passed SIGNAL.** With the feedback taps on, random decisions in the dark fed back as a
+  signal. Fix: SIGNAL turns the taps off.
+- **A stuck stream passed the PRBS check.** A self-synchronising checker sees no error in an all-zero
+  stream. Fix: an all-zero or all-one word counts as 128 errors.
+- **No operating point for the noise run.** gmin and source stepping both failed on the front end with
+  its samplers, whose holding slave latches have no unique DC state under a static clock. Fix: every
+  node is set from the end of a power-up transient, then ``op`` and ``.noise`` run from there.
 
 Lane
 ----

@@ -102,8 +102,12 @@ cml2cmos      in_p in_n out vbn vcc vdd vss
 tree          d ck1 ck500 ck250 q0 q1 q2 q3 vdd vss
 tree_clock    ck1 ck500 ck250 ck125 vdd vss
 bias          iref vbn vgn vcas vcc vdd vss
+monitor_slicer in_p in_n ck_p ck_n fb_p fb_n q_p q_n ioffs_p ioffs_n ih1 vbn vcc vss
+offset_dac    code_0 code_1 code_2 code_3 code_4 code_5 out_p out_n vgn vcas vdd vss
+scan_delay    ckin_p ckin_n ck_p ck_n code_0 code_1 code_2 code_3 code_4 code_5 vbn vcc vss
+mon_capture   q_p q_n cks_p cks_n ck1_p ck1_n mon_p mon_n vbn vcc vss
 lane_core     the lane up to the 16 cml2cmos outputs: lane's pins less d250, ck250 and ck125,
-              with ck1c (the CMOS ck1) last; the lane benches simulate this level
+              with ck1c (the CMOS ck1) and mon last; the lane benches simulate this level
 lane          see the README
 ============  ========================================================================================
 
@@ -113,23 +117,29 @@ Wire loads and parasitics
 -------------------------
 
 Each block carries its own estimated wire loads as capacitors named ``cw_*`` on the nets that leave
-it or cross it, and every MOS device has its junction areas and perimeters. Until the monitor slicer
-exists, its input load sits on the post-amplifier output and its h1 fan-out on each master latch
-output, as ``cw_mon*`` capacitors.
+it or cross it, and every MOS device has its junction areas and perimeters. The monitor slicer is a real load
+on the post-amplifier output and on the odd sampler's master latch; ``cw_mon*`` capacitors stand
+only for the route to it.
 
-Monitor path rules
-------------------
+Monitor path
+------------
 
-The monitor slicer, its offset DAC, the scan delay and mon_capture are not built yet. When they are,
-they keep these rules, which come from the design review (C1 to C5):
+The monitor slicer samples the post-amplifier output on the scan-delayed clock ``cks``, which
+``scan_delay`` takes from clock_rx ahead of data_delay, so a mid scan code meets the data phase. Its
+summer and h1 pair follow the data sampler's, its h1 pair hears the odd sampler's master latch as the
+even sampler's does, and a third ``idac6`` on the h1 code feeds its tap. The offset DAC's outputs are
+crossed at the monitor, so the monitor's threshold rises with mon_off: ``mon`` is 1 when the input
+lies above (mon_off − 32) times the step, less the monitor's own offset. mon_capture holds each
+monitor decision for 250 ps on a divide-by-2 of ``cks`` and takes one a ns on ck1; a cml2cmos makes
+``mon`` for the logic, which keeps one decision a word at a fixed bit.
 
-- The monitor uses the sampler's summer, degeneration and h1 pair unchanged, fed from the opposite
-  master latch with the mirrored h1 current. Both input-referred h1 steps are measured at each
-  corner, and the lane bench fails when they differ.
-- The divide-by-2 in mon_capture is reset by the divider's self-timed pulse, with mon_dly held at mid
-  code during the release, and both of its start states are simulated.
-- mon is captured once per word beside the tree and held for a whole ck125 period; its bit index in
-  the 128-bit word is fixed and constrained in the flow.
+These rules come from the design review (C1 to C5):
+
+- The monitor uses the sampler's summer, degeneration and h1 pair. Both input-referred h1 steps are
+  measured at each corner by the model bench (``h1_step_mv``, ``monitor_h1_step_mv``).
+- mon_capture's divide-by-2 start state is open (C1).
+- mon is captured once per word beside the tree; its bit index in the 128-bit word is the logic's
+  ``mon_bit`` register.
 - The sequencer runs OFFSET again after TRIM, about the trimmed monitor zero.
-- During the eye scan the monitor's h1 current is off; the map is counted for each value of d[n−1]
-  and shifted by h1 in logic.
+- During the eye scan the monitor's h1 stays on, since the lane has no switch for it, and the map is
+  counted for each value of d[n−1].

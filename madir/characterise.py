@@ -47,7 +47,8 @@ def hold_windows(count, first_step=lane.CLOCK_START):
 # DECK FRAGMENTS
 
 def front_end(units, ioff_code, hp_code=0, lp_code=0, iir_input=None, ioff_sources=None):
-    """Bias, photodiode node, summing node, post-amplifier with its sampler loads, DACs, IIR-DFE."""
+    """Bias, photodiode node, summing node, post-amplifier with the samplers and monitor as its loads,
+    DACs and IIR-DFE."""
     lines = [
         "xbias iref vbn vgn vcas vcc vdd 0 bias",
         "xesd pd vcc 0 input_esd",
@@ -61,6 +62,10 @@ def front_end(units, ioff_code, hp_code=0, lp_code=0, iir_input=None, ioff_sourc
         f"vlfb_p lfb_p 0 {lane.ramped('{vcc}')}",
         f"vlfb_n lfb_n 0 {lane.ramped('{vcc-0.2}')}",
         "rlih1 lih1 0 1meg",
+        "xlm sin_p sin_n lck_p lck_n lfb_p lfb_n lmq_p lmq_n lmoff_p lmoff_n lmih1 vbn vcc 0 monitor_slicer",
+        "xdac_lmon " + " ".join(f"lmon_off_{bit}" for bit in range(6)) + " lmoff_n lmoff_p vgn vcas vdd 0 offset_dac",
+        lane.bit_sources("lmon_off", 32, 6),
+        "rlmih1 lmih1 0 1meg",
         f"xdac_ioff {lane.code_pins('ioff', 7)} ioffd vgn vcas vdd 0 idac6 unit={units['ioff']}",
         f"xdac_hp {lane.code_pins('hp')} ihp vgn vcas vdd 0 idac6 unit={units['hp']}",
         f"xdac_lp {lane.code_pins('lp')} ilp vgn vcas vdd 0 idac6 unit={units['lp']}",
@@ -187,9 +192,11 @@ def sampling_instants(header, netlist, workdir):
     stop = first_step + (len(SCAN_CODES) - 1) * SCAN_HOLD + 1e-12
     text = lane.deck("sampling instants", header, netlist, body)
     waves = lane.run_transient("clock", text, workdir / "clock",
-                               ["v(ckd_p)", "v(ckd_n)", "v(cks_p)", "v(cks_n)"], stop, lane.CLOCK_START)
+                               ["v(ckd_p)", "v(ckd_n)", "v(cks_p)", "v(cks_n)"], stop, lane.CLOCK_START,
+                               powerup_step=lane.POWERUP_STEP_MONITOR)
     instants = measure.crossings(waves["time"], lane.differential(waves, ("ckd_p", "ckd_n"))) + lane.APERTURE
-    early = instants[(instants > lane.CLOCK_START + 2e-9) & (instants < first_step)]
+    # At slow the data delay's limiting stages take about 2.5 ns from the clock start to follow it.
+    early = instants[(instants > lane.CLOCK_START + 3e-9) & (instants < first_step)]
     periods = np.diff(early)
     if periods.size < 4 or np.any(np.abs(periods - UI) > 5e-12):
         raise BenchError("the data clock is not running at 8 GHz after its start")
@@ -200,8 +207,8 @@ def sampling_instants(header, netlist, workdir):
 # MONITOR PHASE
 
 SCAN_CODES = (32, 0, 63)
-SCAN_HOLD = 3e-9
-SCAN_READ = 1.5e-9
+SCAN_HOLD = 2e-9
+SCAN_READ = 1e-9
 
 
 def scan_levels(codes, vdd, first_step):
@@ -401,7 +408,7 @@ def run_all(header, netlist, workdir):
         "z_dc_kohm": 1e-3 * z_dc,
         "ioff_lsb_ua": 1e6 * lsb,
         "sampling_phase_ps": 1e12 * tau,
-        "model_eye_height_mv": 1e3 * eye,
+        "model_eye_least_squares_mv": 1e3 * eye,
         "mux_skew_ps": abs(1e12 * hp["skew"]),
         "decision_to_mux_ps": 1e12 * hp["mux_delay"],
         "mon_dly_step_ps": 1e12 * dly_step,

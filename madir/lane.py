@@ -34,7 +34,9 @@ R_EXT = "w=1u l=78u"
 # The bias settles within about 40 ns of the ramp at every corner; the clock starts after it.
 SUPPLY_RAMP = 5e-9
 CLOCK_START = 45e-9
-POWERUP_STEP = "10p"
+# At 10 ps the HBT self-heating limiter met NaN in the DAC cascodes and mon_capture's output latch.
+POWERUP_STEP = "5p"
+POWERUP_STEP_MONITOR = POWERUP_STEP
 GRID_STEP = 2e-12
 GUARD_FREQUENCY = 100e9
 
@@ -49,9 +51,9 @@ SAMPLER_INPUT = ("xlane.sin_p", "xlane.sin_n")
 DATA_CLOCK = ("xlane.ckd_p", "xlane.ckd_n")
 MUX_CLOCK = ("xmux.ckl_p", "xmux.ckl_n")
 LATCH_CLOCK = ("xse.ckl_p", "xse.ckl_n")
-# The summer's input path is about 20 ps slower than its clock path, so the effective sampling
-# instant, referred to the sampler pins, lies ahead of the ckd crossing.
-APERTURE = -21e-12
+# The summer's input path is slower than its clock path, so the effective sampling instant,
+# referred to the sampler pins, lies about 7 ps ahead of the ckd crossing (benches/sampler.sp).
+APERTURE = -7e-12
 
 # LANE RUN
 PREAMBLE_BITS = 64
@@ -175,7 +177,8 @@ def step_guard(start, ramp_end=0.0):
     ])
 
 
-def run_transient(name, text, workdir, saves, stop, fine_from, fine="grid", save_from=None):
+def run_transient(name, text, workdir, saves, stop, fine_from, fine="grid", save_from=None,
+                  powerup_step=POWERUP_STEP):
     """A power-up transient from zero (uic), saving the named vectors from fine_from on.
 
     From fine_from the step is held near 2 ps by the grid, or near 2.5 ps by the guard, or left
@@ -193,7 +196,7 @@ def run_transient(name, text, workdir, saves, stop, fine_from, fine="grid", save
         raise ValueError(f"run_transient: unknown fine step {fine!r}")
     control = "\n".join([
         step_source,
-        f".tran 1p {stop:.5e} {save_from:.5e} {POWERUP_STEP} uic",
+        f".tran 1p {stop:.5e} {save_from:.5e} {powerup_step} uic",
         ".save " + " ".join(saves),
         ".control",
         "set num_threads=1",

@@ -103,7 +103,7 @@ def run(header, netlist, workdir, found, codes, params):
     saves += [f"i(v.xlane.vsense_{group})" for group in SUPPLY_GROUPS]
     before = spice.children_cpu()
     waves = lane.run_transient("lane", text, workdir / "lane", saves, stop, lane.CLOCK_START, fine="guard",
-                               save_from=0.0)
+                               save_from=0.0, powerup_step=lane.POWERUP_STEP_MONITOR)
     lane_cpu = spice.children_cpu() - before
 
     # BIAS START-UP
@@ -217,7 +217,7 @@ def run(header, netlist, workdir, found, codes, params):
         "eye_centre_mv": abs(1e3 * centre),
         "mux_skew_ps": abs(1e12 * skew),
         "model_eye_error_pct": model_error,
-        "model_eye_height_mv": 1e3 * model_eye,
+        "model_eye_same_bits_mv": 1e3 * model_eye,
         "bias_settle_ns": 1e9 * bias_settle,
         "lane_cpu_s": lane_cpu,
     }

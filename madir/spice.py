@@ -29,9 +29,11 @@ class SimulationError(RuntimeError):
 
 
 def corner_header(corner, temp=None):
-    c = CORNERS[corner]
+    """Header of a named corner, or of a dict with the keys of CORNERS' entries (named by 'name')."""
+    c = corner if isinstance(corner, dict) else CORNERS[corner]
+    name = c.get("name", "corner") if isinstance(corner, dict) else corner
     lines = [
-        f"* {corner}",
+        f"* {name}",
         f".lib {MODELS}/cornerMOSlv.lib mos_{c['mos']}",
         f".lib {MODELS}/cornerMOShv.lib mos_{c['mos']}",
         f".lib {MODELS}/cornerRES.lib res_{c['res']}",

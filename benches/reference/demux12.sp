@@ -1,5 +1,5 @@
-.subckt demux12 d_p d_n ck_p ck_n q0_p q0_n q1_p q1_n vbn vcc vss units=6
-.param load={2000/units} followers={max(1, floor(units/3))} tails={5*units + 2*max(1, floor(units/3))}
+.subckt demux12 d_p d_n ck_p ck_n q0_p q0_n q1_p q1_n vbn vcc vss tail=1 sink=1
+.param load={3900/tail} units={0.49*tail} followers={0.26*sink} tails={5*0.49*tail + 2*0.26*sink}
 .func soft(x) {max(x, 0) + ln(1 + exp(-abs(x)))}
 .func unit(x) {23.43u*soft((x - 0.767)/0.041)}
 .func sat(x) {tanh(max(x, 0)/0.1)}
