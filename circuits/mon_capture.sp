@@ -67,12 +67,18 @@ xqtb tab vbn etb vss npn13G2 Nx=1
 xrtb etb vss vss rppd w=1u l=5.5u
 
 * WORD CLOCK FOLLOWERS
-xqf1p vcc ck1_p f1p vss npn13G2 Nx=1
-xqf1n vcc ck1_n f1n vss npn13G2 Nx=1
-xqs1p f1p vbn es1p vss npn13G2 Nx=1             $ about 50 uA at 1 GHz
+* Each follower reaches the capture clock pairs through an RC of about 70 ps. It moves the
+* capture edge to the middle of the held decision's window over the scan range and corners.
+xqf1p vcc ck1_p e1p vss npn13G2 Nx=1
+xqf1n vcc ck1_n e1n vss npn13G2 Nx=1
+xqs1p e1p vbn es1p vss npn13G2 Nx=1             $ about 50 uA at 1 GHz
 xres1p es1p vss vss rppd w=1u l=12.3u
-xqs1n f1n vbn es1n vss npn13G2 Nx=1
+xqs1n e1n vbn es1n vss npn13G2 Nx=1
 xres1n es1n vss vss rppd w=1u l=12.3u
+xrd1p e1p f1p vss rppd w=0.5u l=14u             $ 7 kohm
+xrd1n e1n f1n vss rppd w=0.5u l=14u
+xcd1p f1p vss cap_cmim w=1.9u l=1.9u            $ 6 fF beside the two clock bases
+xcd1n f1n vss cap_cmim w=1.9u l=1.9u
 
 * CAPTURE ON CK1
 * The master holds on the rising edge of ck1, so mon changes once per ck1 period.

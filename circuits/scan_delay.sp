@@ -503,4 +503,7 @@ xqto to vbn eo vss npn13G2 Nx=1 m=6             $ monitor slicer and mon_capture
 xrto eo vss vss rppd w=1u l=5.5u m=6
 cw_ck_p ck_p vss 10f                            $ route to the monitor
 cw_ck_n ck_n vss 10f
+* Matching load: the output RC equals data_delay's, so both lines agree at mid code.
+xcm_p ck_p vss cap_cmim w=2.55u l=2.55u         $ 10 fF
+xcm_n ck_n vss cap_cmim w=2.55u l=2.55u
 .ends scan_delay
