@@ -53,20 +53,23 @@ Faults of the first review
        code to full scale and the BIST eye shrinks.
      - high
      - The monitor copies the sampler's summer and h1 pair, fed from the opposite master latch.
-     - open: the monitor is not built (its loads are ``cw_mon*`` capacitors)
+     - ``adaptation_settle`` on the model at each corner (model bench); the model bench prints both
+       input-referred h1 steps (``h1_step_mv``, ``monitor_h1_step_mv``); the BIST agreement row is open
    * - R6
      - With iref = (V − V_BE)/R the offset DAC step moves 14 % at slow, and no step satisfies both
        the 4 mV step and the ±100 mV range over corners.
      - high
      - The bias block servoes its iref pin to a fixed voltage, so every current is V/R and every
        swing a resistor ratio.
-     - ``benches/bias.sp`` at the three corners; DAC rows (open)
+     - ``benches/bias.sp`` at the three corners; ``offset_dac_step`` and ``offset_dac_range`` at 0 and
+       85 °C at every corner (``benches/dac.sp``)
    * - R7
      - One CML stage at 8 GHz saturates below 31 ps of delay, so 140 ps of scan range in 4 mW is out
        of reach.
      - medium
      - Aim for 90 to 100 ps at typical with progressive unit loads, up to 5 mW per line.
-     - open: the scan delay is not built; ``data_delay`` is its copy at mid code
+     - ``scan_delay_step``, ``scan_delay_range`` and ``scan_delay_monotonic`` at slow and fast
+       (``benches/delay.sp``, which also prints the swing at full code)
    * - R8
      - The replica input had about 35 fF against 280 fF at the TIA, so the replica half of the
        pseudo-differential injection rang near 18 GHz and added most of h0 to h1.
@@ -78,7 +81,8 @@ Faults of the first review
        level and leaves up to 33 mV of offset.
      - medium
      - ioff balances the upper and lower data levels that the monitor finds.
-     - ``lane.eye_centre_mv``; the logic case with a known offset is open
+     - ``lane.eye_centre_mv``; the logic bench's ``training_frontend_offset`` case (ioff within 1 LSB
+       of the eye centre with a 15 mV front-end offset)
    * - R10
      - The lane bench repeats the model bench's characterisation, so a CI run takes 140 to 190 CPU
        minutes against a budget of 100.
@@ -110,7 +114,8 @@ Faults found after the first lane's blocks existed
      - CI draws the map with the logic's eye scan on the corner's model, whose monitor terms are
        measured on transistors in the same run; ``make bist`` draws a coarse transistor map at one
        corner outside CI.
-     - open: the monitor and the eye scan are not built
+     - open: the lane has no switch for the monitor's h1, so the eye scan keeps it on and counts the
+       map for each value of d[n−1]; off-centre columns on transistors wait for ``make bist``
    * - R13
      - The block benches sum to 115 mW before the monitor path (8.2 pJ/b with it), and the demux
        alone measures 46 mW against a budget that allowed one latch tail per cell.
@@ -124,7 +129,8 @@ Faults found after the first lane's blocks existed
        at fast) would reopen every corner row once the bandwidth is made to track.
      - medium
      - Bandwidth tracking comes first in the corners work, on the schematic at three corners.
-     - open: ``benches/frontend.sp`` at the three corners
+     - ``benches/frontend.sp`` at the three corners (2.73, 2.60 and 2.80 GHz), held by the project row
+       ``tia_bandwidth_schematic``
    * - R15
      - The replica input's ESD sat inside the summing node, and the sign-off's extraction does not
        take IHP ESD devices, so DRC, LVS and extraction could not all come from one run.
@@ -137,7 +143,7 @@ Faults found after the first lane's blocks existed
      - medium
      - The fault names ``adaptation_settle``: a circuit slip in a block that the model is
        characterised from, so training no longer settles.
-     - open: the logic and its training are not built
+     - ``tests/faults/iir_lp_crossed.patch`` with ``fails = "spec:adaptation_settle"``
    * - R17
      - The five code DACs put 425 pF of gate on vgn, which the reference servo's few microamperes
        charged in microseconds. In a power-up of the lane vgn was 0.02 V after 60 ns and every HBT
@@ -166,32 +172,35 @@ Cases of the second review
      - high
      - The monitor's divide-by-2 is reset by the same self-timed pulse as the data dividers, with the
        scan code at mid code during release. Both start states are simulated.
-     - open: ``mon_capture`` is not built
+     - open: ``mon_capture`` is built without the reset; its start state is not yet simulated both ways
    * - C2
      - OFFSET runs before TRIM, so a 25 mV raw monitor offset is left in ioff and the data sits off
        centre at the data slicers.
      - high
      - OFFSET runs again after TRIM, about the trimmed monitor zero. A logic-bench case with 25 mV of
        monitor offset checks the centring.
-     - open: the sequencer is not built
+     - the logic bench's ``training_monitor_offset`` case
    * - C3
      - The monitor and data summers may differ in transconductance, so one mirrored h1 current
        cancels a different tap in each.
      - high
      - The monitor uses the sampler's summer, degeneration and h1 pair unchanged. Both input-referred
        h1 steps are measured at each corner, and the lane bench fails if they differ.
-     - ``model.h1_step_mv`` for the sampler; the monitor's step is open
+     - ``model.h1_step_mv`` and ``model.monitor_h1_step_mv`` at each corner; no check fails on their
+       difference yet, so the row stays open
    * - C4
      - mon changes every 1 ns but the logic reads it once per 8 ns word, with no agreed bit and a clock
        path that moves 0.7 ns over corners.
      - high
      - mon is captured once per word beside the tree, held for a whole ck125 period, and its bit
        index in the 128-bit word is defined and constrained.
-     - open: ``mon_capture`` and the logic are not built
+     - open: the logic keeps one monitor decision a word at its ``mon_bit`` register; the constraint
+       waits for the logic's flow
    * - C5
      - The monitor's h1 tap is valid only near the data sampling edge, so off-centre columns of the
        eye scan see a wrong or unsettled tap.
      - medium
      - During the eye scan the monitor's h1 current is switched off, the map is counted for each
        value of d[n−1] and shifted by h1 in logic, and off-centre columns are checked on transistors.
-     - open: the monitor and the eye scan are not built
+     - open: the lane has no switch for the monitor's h1, so the eye scan keeps it on and counts the
+       map for each value of d[n−1]; off-centre columns on transistors wait for ``make bist``

@@ -17,9 +17,26 @@ Front end
 - **HP coupler needed only 73 µA, a low code.** Fix: a 3 fF coupler and a 200 Ω driver load.
 - **Singular matrix at the slow corner.** An rppd strap between the ioff and pd pins left a resistor
   node fed only by a current source. Fix: an rsil strap.
-- **TIA bandwidth leaves its 2.4 to 3.0 GHz window at slow (2.15 GHz) and fast (3.29 GHz).** R_F moves
-  ±10 % with the resistor corner and the open-loop gain moves with vcc. Open: a regulated collector
-  supply for the TIA and replica, or a TIA current that tracks R_F.
+- **TIA bandwidth leaves its 2.4 to 3.0 GHz window at slow (2.15 GHz) and fast (3.29 GHz).** Taken
+  one factor at a time, the HBT corner moved it −9/+10 % (almost all through the npn's emitter
+  resistance), vcc −6/+5 % (the input device's collector drop is vcc less two Vbe), the resistor
+  corner −4/+4.5 % and temperature −3/+1 %. A TIA current that follows 1/R_F holds the loop gain but
+  leaves the bandwidth proportional to 1/R_F, and a regulated collector drop alone still left
+  −13/+15 %. Fix: the input device is Nx = 2 with 22 Ω of degeneration, which halves the HBT share; the
+  collector load is rsil, whose +3100 ppm/K lifts the gain when hot; and a sink npn on each output,
+  biased at vcc less 1.47 V, takes what vcc adds. The bandwidth is 2.73, 2.60 and 2.80 GHz at typical,
+  slow and fast (``benches/frontend.sp``).
+- **Post-amplifier gain 1.85 to 2.47 over corners.** Fix: Nx = 2 signal devices, a quarter of each
+  feedback resistor in rsil and 360 Ω of degeneration (2.09 to 2.27).
+- **Tuning against a lightly loaded bias.** Without the DACs on vgn the iref servo sat at 0.178 V
+  instead of 0.207 V, and the bandwidth came out 12 % off in the loaded bench. Fix: tune with every
+  DAC on vgn, and balance ioff in every run, since a fixed code moved tia_out by 35 mV at the outer
+  corners.
+- **No operating point for the loaded front-end bench.** With the samplers, the monitor, the DACs and
+  the bias block, gmin stepping, source stepping and the transient operating point all stop at the
+  bias block's vcas diode. Fix: ``benches/frontend.sp`` is a power-up from zero, and reads bandwidth,
+  gain and peaking from the Fourier sum of a 5 µA step response, which agrees with ``ac`` within 0.5 %
+  where ``op`` works (``benches/frontend_ac.sp`` leaves the latch loads out).
 
 Decision circuits
 -----------------
@@ -38,6 +55,22 @@ Decision circuits
 - **Follower sinks at Vce 1.5 to 1.7 V at fast, near breakdown.** Fix: series rppd ahead of each.
 - **Sampler marginal at slow.** The stressed pattern in ``benches/sampler.sp`` leaves one wrong bit of
   44 at the best phase. Open.
+
+- **Samplers wrong at slow with a 34 mV eye open.** Three causes, found with the stressed pattern, a
+  step test of the sampling instant and a replay of the slow lane's recorded input and clock. The
+  sampler sampled 3 to 5 ps ahead of the ckd crossing while the lane placed data for 21 ps ahead,
+  because a 500 Ω resistor after each clock follower put the hold edge 9 to 12 ps behind ckd. The
+  summer and master could not clear a 150 mV bit to decide a 10 mV one within the half period, and the
+  track pair's Cbc kicked the summer back toward the last decision. And the h1 tap ran 12 to 17 %
+  strong at the decision, because its cascode base followed the fb common mode through Cbc. Fix: the
+  clock followers drive the clock pairs directly, 100 Ω of summer degeneration (gain 1.7), a 1.6 mA,
+  125 Ω master, base-emitter-shorted pairs that cancel the track pairs' Cbc, and 150 fF on the tap's
+  cascode base. The stressed pattern has no wrong bit at any corner and the lane's aperture constant
+  is −7 ps.
+- **Sampler and mux21 tails at 0.30 to 0.39 V at the clock crossings.** The 0.15 V drop after each
+  clock follower, with ckd at 0.5 V a side. Fix: the same direct drive; the tails keep 0.49 V or more.
+- **A faster master latch first made the slow window worse.** It exposed the tap's dynamic
+  over-cancellation; with the cap on the cascode base the faster latch widened the window.
 
 Clocks
 ------
@@ -226,6 +259,19 @@ Lane
   changes, and vgn's slow recovery after a major carry is the suspected cause. Open.
 - **Demux tails cut for power.** The 2 GHz and 1 GHz demux12 cells now run 0.2 and 0.1 mA per latch
   (0.3 and 0.2 mA in the first plan); ``benches/demux.sp`` passed with these tails at the three corners.
+- **Training did not settle at slow and fast, so the lane ran at typical only.** In the CI run the
+  least-squares hp code was 63 at slow and fast (57 at typical), and the logic's LMS took hp to its rail,
+  which never counts as settled. Moving the lane's aperture constant from −21 to −7 ps, to the mended
+  sampler's measured instant, reads the sharp HP response later, where it is smaller. Attempt: the hp
+  DAC's unit from 2 to 3 (model bench by hand, not committed): fast then settles in 6915 word clocks,
+  and slow still ends with lp at 63. At slow the monitor also meets the data phase at mon_dly 66 (step
+  0.54 ps) in the model bench's clock run, against the delay bench's 1.4 ps mean step; that reading is
+  not explained yet. Open.
+- **NaN in the power-up at a 10 ps step.** With the new sampler, data delay and monitor capture, the
+  HBT self-heating limiter met NaN in an h1 DAC cascode and in mon_capture's output latch while ck1 was
+  still static. Fix: a 5 ps power-up step in every run, which roughly doubles the cost of the
+  power-up.
+
 
 Behavioural lane and block swaps
 --------------------------------

@@ -17,50 +17,44 @@ demux, 16 CML-to-CMOS converters and a CMOS 1:4 tree deliver 64 lines at 250 MHz
  ck8 ─► clock_rx ─► data_delay ─┬─► samplers, mux21 select, retimer
                                 └─► divider (4, 2, 1 GHz) ─► demux ─► cml2cmos ─► tree_clock (500, 250, 125 MHz)
  iref ─► bias (vbn, vgn, vcas) ─► every tail and the idac6 code DACs (h1, hp, lp, ioff)
+ clock_rx ─► scan_delay (mon_dly) ─► monitor_slicer (postamp output, offset_dac on mon_off) ─► mon_capture ─► cml2cmos ─► mon
+ d250, mon ─► rtl/ (gearbox, PRBS7 check, training, LMS, eye scan, registers) ─► codes
 ```
 
 ## Results
 
-Every figure below names the run that made it. All are from schematics (the transistor netlists of
-`circuits/` with estimated wire loads); nothing is extracted yet and none comes from the model unless
-the row says so. The lane figures are from the lane bench in one CI run (`signoff run`), the same
-bench that `make lane CORNER=typical` runs through `signoff sim`.
+Every figure below names the run that made it and whether it comes from the schematic (the
+transistor netlists of `circuits/` with estimated wire loads) or the model. Nothing is extracted yet.
+"CI run" is one `.ci/run` on a clean clone of the commit that added the LP fault, whose `signoff run`
+ran every bench at typical, slow and fast.
 
 | figure | value | source | run |
 |---|---|---|---|
-| PRBS7 errors at the 16 demux lines | 0 errors in 254 bits | schematic lane | lane bench, CI run, typical |
-| eye at the data sampler input, h1 term removed | 109.3 mV, 0.85 UI | schematic lane | lane bench, CI run, typical |
-| eye centre offset | 0.5 mV | schematic lane | lane bench, CI run, typical |
-| residual postcursors 2 to 8, least-squares codes | 2.0 % of h0 | schematic lane | lane bench, CI run, typical |
-| codes h1, hp, lp, ioff | 26, 23, 23, 56 | solved from the block runs | lane bench, CI run, typical |
-| model eye against the transistor eye, same bits and codes | 137.3 mV against 109.3 mV (26 % apart) | model and schematic | lane bench, CI run, typical |
-| power of vcc, vdd and the tree | 136.4 mW, 5.2 mW, 1.1 mW | schematic lane and tree | lane bench, CI run, typical |
-| energy per bit | 8.92 pJ/b | schematic lane and tree | lane bench, CI run, typical |
-| worst voltage across an lv device during the data | 1.235 V (cml2cmos output inverter, switching overshoot) | schematic lane | lane bench, CI run, typical |
-| mux select to latch hold edge skew | 1.0 ps | schematic lane | lane bench, CI run, typical |
-| bias within 1 % of its final value after the supply ramp | 28 ns (slow 34, fast 21) | schematic lane | lane bench, CI run |
-| main cursor h0 at the sampler input | 70.5 mV (slow 57.0, fast 81.5) | schematic block runs | lane bench, CI run |
-| CPU time of the lane bench at typical | 639 s of ngspice, 358 s of it the lane transient | | lane bench, CI run |
-| lane at slow: errors, eye | 26 errors in 254 bits, 33.8 mV, 0.68 UI | schematic lane | lane bench, CI run |
-| lane at fast: errors, eye, energy | 0 errors in 254 bits, 131.9 mV, 0.86 UI, 10.4 pJ/b | schematic lane | lane bench, CI run |
-| TIA transimpedance, bandwidth | 2.33 kΩ, 2.67 GHz (slow 2.15, fast 3.29 GHz) | schematic | `benches/frontend.sp` |
-| sampler decisions, stressed 44-bit pattern | 0 errors (slow: 1 error) | schematic | `benches/sampler.sp` |
-| h1 tap step, input-referred | 0.224 mV/µA | schematic | `benches/sampler_h1.sp` |
-| h1 settling to 90 % at the other summer | 25 to 27 ps (slow 39 to 41 ps) | schematic | `benches/sampler_h1.sp` |
-| clock_rx plus data_delay insertion delay, data_delay power | 128 ps, 14.1 mW | schematic | `benches/clock.sp` |
-| divider: clocks resume, phase held over three reset requests | yes, 0.04 ps spread (all three corners) | schematic | `benches/divider.sp` |
-| demux: 16 lines against two 8 Gb/s PRBS streams | 0 errors in 288 bits, each corner | schematic | `benches/demux.sp` |
-| CMOS tree: PRBS7 on 16 lines | 0 errors in 2176 bits, each corner | schematic | `madir/tree_bench.py` (signoff `tree`) |
-| ioff DAC LSB, full scale, largest DNL | 0.528 µA, 67.1 µA, 0.10 LSB | schematic | `benches/idac.sp` |
-| h1 DAC (unit 1) LSB, full scale, largest DNL | 5.20 µA, 661 µA (7 bits), 0.18 LSB | schematic | `benches/idac.sp` |
+| PRBS7 errors at the 16 demux lines, typical | 0 errors in 254 bits | schematic lane | lane bench, CI run |
+| lane at slow and fast | not run: the logic did not reach READY on those corners' models | | lane bench, CI run |
+| eye at the data sampler input, h1 term removed, typical | 105.3 mV, 0.92 UI | schematic lane | lane bench, CI run |
+| residual postcursors 2 to 8, trained codes, typical | 1.3 % of h0 | schematic lane | lane bench, CI run |
+| trained codes h1, hp, lp, ioff, typical | 37, 47, 37, 58 | RTL on the model | lane bench, CI run |
+| model eye against the transistor eye, same bits and codes, typical | 108.3 mV against 105.3 mV (2.8 % apart) | model and schematic lane | lane bench, CI run |
+| energy per bit, typical | 8.95 pJ/b (vcc 136.2 mW, vdd 5.9 mW, tree 1.1 mW) | schematic lane and tree | lane bench, CI run |
+| power by block group, typical | front 20.0, decide 21.8, clock 44.0, demux 19.2, monitor 25.8, cml2cmos 6.2, bias 1.7, DACs 3.3 mW | schematic lane | lane bench, CI run |
+| worst voltage across an lv device, typical | 1.200 V | schematic lane | lane bench, CI run |
+| bias within 1 % after the supply ramp, typical | 27 ns | schematic lane | lane bench, CI run |
+| adaptation settle, word clocks | 5891 at typical; not settled at slow and fast (hp at its rail) | RTL on the model | model bench, CI run |
+| statistical eye at 1e-12, typical | 41.4 mV, 0.44 UI (4.9 mV rms noise, 1 ps rms jitter assumed) | model | model bench, CI run |
+| BER estimate at 30 µApp, typical | 2.0e-13 (same noise and jitter) | model | model bench, CI run |
+| TIA bandwidth | 2.73 GHz (slow 2.60, fast 2.80) | schematic | `benches/frontend.sp` |
+| main cursor h0 at peak | 65.4 mV (slow 61.4, fast 64.2) | schematic | `benches/frontend.sp` |
+| monitor offset after trim, 20 mismatch samples | 4.1 mV worst | schematic | trim bench |
+| offset DAC step and range at 0 and 85 °C | 3.52 to 3.63 mV, ±109 mV or more | schematic | dac bench |
+| scan delay step, range, reversals | slow 3.2 ps, 88.6 ps, 0; fast 2.85 ps, 87.2 ps, 0 | schematic | delay bench, CI run |
+| sampler decisions, stressed 44-bit pattern | 0 errors at each corner | schematic | `benches/sampler.sp` |
+| demux: 16 lines, PRBS7 | 0 errors in 256 bits at each corner, 19.4 mW at typical | schematic | `benches/demux.sp` |
+| CMOS tree: PRBS7 on 16 lines | 0 errors in 2176 bits, each corner | schematic | tree bench |
+| logic bench | 0 failures; dark input flagged; no unknown output after reset | RTL on the model | logic bench |
 
 The PRBS row compares 2 x 127 bits after a settling preamble. That is a functional check of the
-lane and says nothing about its error rate.
-
-One CI run (`.ci/run` on a clean clone with an empty HOME, 8 cores) took 762 s of wall time and
-58.4 CPU minutes. Its last line was `SIGNOFF OPEN`, with 9 of 30 specification rows met: both typical
-PRBS rows, `prbs_bits` at every corner, `eye_width` and `residual_isi` on the schematic, the tree rows
-and the divider rows.
+lane and says nothing about its error rate, which the model estimates.
 
 ## Operating point
 
@@ -76,16 +70,21 @@ lane script runs the 16-line tree at the corner with PRBS data and adds its supp
 energy. `doc/failures.rst` keeps what failed on the way, with the behavioural lane and the block swaps
 that found the data delay as the block that stopped the lane.
 
-## Codes
+## Training
 
-In this first lane the codes h1, hp, lp and ioff are not trained by logic. The lane bench measures the
-block responses at its corner (front-end pulse response at the sampler input, the HP and LP paths'
-unit-code responses through the real samplers and mux, the h1 step of the sampler's summer, and the
-DC transfer of the ioff DAC at the mean photocurrent) and solves the codes from them: hp and lp by
-least squares on postcursors 2 to 8 over every code pair, h1 from what remains of the first
-postcursor, ioff at the balance point of the measured DC transfer. The RTL trained on the model
-replaces this solution later, so the residual ISI figure above is for least-squares codes, not
-for adapted ones.
+The lane is trained by its own logic. At each corner the lane bench measures the blocks on
+transistors (the front end's pulse response and precursor at the sampler input, the HP and LP paths'
+unit-code responses through the real samplers and mux, the data sampler's and the monitor's h1 steps,
+the monitor's gain, threshold step and offset, the scan delay's step and the code that meets the data
+phase, the DC transfer of the ioff DAC at the mean light, and the `.noise` spectrum at the sampler
+input). It builds the bit-by-bit model of the corner from them (`madir/model.py`), runs the RTL in
+Icarus under cocotb against that model until READY (`madir/training.py`), and puts the trained codes
+h1, hp, lp, ioff, mon_off and mon_dly into the transistor deck. The model bench does the same without
+the transistor lane and prints the settle time, the statistical eye and the BER estimates. The logic
+is described in `doc/logic.rst`.
+
+The model's rates are estimates. They assume the noise of the `.noise` run, integrated to 32 GHz at
+the sampler input, and 1 ps rms of sampling jitter, which is not simulated.
 
 ## Tools
 
@@ -94,7 +93,10 @@ The project needs these on the machine:
 - `signoff`, the project's sign-off command. Only a last line of `SIGNOFF PASS` is signed off;
   `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`.
 - ngspice 45 with the SG13G2 kit under `$PDK_ROOT` (OSDI models for PSP and the kit's resistors).
-- Python 3.11 with `venv`; `make setup` installs numpy, pytest and matplotlib into `.venv`.
+- Python 3.11 with `venv`; `make setup` installs numpy, scipy, matplotlib, pytest and cocotb into
+  `.venv`.
+- Icarus Verilog 12 or later on PATH, for the logic bench and the training (`.ci/run` installs the
+  distribution's package when none is found).
 
 ## Use
 
@@ -108,7 +110,9 @@ make check                  # pytest, then signoff run signoff/madir.toml
 Block benches run by hand on one corner:
 
 ```
-python3 -m madir.spice benches/frontend.sp typical input_esd summing_node postamp iir_dfe
+python3 -m madir.spice benches/sampler.sp slow sampler mux21
+python3 -m madir.logic_bench                              # the logic bench on the typical model
+python3 -m madir.crossed                                  # block benches at the crossed corners
 ```
 
 The behavioural reference lane (`benches/reference/`, never read by a signoff row) runs with any set
