@@ -19,7 +19,7 @@ xesd pd vcc 0 input_esd
 * CODE DACS
 * ioff is set by the balance search below; hp and lp sit at mid code.
 xdac_ioff ioff_0 ioff_1 ioff_2 ioff_3 ioff_4 ioff_5 ioff_6 ioff vgn vcas vdd 0 idac6 unit=0.1
-xdac_hp 0 0 0 0 0 hp_5 0 ihp vgn vcas vdd 0 idac6 unit=2
+xdac_hp 0 0 0 0 0 hp_5 0 ihp vgn vcas vdd 0 idac6 unit=3
 xdac_lp 0 0 0 0 0 lp_5 0 ilp vgn vcas vdd 0 idac6 unit=0.2
 xmon_dac 0 0 0 0 0 mon_code_5 ioffs_p ioffs_n vgn vcas vdd 0 offset_dac
 vioff_0 ioff_0 0 0
@@ -169,5 +169,17 @@ echo "tia_self_heating_ratio = $&tia_self_heating_ratio"
 echo "fe_self_heating_ratio = $&fe_self_heating_ratio"
 let c_esd = -imag(i(vesd_probe))/(2*pi*frequency)
 meas ac c_esd_f find c_esd at=1e8
+
+* LP FEEDBACK SIGN
+* The LP path must answer a decided one by pulling the sampler input down, against the TIA's
+* slow tail. Its 100 MHz transfer from the decided data, sign turned, is positive when it does.
+alter @ipd[acmag] = 0
+alter @vesd_probe[acmag] = 0
+alter @vdata_p[acmag] = 0.5
+alter @vdata_n[acmag] = 0.5
+alter @vdata_n[acphase] = 180
+ac lin 1 1e8 1e8
+let lp_feedback_sign_gain = -real(v(out_p) - v(out_n))
+print lp_feedback_sign_gain
 .endc
 .end

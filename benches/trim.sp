@@ -55,10 +55,11 @@ cq_p q_p 0 20f
 cq_n q_n 0 20f
 
 * STEP GUARD
-* A 50 GHz sine pair on its own RC node holds the time step near 5 ps once the clock runs; with a
-* 10 ps step the HBT temperature limiter meets NaN at the slave tail. Both switch on at a zero.
-bguard_s guard_s 0 v = time > 44.9n ? sin(2*pi*50e9*time) : 0
-bguard_c guard_c 0 v = time > 44.9n ? cos(2*pi*50e9*time) - 1 : 0
+* A 100 GHz sine pair on its own RC node holds the time step near 2.5 ps once the clock runs. The
+* latches hang on the clock followers, and at 5 ps the HBT temperature limiter met NaN at the
+* offset DAC's cascode in 4 of 20 mismatch samples. Both switch on at a zero.
+bguard_s guard_s 0 v = time > 44.9n ? sin(2*pi*100e9*time) : 0
+bguard_c guard_c 0 v = time > 44.9n ? cos(2*pi*100e9*time) - 1 : 0
 rguard_s guard_s guard_s_rc 1k
 rguard_c guard_c guard_c_rc 1k
 cguard_s guard_s_rc 0 10f

@@ -28,7 +28,7 @@ xpa rep_out tia_out sin_p sin_n vbn vcc_front vss postamp
 * CODE DACS
 xdac_h1e h1_0 h1_1 h1_2 h1_3 h1_4 h1_5 vss ih1e vgn vcas vdd_dac vss idac6 unit=1
 xdac_h1o h1_0 h1_1 h1_2 h1_3 h1_4 h1_5 vss ih1o vgn vcas vdd_dac vss idac6 unit=1
-xdac_hp hp_0 hp_1 hp_2 hp_3 hp_4 hp_5 vss ihp vgn vcas vdd_dac vss idac6 unit=2
+xdac_hp hp_0 hp_1 hp_2 hp_3 hp_4 hp_5 vss ihp vgn vcas vdd_dac vss idac6 unit=3  $ range for the HP cursor at slow and fast
 xdac_lp lp_0 lp_1 lp_2 lp_3 lp_4 lp_5 vss ilp vgn vcas vdd_dac vss idac6 unit=0.2
 xdac_ioff ioff_0 ioff_1 ioff_2 ioff_3 ioff_4 ioff_5 ioff_6 ioffm vgn vcas vdd_dac vss idac6 unit=0.1
 

@@ -1,25 +1,25 @@
 .subckt monitor_slicer in_p in_n ck_p ck_n fb_p fb_n q_p q_n ioffs_p ioffs_n ih1 vbn vcc vss
 
 * CLOCK FOLLOWERS
-xqfp vcc ck_p cke_p vss npn13G2 Nx=1
-xqfn vcc ck_n cke_n vss npn13G2 Nx=1
-xrsp cke_p ckl_p vss rppd w=1u l=1.67u            $ 500 ohm, as in the sampler
-xrsn cke_n ckl_n vss rppd w=1u l=1.67u
-xrcp ckl_p csp vss rppd w=1u l=3.62u              $ 1 kohm
-xrcn ckl_n csn vss rppd w=1u l=3.62u
-xqsp csp vbn esp vss npn13G2 Nx=1 m=3             $ 0.3 mA follower sink
-xrep esp vss vss rppd w=1u l=5.5u m=3
-xqsn csn vbn esn vss npn13G2 Nx=1 m=3
-xren esn vss vss rppd w=1u l=5.5u m=3
+* The clock drive copies the sampler's, with the clock pairs on the follower emitters and no
+* series resistor, so the two slicers see the same edges.
+xqfp vcc ck_p ckl_p vss npn13G2 Nx=1
+xqfn vcc ck_n ckl_n vss npn13G2 Nx=1
+xrcp ckl_p csp vss rppd w=1u l=8.44u              $ 2.25 kohm, sink Vce under 1.3 V at fast
+xrcn ckl_n csn vss rppd w=1u l=8.44u
+xqsp csp vbn esp vss npn13G2 Nx=1 m=2             $ 0.2 mA follower sink
+xrep esp vss vss rppd w=1u l=5.5u m=2
+xqsn csn vbn esn vss npn13G2 Nx=1 m=2
+xren esn vss vss rppd w=1u l=5.5u m=2
 
 * SUMMER
 * The offset DAC sinks its current at the emitters, so the input-referred step is exactly
 * 2 x I_unit x R_E and tracks the bias's rppd reference. Full scale is 0.32 mA, about a quarter of
 * the tail.
-xrlp vcc tap_p vss rppd w=2u l=1.43u              $ 400 ohm in all, gain near 1
-xrlq tap_p sum_p vss rppd w=2u l=1.12u
-xrln vcc tap_n vss rppd w=2u l=1.43u
-xrlo tap_n sum_n vss rppd w=2u l=1.12u
+xrlp vcc tap_p vss rppd w=2u l=1.045u             $ 400 ohm in all, gain near 1
+xrlq tap_p sum_p vss rppd w=2u l=1.51u
+xrln vcc tap_n vss rppd w=2u l=1.045u
+xrlo tap_n sum_n vss rppd w=2u l=1.51u
 xqip sum_n in_p ioffs_p vss npn13G2 Nx=1
 xqin sum_p in_n ioffs_n vss npn13G2 Nx=1
 xrdp ioffs_p stail vss rppd w=2u l=2.45u          $ 352 ohm, 3.5 mV per code with 5 uA units
@@ -28,15 +28,18 @@ xqst stail vbn est vss npn13G2 Nx=1 m=12          $ 1.2 mA summer tail
 xrst est vss vss rppd w=1u l=5.5u m=12
 
 * H1 TAP
-* The summer's input-referred weight per tap current is 1.8 times the sampler's, so the tap
-* drives a point 220 ohm down the 400 ohm load, and the same h1 code gives the same step.
+* The sampler's tap, its cascode, base cap and bias unchanged. The degeneration stays at 352 ohm
+* for the offset DAC, which puts the summer's gain near 1 against the sampler's 1.7, so the tap
+* drives a point 170 ohm down the 400 ohm load, and the same h1 code gives the same step to
+* within 3 % at every corner.
 xqhp tap_p fb_p hcom vss npn13G2 Nx=1
 xqhn tap_n fb_n hcom vss npn13G2 Nx=1
 xqhc hcom hbase ih1 vss npn13G2 Nx=1
-xrhb vcc hbase vss rppd w=1u l=30.8u              $ 8 kohm, base 0.8 V below vcc
-xrhd hbase hsink vss rppd w=1u l=23u              $ 6 kohm
-xqhb hsink vbn ehb vss npn13G2 Nx=1               $ 0.1 mA
-xrhe ehb vss vss rppd w=1u l=5.5u
+xrhb vcc hbase vss rppd w=1u l=55.1u              $ 14.3 kohm, base 0.8 V below vcc
+xchb vcc hbase cap_cmim w=10u l=10u               $ about 150 fF, holds the base against hcom
+xrhd hbase hsink vss rppd w=1u l=41.2u            $ 10.7 kohm, sink Vce under 1.3 V at fast
+xqhb hsink vbn ehb vss npn13G2 Nx=1               $ half unit, 50 uA
+xrhe ehb vss vss rppd w=1u l=11.27u
 
 * MASTER LATCH
 xrmp vcc lat_p vss rppd w=2u l=2.31u              $ 333 ohm, 0.2 V at 0.6 mA
@@ -66,8 +69,9 @@ xrsl esl vss vss rppd w=1u l=5.5u m=4
 * When the slave starts to track, q swings back through the track pair's Cbc into lat and pushes
 * the new decision toward the last one, about 4 mV of input hysteresis with a static input. A
 * base-emitter shorted dummy from each lat to the q of its own side cancels the kick. At twice the
-* device it also cancels the master's own memory. What is left is a 0.7 mV window at typical and
-* 2 mV at slow, and at fast a 2 mV band in which the decisions alternate.
+* device it also cancels the master's own memory. On the trim bench's 0.375 mV ramp steps what is
+* left is 1.5 mV of hysteresis at slow, none at typical, and at fast one or two decisions that
+* alternate at each crossing.
 xqkp q_p lat_p lat_p vss npn13G2 Nx=1 m=2
 xqkn q_n lat_n lat_n vss npn13G2 Nx=1 m=2
 

@@ -262,11 +262,16 @@ Lane
 - **Training did not settle at slow and fast, so the lane ran at typical only.** In the CI run the
   least-squares hp code was 63 at slow and fast (57 at typical), and the logic's LMS took hp to its rail,
   which never counts as settled. Moving the lane's aperture constant from −21 to −7 ps, to the mended
-  sampler's measured instant, reads the sharp HP response later, where it is smaller. Attempt: the hp
-  DAC's unit from 2 to 3 (model bench by hand, not committed): fast then settles in 6915 word clocks,
-  and slow still ends with lp at 63. At slow the monitor also meets the data phase at mon_dly 66 (step
-  0.54 ps) in the model bench's clock run, against the delay bench's 1.4 ps mean step; that reading is
-  not explained yet. Open.
+  sampler's measured instant, reads the sharp HP response later, where it is smaller. Fix: the hp
+  DAC's unit from 2 to 3, which leaves the least-squares hp code at 41 at slow.
+- **The model's monitor met the data phase at mon_dly 66 at slow.** The clock run read the scan
+  delay at codes 32, 0 and 63, each held 2 ns, and gave a step of 0.54 ps against the delay bench's
+  1.4 ps. A code jump that switches loads in settles over a few ns at slow, through the gate lines'
+  filters, while one that switches them out settles in a few hundred ps: 1.5 to 3 ns after the
+  jump from 0 to 63, the delay was still climbing from 3 to 32 ps. So the LMS adapted against a
+  monitor that sampled away from the data phase, and lp ran to its rail. Fix: the clock run holds
+  each code 4 ns and reads code 63 before code 0. The model bench at slow then reads 1.36 ps and
+  mon_dly 34, and the logic settles in 5891 word clocks (by hand).
 - **NaN in the power-up at a 10 ps step.** With the new sampler, data delay and monitor capture, the
   HBT self-heating limiter met NaN in an h1 DAC cascode and in mon_capture's output latch while ck1 was
   still static. Fix: a 5 ps power-up step in every run, which roughly doubles the cost of the

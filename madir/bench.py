@@ -10,7 +10,9 @@ import sys
 import time
 from pathlib import Path
 
-from madir import characterise, lane, lanerun, measure, model, monitor_runs, noise, spice, training
+import numpy as np
+
+from madir import cache, characterise, lane, lanerun, measure, model, monitor_runs, noise, spice, training
 
 # Sampling jitter is not simulated. Every model figure states this assumed rms value.
 JITTER_SIGMA = 1e-12
@@ -47,6 +49,13 @@ def model_figures(params, codes, front):
     }
 
 
+def block_runs(header, netlist, workdir):
+    found = characterise.run_all(header, netlist, workdir)
+    terms = monitor_runs.monitor_terms(header, netlist, workdir, found["units"])
+    front = noise.run(header, netlist, workdir / "noise", found["units"], found["codes"])
+    return found, terms, front
+
+
 def main(argv):
     case = None
     if len(argv) == 3 and argv[0] == "model" and argv[1] == "--case":
@@ -61,11 +70,15 @@ def main(argv):
     header = spice.header_from_env()
     netlist = spice.netlist_from_env(lane.CELLS)
     try:
+        workdir.mkdir(parents=True, exist_ok=True)
         before = spice.children_cpu()
-        found = characterise.run_all(header, netlist, workdir)
-        terms = monitor_runs.monitor_terms(header, netlist, workdir, found["units"])
-        front = noise.run(header, netlist, workdir / "noise", found["units"], found["codes"])
-        lane.log(f"block runs: {spice.children_cpu() - before:.0f} CPU s")
+        (found, terms, front), reused = cache.shared("blocks", (header, netlist), lambda: block_runs(header, netlist, workdir))
+        if reused:
+            lane.log("block runs: taken from the other bench's run of this corner, same netlist, header and scripts")
+        else:
+            lane.log(f"block runs: {spice.children_cpu() - before:.0f} CPU s")
+        np.savez(workdir / "pulse.npz", offsets=found["pulse"][0], response=found["pulse"][1], tau=found["tau"],
+                 cursors=found["responses"].pulse, precursor=found["responses"].precursor)
         params = model.from_characterisation(found, front["sigma"], JITTER_SIGMA,
                                              monitor_model(terms, found["scan"]), corner=corner)
         if case is not None:

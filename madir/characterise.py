@@ -206,8 +206,10 @@ def sampling_instants(header, netlist, workdir):
 
 # MONITOR PHASE
 
-SCAN_CODES = (32, 0, 63)
-SCAN_HOLD = 2e-9
+# Switching loads in settles over a few ns at slow (the gate lines' filters), switching them
+# out within a few hundred ps, so code 63 comes before code 0 and each code is held 4 ns.
+SCAN_CODES = (32, 63, 0)
+SCAN_HOLD = 4e-9
 SCAN_READ = 1e-9
 
 
@@ -394,8 +396,6 @@ def run_all(header, netlist, workdir):
 
     eye, tau, responses, codes = best_phase(offsets, response, responses_for)
     codes["ioff"] = ioff_code
-    np.savez(workdir / "pulse.npz", offsets=offsets, response=response, tau=tau, cursors=responses.pulse,
-             precursor=responses.precursor)
     figures = {
         "h1_code": codes["h1"],
         "hp_code": codes["hp"],
