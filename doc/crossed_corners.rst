@@ -4,31 +4,33 @@ Crossed corners
 The locked corners pair slow devices with low supply and heat, and fast devices with high supply and
 cold. We also run each block's shortest bench, outside CI, where the specification's ranges cross:
 
-======================  =====  =================  ===========  ==========  ======
-corner                  MOS    resistors, caps    HBT          vdd, vcc    temp
-======================  =====  =================  ===========  ==========  ======
-slow_cold               ss     wcs                wcs          1.14, 2.375  0 °C
-fast_hot_low            ff     bcs                bcs          1.14, 2.375  85 °C
-slow_bcs_passives       ss     bcs                wcs          1.14, 2.375  85 °C
-fast_wcs_passives       ff     wcs                bcs          1.26, 2.625  0 °C
-======================  =====  =================  ===========  ==========  ======
+======================  =====  =================  ===========  ============  ======
+corner                  MOS    resistors, caps    HBT          vdd, vcc      temp
+======================  =====  =================  ===========  ============  ======
+slow_cold               ss     wcs                wcs          1.14, 2.375   0 °C
+fast_hot_low            ff     bcs                bcs          1.14, 2.375   85 °C
+slow_bcs_passives       ss     bcs                wcs          1.14, 2.375   85 °C
+fast_wcs_passives       ff     wcs                bcs          1.26, 2.625   0 °C
+======================  =====  =================  ===========  ============  ======
 
 ``python3 -m madir.crossed [--bench NAME,...] [CORNER ...]`` runs them one ngspice at a time into
 ``build/crossed/`` and prints one line a bench and corner.
 
-Results
--------
+Bias, DACs, divider, trim and tree
+----------------------------------
 
-Run on the circuits of this commit for the bias, the code and offset DACs, the divider, the monitor
-trim and the tree (schematic, one ngspice thread, 24 runs). The trim bench ran as one sample
-without mismatch.
+Run for the bias, the code and offset DACs, the divider, the monitor trim and the tree (schematic,
+one ngspice thread, 24 runs). The trim bench ran as one sample without mismatch. These runs came
+before the monitor slicer was made to follow the mended sampler, so the offset DAC and trim rows
+hold the earlier monitor slicer.
 
 ==================  ============================  =====================  =====================  =====================
 bench               slow_cold                     fast_hot_low           slow_bcs_passives      fast_wcs_passives
 ==================  ============================  =====================  =====================  =====================
 bias: iref, pin     45.5 µA, 0.198 V              54.8 µA, 0.197 V       54.7 µA, 0.200 V       44.8 µA, 0.215 V
 bias: unit tail     88.3 µA                       108.5 µA               106.7 µA               89.3 µA
-idac: h1 DNL        0.10 LSB                      0.59 LSB               0.26 LSB               0.18 LSB
+idac: unit=1 DNL    0.10 LSB                      0.59 LSB               0.26 LSB               0.18 LSB
+idac: unit=4 DNL    0.05 LSB                      0.06 LSB               0.07 LSB               0.04 LSB
 idac: ioff DNL      0.06 LSB                      0.33 LSB               0.10 LSB               0.09 LSB
 divider             resumes, 0.04 ps              resumes, 0.03 ps       resumes, 0.02 ps       resumes, 0.05 ps
 offset DAC step     3.55 mV, ±110 mV              3.63 mV, ±113 mV       3.56 mV, ±110 mV       3.56 mV, ±111 mV
@@ -36,14 +38,173 @@ monitor trim        1.3 mV                        1.3 mV                 1.1 mV 
 tree PRBS7          0 in 2176 bits                0 in 2176 bits         0 in 2176 bits         0 in 2176 bits
 ==================  ============================  =====================  =====================  =====================
 
-Every block run here works at every crossing. The one figure that moves is the code DAC's DNL at
-fast and hot with low supply: the h1 DAC's smallest step falls to 0.41 LSB (0.59 LSB DNL), still
-monotonic. Its cause has not been looked for yet. We keep it as a listed figure rather than a row,
-since no row of the specification holds the code DACs' linearity.
+The idac bench's unit=1 DAC runs on 7 bits and its unit=4 DAC on 6. Every block run here works at
+every crossing. The one figure that moves is the DNL of the 7-bit DACs at fast_hot_low.
+
+Code DAC linearity at fast_hot_low
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+We reran the idac bench at fast_hot_low with every code's current and the DAC's inner nodes printed
+(schematic, 38 CPU s). The 0.59 LSB lies at one step, the carry from code 63 to code 64, which gives
+0.41 LSB. Every other step is within 0.1 LSB.
+
+- Each unit's current depends on its drain voltage at this crossing. The drains sit one switch
+  drop under the npn cascode's emitter, and fall from 0.35 V at code 1 to 0.20 V at code 127 as
+  the cascode's Vbe grows with the current.
+- At the carry the 64 units of bit 6 take over from the 63 lower units at a drain 13 mV lower. The
+  shortfall over 64 units is 0.6 of an LSB.
+- A second run with this DAC's cascode base held 150 mV higher by a diagnostic source (schematic,
+  48 CPU s) cut the DNL to 0.27 LSB and raised the LSB from 5.51 to 5.95 µA, so the units still sit
+  on the slope of their output curve there. The ioff DAC on the same raised base fell from 0.33 to
+  0.15 LSB, while the unchanged copies in the same run (outputs at 2.3 V) stayed at 0.51 and
+  0.29 LSB.
+- The unit current is largest at this crossing (5.51 µA against 4.49 µA at slow_cold) and the
+  devices are hot. Both raise the knee of the output curve, and we have not separated the two.
+
+The lane's h1 DACs are unit=1 cells with bit 6 tied low, so they never reach the carry. Over codes 0
+to 63 the first run gives 0.06 LSB. The ioff DAC does cross it (codes 44 to 82 in the front-end runs
+below) and stays monotonic. No row of the specification holds the code DACs' linearity, so we keep
+these as listed figures.
+
+Front end, samplers and demux
+-----------------------------
+
+Run on the circuits of this commit, schematic, one ngspice thread, 16 runs. Each table gives the
+figures of one bench at the four crossings, with the project's row where there is one. At the
+locked corners the frontend bench gives 2.60 to 2.80 GHz and 61.1 to 65.3 mV (schematic, 143 to
+157 CPU s each), and the sampler and demux benches decide every bit.
+
+frontend bench
+~~~~~~~~~~~~~~
+
+===================  =========  ============  =================  =================  ==============
+figure               slow_cold  fast_hot_low  slow_bcs_passives  fast_wcs_passives  row
+===================  =========  ============  =================  =================  ==============
+TIA bandwidth        2.42 GHz   **3.15 GHz**  2.81 GHz           2.61 GHz           2.4 to 3.0 GHz
+TIA transimpedance   2.56 kΩ    2.17 kΩ       2.15 kΩ            2.58 kΩ
+post-amplifier gain  2.20       2.14          1.86               2.50
+main cursor h0       65.0 mV    63.7 mV       **49.9 mV**        77.5 mV            50 to 80 mV
+first postcursor p1  37.8 mV    30.2 mV       26.9 mV            42.2 mV
+ioff code            82         44            66                 48
+CPU seconds          166        159           167                158
+===================  =========  ============  =================  =================  ==============
+
+sampler bench
+~~~~~~~~~~~~~
+
+The stressed 44-bit pattern is decided by both samplers and the mux at the centre of the passing
+phases. The phase sweep runs from 0 to −25.5 ps in 1.5 ps steps.
+
+=====================  =========  =============  =================  ======================
+figure                 slow_cold  fast_hot_low   slow_bcs_passives  fast_wcs_passives
+=====================  =========  =============  =================  ======================
+wrong bits, q and mux  0, 0       0, 0           0, 0               0, 0 (copy, see below)
+passing phases of 18   9          14             13                 11
+pass window            13.5 ps    21 ps or more  19.5 ps or more    16.5 ps
+centre phase           −13.5 ps   −9.75 ps       −9.0 ps            −13.5 ps
+smallest bit decided   0.5 mV     0.5 mV         0.5 mV             0.5 mV
+h1 current at cancel   164 µA     182 µA         167 µA             180 µA
+lowest tail collector  0.39 V     0.58 V         0.54 V             0.67 V
+master latch swing     0.50 Vppd  0.42 Vppd      0.42 Vppd          0.50 Vppd
+CPU seconds            232        471            326                221
+=====================  =========  =============  =================  ======================
+
+At fast_hot_low and slow_bcs_passives the window reaches the sweep's first phase, so the true window
+is wider.
+
+sampler_h1 bench
+~~~~~~~~~~~~~~~~
+
+At the locked corners this bench gives a summer gain of 1.67 to 1.76 and an h1 settling of 13.2 to
+26.4 ps (schematic, 6 to 9 CPU s each).
+
+==========================  =============  =============  =================  =================
+figure                      slow_cold      fast_hot_low   slow_bcs_passives  fast_wcs_passives
+==========================  =============  =============  =================  =================
+summer gain                 1.76           1.64           1.50               1.93
+h1 step                     0.183 mV/µA    0.165 mV/µA    0.180 mV/µA        0.167 mV/µA
+h1 settling, rise and fall  16.4, 18.8 ps  19.5, 21.6 ps  27.4, 30.0 ps      11.3, 13.0 ps
+tap at the next hold edge   1.05, 1.07     1.04, 1.05     1.05, 1.06         1.05, 1.08
+CPU seconds                 6              12             11                 10
+==========================  =============  =============  =================  =================
+
+demux bench
+~~~~~~~~~~~
+
+======================  =============  =============  =================  =================
+figure                  slow_cold      fast_hot_low   slow_bcs_passives  fast_wcs_passives
+======================  =============  =============  =================  =================
+PRBS7 on 16 lines       0 in 256 bits  0 in 256 bits  0 in 256 bits      0 in 256 bits
+smallest sampled level  339 mVppd      364 mVppd      352 mVppd          345 mVppd
+retimer hold margin     22.8 ps        23.0 ps        22.7 ps            23.0 ps
+CMOS setup, hold        378, 565 ps    478, 489 ps    380, 539 ps        460, 526 ps
+slowest cml2cmos edge   117 ps         104 ps         209 ps             66 ps
+demux power             16.5 mW        20.9 mW        20.2 mW            18.6 mW
+worst lv voltage        1.126 V        1.101 V        1.080 V            1.257 V
+CPU seconds             200            195            186                205
+======================  =============  =============  =================  =================
+
+The smallest level is at the 16 demux lines at every crossing, and the tightest margin is the
+retimer's hold, as at the locked corners. The worst lv voltage stays below the crossing's vdd
+(1.14 V and 1.26 V).
+
+What misses, and why
+~~~~~~~~~~~~~~~~~~~~
+
+- **TIA bandwidth at fast_hot_low, 3.15 GHz against at most 3.0 GHz.** h0 (63.7 mV) is unharmed.
+  The mirror case, slow_cold, keeps 2.42 GHz, 0.02 GHz inside the lower bound. We split the cause
+  with the frontend_ac bench at this crossing (schematic, 5 to 9 CPU s each). It gives 3.17 GHz
+  where the frontend bench gives 3.15 GHz.
+
+  - The bandwidth rises with the collector resistance of the TIA's input stage, an rsil of
+    +3100 ppm/K that goes from 653 Ω at 0 °C to 842 Ω at 85 °C. This lift holds the bandwidth at
+    slow, where heat comes with slow HBTs. At fast_hot_low it comes with fast HBTs and low
+    resistors. With the collector replaced by a plain 653 Ω resistor in a diagnostic netlist the
+    bandwidth is 2.74 GHz at 85 °C, although xq_in then carries 922 µA against 681 µA, and with a
+    plain 842 Ω it is 3.11 GHz.
+  - The supply sense overcorrects. At 0 °C with fast devices, xq_in carries 743 µA at low supply
+    against 672 µA at high supply, because its sink falls from 675 to 211 µA. The bandwidth is then
+    2.95 GHz against 2.80 GHz.
+  - Typical HBTs bring fast_hot_low to 2.98 GHz and typical resistors to 3.02 GHz. The MOS corner
+    does not move it.
+
+- **h0 at slow_bcs_passives, 49.9 mV against at least 50 mV.** With the earlier monitor slicer as
+  load the same run gave 50.02 mV, so the crossing sits on the limit. R_F at bcs sets the
+  transimpedance to 2.15 kΩ, and the post-amplifier's gain falls to 1.86 (2.09 at slow). In the
+  frontend_ac bench the gain is 1.87 at this crossing, 1.99 with typical resistors and 2.00 with
+  typical HBTs. Both stages of the post-amplifier and the sampler's summer (1.50 here against 1.67
+  at slow) are pairs degenerated in rppd. Their gain drops most where slow HBTs meet low resistors,
+  most likely because the HBTs' own emitter and base resistance then weigh more against the smaller
+  degeneration.
+
+- **h0 at fast_wcs_passives, 77.5 mV against at most 80 mV.** This is the opposite pairing, with
+  fast HBTs and high resistors. The post-amplifier's gain rises to 2.50.
+
+- **sampler bench at fast_wcs_passives, no figure from the bench itself.** Its first analysis, the
+  dc sweep of the h1 probe summer in 1 mV steps, stops at its second point (the HBT temperature limit
+  meets NaN in the bench's own bias unit). The bench then goes on with the tap at its 120 µA start
+  and finds wrong bits at 15 of its 18 phases, so ``madir.crossed`` reports it as failed. The sweep
+  converges in 0.5 mV steps or run from +0.1 V down (schematic, 1 to 2 CPU s). The sampler row
+  above is from a copy of the bench with the 0.5 mV step and no other change.
+
+- **sampler_h1 at fast_hot_low.** The bench ran to its end. ngspice warned of a singular matrix in
+  one gmin step of an operating point that true gmin stepping then solved, and ``madir.crossed``
+  counts that warning as a failed run. The figures above are read from the bench's log.
+
+The lowest tail collector in the sampler is 0.39 V at slow_cold (the master latch's tail), since
+the HBTs' Vbe is largest when cold. The sampler still decides every bit there, and the even sampler
+draws 3.88 mA against 3.91 mA at fast_hot_low, so no tail is starved.
+
+One more point inside the specification's ranges was run once by hand: fast devices at 85 °C with
+high supply. There the LP injection pair's base sits 0.69 V above its collector, the TIA input. The
+frontend bench gives 2.89 GHz, 1.97 kΩ and 57.6 mV (schematic, 176 CPU s). The frontend_ac bench
+gives 3.63 GHz and 1.66 kΩ at its operating point, and 3.07 GHz and 2.15 kΩ with the pair's bases
+moved 150 mV lower by a diagnostic source, so the forward-biased junction loads the TIA input in
+the small-signal run. The row is met in the frontend bench, but the two benches differ there by
+0.7 GHz, which no crossing above shows.
 
 Not run yet
 -----------
 
-The front end, the sampler and h1 benches, the clock and delay benches, the demux and the monitor
-capture have not been run at the crossed corners. Their circuits changed in the same work, and the
-CPU went to the lane at the locked corners. They stand in ``signoff/pending`` as ``crossed_corners``.
+The clock, delay and capture benches have not been run at the crossed corners, since their
+circuits are still changing. They stand in ``signoff/pending`` as ``crossed_corners``.

@@ -20,13 +20,15 @@ CROSSED = {
 # Block benches in benches/, each with the figures that show the block working.
 DECKS = {
     "bias": ("iref_ua", "vpin", "tail_ua", "vgn_v", "vbn_v", "swing_error_pct"),
-    "idac": (),
+    "idac": ("unit1_dnl_max_lsb", "unit1_steps_min_lsb", "h11_dnl_max_lsb", "off1_dnl_max_lsb"),
     "frontend": ("bandwidth_ghz", "z_tia_kohm", "h0_mv"),
-    "sampler": (),
-    "sampler_h1": (),
+    "sampler": ("qerr", "muxerr", "phases_passing", "window_ps", "sensitivity_mv", "tail_min_v", "lat_vppd"),
+    "sampler_h1": ("summer_gain", "c_h1_mv_per_ua", "h1_settle_rise_ps", "h1_settle_fall_ps",
+                   "h1_hold_ratio_rise", "h1_hold_ratio_fall"),
     "clock": (),
     "divider": ("resume_ok", "phase_spread_ps"),
-    "demux": (),
+    "demux": ("bit_errors", "bits_compared", "level_lines_mvppd", "setup_cmos_ps", "hold_cmos_ps",
+              "demux_vcc_mw", "lv_vmax_v"),
     "dac": ("step_max_mv", "range_min_mv"),
     "trim": ("offset_abs_mv",),
     "delay": ("step_max_ps", "range_ps", "reversals", "swing_min_mv"),
@@ -50,7 +52,8 @@ def main(argv):
     if unknown:
         print(__doc__)
         return 2
-    netlist = spice.cell_netlist(lane.CELLS)
+    # The demux bench instantiates the demux level, which no leaf list carries.
+    netlist = spice.cell_netlist(lane.CELLS + ["demux"])
     failures = 0
     for corner in corners:
         header = spice.corner_header(dict(CROSSED[corner], name=corner))
