@@ -38,14 +38,15 @@ rc5 c5 code_5 1k
 
 * MONITOR
 * The clock is held with the master latch tracking, so sum_p - sum_n is the summer's DC output.
-* The h1 tap carries no current, and q drives the 20 fF input pair of mon_capture.
+* The h1 tap carries no current, and q drives the 20 fF input pair of mon_capture. The DAC's
+* outputs cross as in the lane, so the threshold rises with the code.
 vckp ck_p 0 pwl(0 0 5n {vcc-0.3})
 vckn ck_n 0 pwl(0 0 5n {vcc})
 vfbp fb_p 0 pwl(0 0 5n {vcc})
 vfbn fb_n 0 pwl(0 0 5n {vcc-0.2})
 rih1 ih1 0 1meg
 xmon in_p in_n ck_p ck_n fb_p fb_n q_p q_n ioffs_p ioffs_n ih1 vbn vcc_mon 0 monitor_slicer
-xdac code_0 code_1 code_2 code_3 code_4 code_5 ioffs_p ioffs_n vgn vcas vdd_dac 0 offset_dac
+xdac code_0 code_1 code_2 code_3 code_4 code_5 ioffs_n ioffs_p vgn vcas vdd_dac 0 offset_dac
 cq_p q_p 0 20f
 cq_n q_n 0 20f
 
@@ -61,43 +62,44 @@ meas tran vdd_level avg v(vdd) from=60n to=70n
 let monitor_power_mw = (icc * vcc_level + idd * vdd_level) * 1e3
 print monitor_power_mw
 
-* SUMMER LEVELS
-* Each level is the mean of the last 0.5 ns of its hold on a 50 ps grid.
+* THRESHOLDS
+* Each level is the mean of the last 0.5 ns of its hold on a 50 ps grid. The threshold is the input
+* that brings the summer to zero.
 linearize v(xmon.sum_p) v(xmon.sum_n)
 let s = v(xmon.sum_p) - v(xmon.sum_n)
 let grid = 50p
 let level_up = mean(s[1390,1400])
 let level_down = mean(s[1510,1520])
 let summer_gain = (level_up - level_down) / 20m
-let offset = vector(64)
+let threshold = vector(64)
 let k = 0
 while k < 64
   let last = (110n + 2n * k) / grid
-  let offset[k] = mean(s[last - 11,last - 1]) / summer_gain
+  let threshold[k] = -mean(s[last - 11,last - 1]) / summer_gain
   let k = k + 1
 end
 
 * STEP AND RANGE
-let steps = offset[1,63] - offset[0,62]
-let step_mean = (offset[63] - offset[0]) / 63
+let steps = threshold[1,63] - threshold[0,62]
+let step_mean = (threshold[63] - threshold[0]) / 63
 let step_max_mv = vecmax(abs(steps)) * 1e3
 let step_min_mv = vecmin(steps) * 1e3
 let step_mean_mv = step_mean * 1e3
 let dnl_max_lsb = vecmax(abs(steps / step_mean - 1))
 let ends = vector(2)
-let ends[0] = -offset[0] * 1e3
-let ends[1] = offset[63] * 1e3
+let ends[0] = -threshold[0] * 1e3
+let ends[1] = threshold[63] * 1e3
 let range_min_mv = vecmin(ends)
 let range_low_mv = ends[0]
 let range_high_mv = ends[1]
 
 * BALANCE
-* code where the input-referred offset crosses zero, interpolated
+* code where the threshold crosses zero, interpolated
 let balance_code = -1
 let k = 0
 while k < 63
-  if (offset[k] <= 0) & (offset[k + 1] > 0)
-    let balance_code = k - offset[k] / steps[k]
+  if (threshold[k] <= 0) & (threshold[k + 1] > 0)
+    let balance_code = k - threshold[k] / steps[k]
   end
   let k = k + 1
 end

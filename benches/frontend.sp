@@ -61,7 +61,7 @@ xiir in_p in_n hp_p hp_n lp_p lp_n ihp vbn vcc_iir 0 iir_dfe
 xeven out_p out_n ck_p ck_n fb_p fb_n even_lat_p even_lat_n even_q_p even_q_n even_h1 vbn vcc_samplers 0 sampler
 xodd out_p out_n ck_p ck_n fb_p fb_n odd_lat_p odd_lat_n odd_q_p odd_q_n odd_h1 vbn vcc_samplers 0 sampler
 xmon out_p out_n ck_p ck_n fb_p fb_n mon_q_p mon_q_n ioffs_p ioffs_n mon_h1 vbn vcc_monitor 0 monitor_slicer
-xmon_dac 0 0 0 0 0 mon_code_5 ioffs_p ioffs_n vgn vcas vdd_dac 0 offset_dac
+xmon_dac 0 0 0 0 0 mon_code_5 ioffs_n ioffs_p vgn vcas vdd_dac 0 offset_dac
 vmon_code_5 mon_code_5 0 {vdd}
 vck_p ck_p 0 pwl(0 0 5n {vcc-0.3})
 vck_n ck_n 0 pwl(0 0 5n {vcc})

@@ -6,6 +6,7 @@ vcc vcc 0 {vcc}
 veven vcc vcc_even 0
 vodd vcc vcc_odd 0
 vmux vcc vcc_mux 0
+vdd vdd 0 {vdd}
 
 * BIAS UNIT
 * The follower carries the tails' base current. Without it the base current took a fifth
@@ -116,6 +117,36 @@ cqo_n qo_n 0 10f
 cout_p out_p 0 25f
 cout_n out_n 0 25f
 
+* MONITOR ON THE ODD MASTER LATCH
+* As in the lane, the monitor's h1 pair hears lato, and at mid scan code the monitor decides with
+* the even sampler. Its scan clock is a copy of the ckd source, so the two edges coincide.
+vcksp ckssrc_p 0 pulse({vcc-0.55} {vcc} 2.5p 12p 12p 50.5p 125p)
+vcksn ckssrc_n 0 pulse({vcc} {vcc-0.55} 2.5p 12p 12p 50.5p 125p)
+rcksp ckssrc_p cks_p 250
+rcksn ckssrc_n cks_n 250
+ccks_p cks_p 0 20f                                $ mon_capture clock pair and matching load
+ccks_n cks_n 0 20f
+ihmon ih1_mon 0 {ih1start}                        $ its own h1 DAC at the samplers' code
+cdmon ih1_mon 0 30f
+xmon in_p in_n cks_p cks_n lato_p lato_n qm_p qm_n moff_p moff_n ih1_mon vbn vcc 0 monitor_slicer
+cqm_p qm_p 0 20f                                  $ mon_capture input pair
+cqm_n qm_n 0 20f
+
+* MONITOR OFFSET DAC
+* Mid code, outputs crossed as in the lane. vgn and vcas come from copies of the bias block's iref
+* sink and cascode base, because with the block itself the operating point failed.
+vmoff_5 moff_5 0 {vdd}
+xdac_mon 0 0 0 0 0 moff_5 moff_n moff_p vgn vcas vdd 0 offset_dac
+ivgn vdd vgn 50u                                  $ iref
+xmref vgn vgn 0 0 sg13_lv_nmos w=1u l=1u m=10 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xrct vcc vcas 0 rppd w=1u l=27.5u
+xrcu vcas vcasi 0 rppd w=2u l=2.5u
+xqcd vcasi vcasi ecd 0 npn13G2 Nx=2
+xrcd ecd 0 0 rppd w=2u l=7.5u
+* The cascode emitters are seeded at the drains' working level. From zero the operating point
+* ended in NaN at all three corners.
+.nodeset v(xdac_mon.sp)=0.26 v(xdac_mon.sn)=0.26
+
 * H1 PROBE: a third summer with static fb and its own bias unit, for the h1 working point
 vprobe probe 0 0
 bpp pin_p 0 v={vcc-0.5}+v(probe)/2
@@ -152,16 +183,22 @@ print ih1_ua
 set ih1_value = $&ih1_set
 
 * DATA PHASE SWEEP: the pass window, then every figure at its centre
+* The window is the longest unbroken run of passing phases. A phase that fails inside the span
+* of passing ones splits it, and the span alone would overstate the window.
 set pass_min = 1
 set pass_max = -1
 set fewest = 1000
 set passing = 0
+set run_top = 1
+set run_count = 0
+set best_count = 0
 set fewest_phase = -15e-12
 foreach phase 0 -1.5e-12 -3e-12 -4.5e-12 -6e-12 -7.5e-12 -9e-12 -10.5e-12 -12e-12 -13.5e-12 -15e-12 -16.5e-12 -18e-12 -19.5e-12 -21e-12 -22.5e-12 -24e-12 -25.5e-12
   alterparam dphase = $phase
   reset
   alter iheven dc = $ih1_value
   alter ihodd dc = $ih1_value
+  alter ihmon dc = $ih1_value
   tran 0.25p 2983p
   let qe = v(qe_p) - v(qe_n)
   let qo = v(qo_p) - v(qo_n)
@@ -198,12 +235,18 @@ foreach phase 0 -1.5e-12 -3e-12 -4.5e-12 -6e-12 -7.5e-12 -9e-12 -10.5e-12 -12e-1
   if errors = 0
     let count = $passing + 1
     set passing = $&count
-    if $phase < $pass_min
+    if $run_count = 0
+      set run_top = $phase
+    end
+    let count = $run_count + 1
+    set run_count = $&count
+    if $run_count > $best_count
+      set best_count = $run_count
+      set pass_max = $run_top
       set pass_min = $phase
     end
-    if $phase > $pass_max
-      set pass_max = $phase
-    end
+  else
+    set run_count = 0
   end
 end
 let centre = ($pass_max + $pass_min) / 2
@@ -223,6 +266,7 @@ alterparam dphase = $centre
 reset
 alter iheven dc = $ih1_value
 alter ihodd dc = $ih1_value
+alter ihmon dc = $ih1_value
 tran 0.25p 2983p
 let dphase_ps = $centre * 1e12
 let phase_errors_fewest = $fewest
@@ -364,6 +408,7 @@ foreach amplitude 8 4 2 1 0.5
   reset
   alter iheven dc = $ih1_value
   alter ihodd dc = $ih1_value
+  alter ihmon dc = $ih1_value
   tran 0.25p 2983p
   let qe = v(qe_p) - v(qe_n)
   let qo = v(qo_p) - v(qo_n)

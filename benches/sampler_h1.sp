@@ -4,6 +4,7 @@ sampler summer gain, h1 step and h1 settling
 * SUPPLIES AND BIAS UNIT
 * The follower carries the tails' base current, so the unit keeps its whole 100 uA.
 vcc vcc 0 {vcc}
+vdd vdd 0 {vdd}
 ibn vcc cbias 100u
 xqbias cbias vbn ebias 0 npn13G2 Nx=1
 xrbias ebias 0 0 rppd w=1u l=5.5u
@@ -57,11 +58,41 @@ cdodd ih1_odd 0 30f
 vbal bal 0 {vcc-0.1}
 xeven ein_p ein_n ck_p ck_n bal bal late_p late_n qe_p qe_n ih1_even vbn vcc 0 sampler
 xodd ein_p2 ein_n2 ck_n ck_p late_p late_n lato_p lato_n qo_p qo_n ih1_odd vbn vcc 0 sampler
-* mux and monitor inputs on lat
+* mux21 inputs on lat
 cmux_p late_p 0 10f
 cmux_n late_n 0 10f
 cmuxo_p lato_p 0 10f
 cmuxo_n lato_n 0 10f
+
+* MONITOR ON THE ODD MASTER LATCH
+* As in the lane, the monitor's h1 pair hears lato, and at mid scan code the monitor decides with
+* the even sampler, on its input. Its scan clock is a copy of the ckd source.
+vcksp ckssrc_p 0 pulse({vcc-0.55} {vcc} 2.5p 12p 12p 50.5p 125p)
+vcksn ckssrc_n 0 pulse({vcc} {vcc-0.55} 2.5p 12p 12p 50.5p 125p)
+rcksp ckssrc_p cks_p 250
+rcksn ckssrc_n cks_n 250
+ccks_p cks_p 0 20f                                $ mon_capture clock pair and matching load
+ccks_n cks_n 0 20f
+ihmon ih1_mon 0 {ih1b}                            $ its own h1 DAC at the samplers' code
+cdmon ih1_mon 0 30f
+xmon ein_p ein_n cks_p cks_n lato_p lato_n qm_p qm_n moff_p moff_n ih1_mon vbn vcc 0 monitor_slicer
+cqm_p qm_p 0 20f                                  $ mon_capture input pair
+cqm_n qm_n 0 20f
+
+* MONITOR OFFSET DAC
+* Mid code, outputs crossed as in the lane. vgn and vcas come from copies of the bias block's iref
+* sink and cascode base, because with the block itself the operating point failed.
+vmoff_5 moff_5 0 {vdd}
+xdac_mon 0 0 0 0 0 moff_5 moff_n moff_p vgn vcas vdd 0 offset_dac
+ivgn vdd vgn 50u                                  $ iref
+xmref vgn vgn 0 0 sg13_lv_nmos w=1u l=1u m=10 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xrct vcc vcas 0 rppd w=1u l=27.5u
+xrcu vcas vcasi 0 rppd w=2u l=2.5u
+xqcd vcasi vcasi ecd 0 npn13G2 Nx=2
+xrcd ecd 0 0 rppd w=2u l=7.5u
+* The cascode emitters are seeded at the drains' working level. From zero the operating point
+* ended in NaN at all three corners.
+.nodeset v(xdac_mon.sp)=0.26 v(xdac_mon.sn)=0.26
 
 .control
 set num_threads=1

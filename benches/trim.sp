@@ -9,12 +9,12 @@ xbias iref vbn vgn vcas vcc vdd 0 bias
 
 * INPUT
 * Zero at the sampler common mode through the postamp's 300 ohm. After the search the input
-* sweeps from -3 mV to +6 mV and back at the last code that decides zero, then from +3 mV to
-* -6 mV and back at the first code that decides one, so each threshold is crossed in both
+* sweeps from +3 mV to -6 mV and back at the last code that decides one, then from -3 mV to
+* +6 mV and back at the first code that decides zero, so each threshold is crossed in both
 * directions, at 3 mV/ns or 0.375 mV a decision.
 vcm dcm 0 pwl(0 0 5n {vcc-0.5})
-vdp dcm dsp pwl(0 0 51n 0 51.5n 1.5m 54.5n -3m 57.5n 1.5m 58n -1.5m 61n 3m 64n -1.5m)
-vdn dcm dsn pwl(0 0 51n 0 51.5n -1.5m 54.5n 3m 57.5n -1.5m 58n 1.5m 61n -3m 64n 1.5m)
+vdp dcm dsp pwl(0 0 51n 0 51.5n -1.5m 54.5n 3m 57.5n -1.5m 58n 1.5m 61n -3m 64n 1.5m)
+vdn dcm dsn pwl(0 0 51n 0 51.5n 1.5m 54.5n -3m 57.5n 1.5m 58n -1.5m 61n 3m 64n -1.5m)
 rin_p dsp in_p 300
 rin_n dsn in_n 300
 
@@ -45,12 +45,13 @@ rck_p ckp_src ck_p 50
 rck_n ckn_src ck_n 50
 
 * MONITOR
-* The h1 tap carries no current during the trim. q drives the 20 fF input pair of mon_capture.
+* The h1 tap carries no current during the trim. q drives the 20 fF input pair of mon_capture. The
+* DAC's outputs cross as in the lane, so the threshold rises with mon_off.
 vfbp fb_p 0 pwl(0 0 5n {vcc})
 vfbn fb_n 0 pwl(0 0 5n {vcc-0.2})
 rih1 ih1 0 1meg
 xmon in_p in_n ck_p ck_n fb_p fb_n q_p q_n ioffs_p ioffs_n ih1 vbn vcc 0 monitor_slicer
-xdac code_0 code_1 code_2 code_3 code_4 code_5 ioffs_p ioffs_n vgn vcas vdd 0 offset_dac
+xdac code_0 code_1 code_2 code_3 code_4 code_5 ioffs_n ioffs_p vgn vcas vdd 0 offset_dac
 cq_p q_p 0 20f
 cq_n q_n 0 20f
 
@@ -70,8 +71,8 @@ set num_threads=1
 
 * TRIM SEARCH
 * Successive approximation as the logic runs it: each trial code is held 1 ns, eight decisions,
-* and the slave output over its last 0.5 ns decides. The search ends at the highest code that
-* still decides zero.
+* and the slave output over its last 0.5 ns decides. A one means the threshold lies below zero,
+* so the bit stays set, and the search ends at the highest code that still decides one.
 let code = 0
 let trial = 32
 let bit = 32
@@ -83,7 +84,7 @@ while bit >= 1
   let last = length(q) - 1
   let from = until - 0.5n
   meas tran decision avg q from=$&from to=$&until
-  if decision < 0
+  if decision > 0
     let code = trial
   end
   let bit = bit / 2
@@ -113,7 +114,7 @@ while bit >= 1
   resume
 end
 
-* first code that decides one, for the second ramp
+* first code that decides zero, for the second ramp
 let trim_code = code + 1
 let applied = trim_code
 if applied > 63
@@ -147,33 +148,10 @@ let q = v(q_p) - v(q_n)
 let din = v(dsp) - v(dsn)
 let grid = 125p
 
-* threshold at the last code deciding zero
+* threshold at the last code deciding one
 let first = floor(51.5n / grid) + 1
 let turn = floor(54.5n / grid)
 let final = floor(57.5n / grid)
-let zeros_out = 0
-let ones_back = 0
-let k = first
-while k <= final
-  if (k <= turn) & (q[k] < 0)
-    let zeros_out = zeros_out + 1
-  end
-  if (k > turn) & (q[k] > 0)
-    let ones_back = ones_back + 1
-  end
-  let k = k + 1
-end
-let pitch_out = (din[turn - 1] - din[first - 1]) / (turn - first)
-let pitch_back = (din[final - 1] - din[turn]) / (final - 1 - turn)
-let cross_out = din[first - 1] + (zeros_out - 0.5) * pitch_out
-let cross_back = din[turn] + (ones_back - 0.5) * pitch_back
-let threshold_zero = (cross_out + cross_back) / 2
-let found_zero = (q[first] lt 0) & (q[turn] gt 0) & (q[turn + 1] gt 0) & (q[final] lt 0)
-
-* threshold at the trimmed code
-let first = floor(58n / grid) + 1
-let turn = floor(61n / grid)
-let final = floor(64n / grid)
 let ones_out = 0
 let zeros_back = 0
 let k = first
@@ -190,19 +168,42 @@ let pitch_out = (din[turn - 1] - din[first - 1]) / (turn - first)
 let pitch_back = (din[final - 1] - din[turn]) / (final - 1 - turn)
 let cross_out = din[first - 1] + (ones_out - 0.5) * pitch_out
 let cross_back = din[turn] + (zeros_back - 0.5) * pitch_back
+let threshold_one = (cross_out + cross_back) / 2
+let found_one = (q[first] gt 0) & (q[turn] lt 0) & (q[turn + 1] lt 0) & (q[final] gt 0)
+
+* threshold at the trimmed code
+let first = floor(58n / grid) + 1
+let turn = floor(61n / grid)
+let final = floor(64n / grid)
+let zeros_out = 0
+let ones_back = 0
+let k = first
+while k <= final
+  if (k <= turn) & (q[k] < 0)
+    let zeros_out = zeros_out + 1
+  end
+  if (k > turn) & (q[k] > 0)
+    let ones_back = ones_back + 1
+  end
+  let k = k + 1
+end
+let pitch_out = (din[turn - 1] - din[first - 1]) / (turn - first)
+let pitch_back = (din[final - 1] - din[turn]) / (final - 1 - turn)
+let cross_out = din[first - 1] + (zeros_out - 0.5) * pitch_out
+let cross_back = din[turn] + (ones_back - 0.5) * pitch_back
 let threshold_trim = (cross_out + cross_back) / 2
-let found_trim = (q[first] gt 0) & (q[turn] lt 0) & (q[turn + 1] lt 0) & (q[final] gt 0)
-let hysteresis_trim = cross_back - cross_out
+let found_trim = (q[first] lt 0) & (q[turn] gt 0) & (q[turn + 1] gt 0) & (q[final] lt 0)
+let hysteresis_trim = cross_out - cross_back
 
 * RESULT
 * A search that ends at a rail or a threshold not crossed in both directions leaves the
 * figure unprinted, so the row fails.
 let trim_code = $trim_code
 print trim_code
-if found_zero & found_trim & (trim_code < 64)
-  let trim_step_mv = (threshold_zero - threshold_trim) * 1e3
+if found_one & found_trim & (trim_code < 64)
+  let trim_step_mv = (threshold_trim - threshold_one) * 1e3
   let offset_abs_mv = abs(threshold_trim) * 1e3
-  let residual_lsb = abs(threshold_trim / (threshold_zero - threshold_trim))
+  let residual_lsb = abs(threshold_trim / (threshold_trim - threshold_one))
   let hysteresis_mv = hysteresis_trim * 1e3
   print offset_abs_mv trim_step_mv residual_lsb hysteresis_mv
 else

@@ -18,7 +18,8 @@ xmt6 e6 vgn vss vss sg13_lv_nmos w=1u l=1u m=8 ad=0.34p as=0.34p pd=2.68u ps=2.6
 xmt7 e7 vgn vss vss sg13_lv_nmos w=1u l=1u m=8 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
 * STEERING
-* A high bit steers its current to out_p, so code 63 gives the most positive monitor offset.
+* A high bit steers its current to out_p. The lane crosses the outputs at the monitor, so code 63
+* gives the highest threshold.
 * Every element always conducts on one side, which keeps its drain out of the knee.
 xsp0 sp b0 d0 vss sg13_lv_nmos w=0.5u l=0.13u m=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ one switch a unit, so every unit sees the same drop
 xsn0 sn b0n d0 vss sg13_lv_nmos w=0.5u l=0.13u m=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u

@@ -75,8 +75,6 @@ xrsl esl vss vss rppd w=1u l=5.5u m=5
 * WIRE LOADS
 cw_lat_p lat_p vss 10f                            $ to the other sampler and mux21
 cw_lat_n lat_n vss 10f
-cw_mon_p lat_p vss 10f                            $ monitor h1 fan-out, until it exists
-cw_mon_n lat_n vss 10f
 cw_q_p q_p vss 15f                                $ route to the demux
 cw_q_n q_n vss 15f
 cw_ck_p ck_p vss 10f                              $ branch of the ckd tree

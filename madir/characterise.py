@@ -167,6 +167,16 @@ def decision_path(data_p, data_n):
     ])
 
 
+def monitor_fanout():
+    """The monitor's h1 pair on the odd sampler's master latch, as in the lane, with its clock static."""
+    return "\n".join([
+        "xfm dd_p dd_n lck_p lck_n lato_p lato_n fmq_p fmq_n fmoff_p fmoff_n fmih1 vbn vcc 0 monitor_slicer",
+        "xdac_fmon " + " ".join(f"fmon_off_{bit}" for bit in range(6)) + " fmoff_n fmoff_p vgn vcas vdd 0 offset_dac",
+        lane.bit_sources("fmon_off", 32, 6),
+        "rfmih1 fmih1 0 1meg",
+    ])
+
+
 def sampling_instants(header, netlist, workdir):
     """Sampling instants of the data path's clock, with the samplers and mux21 as its loads, and the
     monitor clock's delay at a few mon_dly codes, with the monitor slicer and mon_capture as its loads."""
@@ -284,6 +294,7 @@ def injection_response(header, netlist, workdir, units, ioff_code, path, instant
         front_end(units, ioff_code, codes["hp"], codes["lp"],
                   iir_input="* iir_dfe driven by mux21 below"),
         decision_path("dd_p", "dd_n"),
+        monitor_fanout(),
         f"vdp dsrc_p dcm pwl({pwl_p})",
         f"vdn dsrc_n dcm pwl({pwl_n})",
         f"vdcm dcm 0 {lane.ramped('{vcc-0.5}')}",

@@ -52,7 +52,8 @@ DATA_CLOCK = ("xlane.ckd_p", "xlane.ckd_n")
 MUX_CLOCK = ("xmux.ckl_p", "xmux.ckl_n")
 LATCH_CLOCK = ("xse.ckl_p", "xse.ckl_n")
 # The summer's input path is slower than its clock path, so the effective sampling instant,
-# referred to the sampler pins, lies about 7 ps ahead of the ckd crossing (benches/sampler.sp).
+# referred to the sampler pins, lies about 7 ps ahead of the ckd crossing (benches/sampler.sp). The
+# monitor's load on the odd master latch later moved the bench's window centre by 1 to 3 ps.
 APERTURE = -7e-12
 
 # LANE RUN

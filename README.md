@@ -61,7 +61,7 @@ lane and says nothing about its error rate, which the model estimates.
 No bench asks ngspice for a DC operating point. Every block run and the lane run are power-up
 transients from zero (`uic`): the supplies, the bandgap and the code levels rise over 5 ns, the
 light sits at its mean, and the 8 GHz clock rests at zero differential until 45 ns, after the bias
-has settled. The step is held at 10 ps during the power-up. From the clock start on, a 100 GHz sine pair on its
+has settled. The step is held at 5 ps during the power-up. From the clock start on, a 100 GHz sine pair on its
 own RC node holds it near 2.5 ps in the lane run, and a PWL source whose corners fall every 2 ps
 holds it near 2 ps in the block runs.
 The lane deck ends at the 16 cml2cmos outputs, each loaded by the input gates of a tree sampler,
@@ -110,7 +110,7 @@ make check                  # pytest, then signoff run signoff/madir.toml
 Block benches run by hand on one corner:
 
 ```
-python3 -m madir.spice benches/sampler.sp slow sampler mux21
+python3 -m madir.spice benches/sampler.sp slow sampler mux21 monitor_slicer offset_dac
 python3 -m madir.logic_bench                              # the logic bench on the typical model
 python3 -m madir.crossed                                  # block benches at the crossed corners
 ```
