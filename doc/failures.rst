@@ -53,8 +53,8 @@ Decision circuits
 - **Mux select 3.5 ps ahead of the latch hold edge.** The mux clock node carried less load. Fix: mux
   followers at 2/3 of the sampler's current through 1.5 times its resistor; skew within ±1.1 ps.
 - **Follower sinks at Vce 1.5 to 1.7 V at fast, near breakdown.** Fix: series rppd ahead of each.
-- **Sampler marginal at slow.** The stressed pattern in ``benches/sampler.sp`` leaves one wrong bit of
-  44 at the best phase. Open.
+- **Sampler marginal at slow.** The stressed pattern in ``benches/sampler.sp`` left one wrong bit of
+  44 at the best phase. Mended with the next entry.
 
 - **Samplers wrong at slow with a 34 mV eye open.** Three causes, found with the stressed pattern, a
   step test of the sampling instant and a replay of the slow lane's recorded input and clock. The
@@ -71,6 +71,13 @@ Decision circuits
   clock follower, with ckd at 0.5 V a side. Fix: the same direct drive; the tails keep 0.49 V or more.
 - **A faster master latch first made the slow window worse.** It exposed the tap's dynamic
   over-cancellation; with the cap on the cascode base the faster latch widened the window.
+- **A hole in the slow pass window once the monitor hung on the odd latch.** The sampler carried
+  10 fF for the monitor's h1 pair until the monitor existed. With the real monitor slicer in the
+  sampler benches in its place, the stressed pattern at slow fails at −6 and −7.5 ps (bit 45, a −10 mV
+  bit after another, decided by the odd sampler) while −3 and −4.5 ps pass, so the unbroken window
+  shrinks from 15 to 12 ps (−9 to −19.5 ps). One-phase runs put the cause in the lighter late node
+  and the monitor's input load on the shared input, not in the monitor latch's kickback. The centre
+  phase passes at every corner. Open.
 
 Clocks
 ------
@@ -272,6 +279,17 @@ Lane
   monitor that sampled away from the data phase, and lp ran to its rail. Fix: the clock run holds
   each code 4 ns and reads code 63 before code 0. The model bench at slow then reads 1.36 ps and
   mon_dly 34, and the logic settles in 5891 word clocks (by hand).
+- **A slow limit cycle of hp and lp at fast.** With the fixes above the logic settles at fast, but
+  only after hp has run from 16 to its rail, back to 29 and up again to 58 (model bench by hand,
+  READY after 21474 word clocks, settle 15107). The HP path lands on the first postcursor at typical
+  and fast (per code 0.44, −0.23 and −0.16 mV at cursors 1 to 3 at fast) and on the second at slow
+  (0.08, 0.18, −0.13 mV), because its pulse is the TIA's answer to the coupler's charge at each
+  decided transition. The LMS takes hp's error from d[n−2], where hp's own effect is negative at
+  fast, and lp's from d[n−3] to d[n−5]; over those cursors hp and lp act nearly in proportion
+  (determinant 0.025 against products near 0.1), so the pair wanders along that valley. A regressor
+  weighted by each path's measured cursors would follow the gradient. With the monitor's load on the
+  odd master latch in the injection runs, the next fast run settled in 8963 word clocks (hp 42, lp
+  31) without the excursion, so the margin depends on small changes of the responses. Open.
 - **NaN in the power-up at a 10 ps step.** With the new sampler, data delay and monitor capture, the
   HBT self-heating limiter met NaN in an h1 DAC cascode and in mon_capture's output latch while ck1 was
   still static. Fix: a 5 ps power-up step in every run, which roughly doubles the cost of the

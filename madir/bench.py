@@ -72,7 +72,8 @@ def main(argv):
     try:
         workdir.mkdir(parents=True, exist_ok=True)
         before = spice.children_cpu()
-        (found, terms, front), reused = cache.shared("blocks", (header, netlist), lambda: block_runs(header, netlist, workdir))
+        (found, terms, front), reused = cache.shared("blocks", (header, netlist),
+                                                     lambda: block_runs(header, netlist, workdir))
         if reused:
             lane.log("block runs: taken from the other bench's run of this corner, same netlist, header and scripts")
         else:
@@ -87,7 +88,9 @@ def main(argv):
             print(f"{key} = {value:.6g}")
         for key, value in {"monitor_gain": terms["gain"], "monitor_step_mv": 1e3 * terms["threshold_step"],
                            "monitor_h1_step_mv": 1e3 * terms["h1_step"],
-                           "monitor_offset_mv": 1e3 * terms["offset_mid"]}.items():
+                           "monitor_offset_mv": 1e3 * terms["offset_mid"],
+                           "monitor_h1_mismatch_pct": 100 * abs(terms["h1_step"] / found["responses"].h1_step - 1),
+                           }.items():
             print(f"{key} = {value:.6g}")
 
         # TRAINING

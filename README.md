@@ -25,33 +25,37 @@ demux, 16 CML-to-CMOS converters and a CMOS 1:4 tree deliver 64 lines at 250 MHz
 
 Every figure below names the run that made it and whether it comes from the schematic (the
 transistor netlists of `circuits/` with estimated wire loads) or the model. Nothing is extracted yet.
-"CI run" is one `.ci/run` on a clean clone of the commit that added the LP fault, whose `signoff run`
-ran every bench at typical, slow and fast.
+"Lane runs" are `python3 -m madir.bench lane` by hand at typical, slow and fast on the commit that
+added the monitor's load to the injection runs, one ngspice thread each.
 
-| figure | value | source | run |
-|---|---|---|---|
-| PRBS7 errors at the 16 demux lines, typical | 0 errors in 254 bits | schematic lane | lane bench, CI run |
-| lane at slow and fast | not run: the logic did not reach READY on those corners' models | | lane bench, CI run |
-| eye at the data sampler input, h1 term removed, typical | 105.3 mV, 0.92 UI | schematic lane | lane bench, CI run |
-| residual postcursors 2 to 8, trained codes, typical | 1.3 % of h0 | schematic lane | lane bench, CI run |
-| trained codes h1, hp, lp, ioff, typical | 37, 47, 37, 58 | RTL on the model | lane bench, CI run |
-| model eye against the transistor eye, same bits and codes, typical | 108.3 mV against 105.3 mV (2.8 % apart) | model and schematic lane | lane bench, CI run |
-| energy per bit, typical | 8.95 pJ/b (vcc 136.2 mW, vdd 5.9 mW, tree 1.1 mW) | schematic lane and tree | lane bench, CI run |
-| power by block group, typical | front 20.0, decide 21.8, clock 44.0, demux 19.2, monitor 25.8, cml2cmos 6.2, bias 1.7, DACs 3.3 mW | schematic lane | lane bench, CI run |
-| worst voltage across an lv device, typical | 1.200 V | schematic lane | lane bench, CI run |
-| bias within 1 % after the supply ramp, typical | 27 ns | schematic lane | lane bench, CI run |
-| adaptation settle, word clocks | 5891 at typical; not settled at slow and fast (hp at its rail) | RTL on the model | model bench, CI run |
-| statistical eye at 1e-12, typical | 41.4 mV, 0.44 UI (4.9 mV rms noise, 1 ps rms jitter assumed) | model | model bench, CI run |
-| BER estimate at 30 µApp, typical | 2.0e-13 (same noise and jitter) | model | model bench, CI run |
-| TIA bandwidth | 2.73 GHz (slow 2.60, fast 2.80) | schematic | `benches/frontend.sp` |
-| main cursor h0 at peak | 65.4 mV (slow 61.4, fast 64.2) | schematic | `benches/frontend.sp` |
-| monitor offset after trim, 20 mismatch samples | 4.1 mV worst | schematic | trim bench |
-| offset DAC step and range at 0 and 85 °C | 3.52 to 3.63 mV, ±109 mV or more | schematic | dac bench |
-| scan delay step, range, reversals | slow 3.2 ps, 88.6 ps, 0; fast 2.85 ps, 87.2 ps, 0 | schematic | delay bench, CI run |
-| sampler decisions, stressed 44-bit pattern | 0 errors at each corner | schematic | `benches/sampler.sp` |
-| demux: 16 lines, PRBS7 | 0 errors in 256 bits at each corner, 19.4 mW at typical | schematic | `benches/demux.sp` |
-| CMOS tree: PRBS7 on 16 lines | 0 errors in 2176 bits, each corner | schematic | tree bench |
-| logic bench | 0 failures; dark input flagged; no unknown output after reset | RTL on the model | logic bench |
+| figure | typical | slow | fast | source | run |
+|---|---|---|---|---|---|
+| PRBS7 errors at the 16 demux lines | 0 in 254 bits | 0 in 254 bits | 0 in 254 bits | schematic lane | lane runs |
+| eye at the data sampler input, h1 term removed | 100.4 mV, 0.90 UI | 41.8 mV, 0.67 UI | 101.4 mV, 0.84 UI | schematic lane | lane runs |
+| residual postcursors 2 to 8, trained codes | 1.8 % of h0 | 12.0 % | 4.6 % | schematic lane | lane runs |
+| trained codes h1, hp, lp, ioff | 38, 35, 39, 58 | 49, 45, 58, 79 | 21, 42, 31, 42 | RTL on the model | lane runs |
+| model eye against the transistor eye, same bits and codes | 105.2 against 100.4 mV (4.8 %) | 88.6 against 41.8 mV (112 %) | 104.1 against 101.4 mV (2.6 %) | model and schematic lane | lane runs |
+| adaptation settle, word clocks | 5379 | 6403 | 8963 | RTL on the model | lane runs |
+| energy per bit | 7.82 pJ/b (vcc 117.4 mW, vdd 6.7 mW, tree 1.1 mW) | | | schematic lane and tree | lane runs |
+| power by block group | front 20.1, decide 21.8, clock 25.6, demux 19.2, monitor 25.2, cml2cmos 6.2, bias 1.7, DACs 4.1 mW | | | schematic lane | lane runs |
+| worst voltage across an lv device | 1.200 V | 1.150 V | 1.271 V | schematic lane | lane runs |
+| bias within 1 % after the supply ramp | 26 ns | 41 ns | 20 ns | schematic lane | lane runs |
+| lane transient, CPU | 778 s | 777 s | 918 s | schematic lane | lane runs |
+| statistical eye at 1e-12 (4.9 mV rms noise, 1 ps rms jitter assumed) | 38.2 mV, 0.42 UI | 22.9 mV, 0.31 UI | 39.7 mV, 0.40 UI | model | lane runs |
+| BER estimate at 30 µApp (same noise and jitter) | 2.2e-13 | 1.3e-10 | 3.7e-14 | model | lane runs |
+| TIA bandwidth | 2.73 GHz | 2.60 GHz | 2.80 GHz | schematic | `benches/frontend.sp` |
+| LP feedback, 100 MHz transfer with its sign turned | 0.123 | 0.082 | 0.169 | schematic | `benches/frontend_ac.sp` |
+| monitor h1 step against the sampler's | 1.001 | 0.969 | 1.020 | schematic | block runs of the lane runs |
+| monitor offset after trim, 20 mismatch samples | 4.1 mV worst | | | schematic | trim bench |
+| offset DAC step and range at 0 and 85 °C | 3.52 to 3.63 mV, ±109 mV or more | | | schematic | dac bench |
+| scan delay step, range, reversals | | 2.7 ps, 87.4 ps, 0 | 3.18 ps, 88.6 ps, 0 | schematic | delay bench |
+| sampler decisions, stressed 44-bit pattern, centre phase | 0 errors | 0 errors | 0 errors | schematic | `benches/sampler.sp` |
+| demux: 16 lines, PRBS7 | 0 errors in 256 bits, 19.4 mW | 0 errors | 0 errors | schematic | `benches/demux.sp` |
+| CMOS tree: PRBS7 on 16 lines | 0 errors in 2176 bits | 0 errors | 0 errors | schematic | tree bench |
+| logic bench | 0 failures; dark input flagged; no unknown output after reset | | | RTL on the model | logic bench |
+
+At slow the transistor eye is half the model's, with 12 % of residual ISI left on transistors. The
+cause is not found yet, and the row stands in `signoff/pending`.
 
 The PRBS row compares 2 x 127 bits after a settling preamble. That is a functional check of the
 lane and says nothing about its error rate, which the model estimates.
