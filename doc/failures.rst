@@ -290,6 +290,15 @@ Lane
   weighted by each path's measured cursors would follow the gradient. With the monitor's load on the
   odd master latch in the injection runs, the next fast run settled in 8963 word clocks (hp 42, lp
   31) without the excursion, so the margin depends on small changes of the responses. Open.
+- **The slow lane's eye was half the model's.** At slow the lane gave 41.8 mV against 88.6 mV from
+  the model with the same bits and codes, and 12 % of residual ISI. A least-squares fit of the lane's
+  samples put the precursor at 18.7 mV (model 5.5) and the first postcursor 14 mV low, as if the lane
+  sampled 15 to 20 ps late. The data clock's phase at slow still moves by about 25 ps over the first
+  2.5 ns after the clock starts (7 ps at typical), and the light was aligned to the first clock
+  instant 2 ns after the start, 16 ps before the phase settled. Fix: the light is aligned to an
+  instant 3.5 ns after the start and moved back by whole periods. The slow lane then gives 80.6 mV,
+  0.88 UI, 7.4 % residual ISI and 9.9 % between model and transistors (by hand); typical and fast
+  move by less than 0.1 ps.
 - **NaN in the power-up at a 10 ps step.** With the new sampler, data delay and monitor capture, the
   HBT self-heating limiter met NaN in an h1 DAC cascode and in mon_capture's output latch while ck1 was
   still static. Fix: a 5 ps power-up step in every run, which roughly doubles the cost of the

@@ -31,16 +31,16 @@ added the monitor's load to the injection runs, one ngspice thread each.
 | figure | typical | slow | fast | source | run |
 |---|---|---|---|---|---|
 | PRBS7 errors at the 16 demux lines | 0 in 254 bits | 0 in 254 bits | 0 in 254 bits | schematic lane | lane runs |
-| eye at the data sampler input, h1 term removed | 100.4 mV, 0.90 UI | 41.8 mV, 0.67 UI | 101.4 mV, 0.84 UI | schematic lane | lane runs |
-| residual postcursors 2 to 8, trained codes | 1.8 % of h0 | 12.0 % | 4.6 % | schematic lane | lane runs |
+| eye at the data sampler input, h1 term removed | 100.4 mV, 0.90 UI | 80.6 mV, 0.88 UI | 101.4 mV, 0.84 UI | schematic lane | lane runs |
+| residual postcursors 2 to 8, trained codes | 1.8 % of h0 | 7.4 % | 4.6 % | schematic lane | lane runs |
 | trained codes h1, hp, lp, ioff | 38, 35, 39, 58 | 49, 45, 58, 79 | 21, 42, 31, 42 | RTL on the model | lane runs |
-| model eye against the transistor eye, same bits and codes | 105.2 against 100.4 mV (4.8 %) | 88.6 against 41.8 mV (112 %) | 104.1 against 101.4 mV (2.6 %) | model and schematic lane | lane runs |
+| model eye against the transistor eye, same bits and codes | 105.2 against 100.4 mV (4.8 %) | 88.6 against 80.6 mV (9.9 %) | 104.1 against 101.4 mV (2.6 %) | model and schematic lane | lane runs |
 | adaptation settle, word clocks | 5379 | 6403 | 8963 | RTL on the model | lane runs |
 | energy per bit | 7.82 pJ/b (vcc 117.4 mW, vdd 6.7 mW, tree 1.1 mW) | | | schematic lane and tree | lane runs |
 | power by block group | front 20.1, decide 21.8, clock 25.6, demux 19.2, monitor 25.2, cml2cmos 6.2, bias 1.7, DACs 4.1 mW | | | schematic lane | lane runs |
 | worst voltage across an lv device | 1.200 V | 1.150 V | 1.271 V | schematic lane | lane runs |
 | bias within 1 % after the supply ramp | 26 ns | 41 ns | 20 ns | schematic lane | lane runs |
-| lane transient, CPU | 778 s | 777 s | 918 s | schematic lane | lane runs |
+| lane transient, CPU | 778 s | 902 s | 918 s | schematic lane | lane runs |
 | statistical eye at 1e-12 (4.9 mV rms noise, 1 ps rms jitter assumed) | 38.2 mV, 0.42 UI | 22.9 mV, 0.31 UI | 39.7 mV, 0.40 UI | model | lane runs |
 | BER estimate at 30 µApp (same noise and jitter) | 2.2e-13 | 1.3e-10 | 3.7e-14 | model | lane runs |
 | TIA bandwidth | 2.73 GHz | 2.60 GHz | 2.80 GHz | schematic | `benches/frontend.sp` |
@@ -54,8 +54,8 @@ added the monitor's load to the injection runs, one ngspice thread each.
 | CMOS tree: PRBS7 on 16 lines | 0 errors in 2176 bits | 0 errors | 0 errors | schematic | tree bench |
 | logic bench | 0 failures; dark input flagged; no unknown output after reset | | | RTL on the model | logic bench |
 
-At slow the transistor eye is half the model's, with 12 % of residual ISI left on transistors. The
-cause is not found yet, and the row stands in `signoff/pending`.
+The slow column comes from a second run after the light was aligned to the settled data clock
+(`doc/failures.rst`, Lane); the first had given 41.8 mV against the model's 88.6 mV.
 
 The PRBS row compares 2 x 127 bits after a settling preamble. That is a functional check of the
 lane and says nothing about its error rate, which the model estimates.
