@@ -10,9 +10,11 @@ FOLDER = spice.ROOT / "build" / "cache"
 
 
 def key(*parts):
+    """Hash of the inputs without their comment lines: signoff names the bench in the netlist's first."""
     digest = hashlib.sha256()
     for part in parts:
-        digest.update(part.encode())
+        text = "\n".join(line for line in part.splitlines() if not line.lstrip().startswith("*"))
+        digest.update(text.encode())
         digest.update(b"\0")
     for path in sorted((spice.ROOT / "madir").glob("*.py")) + [spice.ROOT / "circuits" / "lane.sp"]:
         digest.update(path.read_bytes())

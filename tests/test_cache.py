@@ -37,3 +37,9 @@ def test_a_failed_run_stores_nothing(folder):
         cache.shared("blocks", ("header", "netlist"), fail)
     value, reused = cache.shared("blocks", ("header", "netlist"), lambda: 3)
     assert (value, reused) == (3, False)
+
+
+def test_comment_lines_do_not_count(folder):
+    cache.shared("blocks", ("header", "* The cells of bench model\nr1 a b 1k"), lambda: 4)
+    value, reused = cache.shared("blocks", ("header", "* The cells of bench lane\nr1 a b 1k"), lambda: 5)
+    assert (value, reused) == (4, True)
