@@ -12,7 +12,7 @@ from madir.lane import BenchError, PERIOD, UI
 
 PULSE_CURSORS = 12
 HOLD = 6e-9
-INJECTION_LEAD = 3.5e-9
+INJECTION_LEAD = lane.CLOCK_SETTLED
 HOLD_READ = 2e-9
 STEP_EDGE = 0.2e-9
 
@@ -46,6 +46,21 @@ def hold_windows(count, first_step=lane.CLOCK_START):
 
 # DECK FRAGMENTS
 
+def monitor_load(prefix, inputs, clock, fb):
+    """A monitor slicer as a load, with its offset DAC at mid code and its h1 tail open.
+
+    Its outputs are PREFIXq_p and PREFIXq_n.
+    """
+    return "\n".join([
+        f"x{prefix}mon {inputs} {clock} {fb} {prefix}q_p {prefix}q_n {prefix}off_p {prefix}off_n {prefix}ih1 "
+        "vbn vcc 0 monitor_slicer",
+        f"xdac_{prefix}mon " + " ".join(f"{prefix}mon_off_{bit}" for bit in range(6))
+        + f" {prefix}off_n {prefix}off_p vgn vcas vdd 0 offset_dac",
+        lane.bit_sources(f"{prefix}mon_off", 32, 6),
+        f"r{prefix}ih1 {prefix}ih1 0 1meg",
+    ])
+
+
 def front_end(units, ioff_code, hp_code=0, lp_code=0, iir_input=None, ioff_sources=None):
     """Bias, photodiode node, summing node, post-amplifier with the samplers and monitor as its loads,
     DACs and IIR-DFE."""
@@ -62,10 +77,7 @@ def front_end(units, ioff_code, hp_code=0, lp_code=0, iir_input=None, ioff_sourc
         f"vlfb_p lfb_p 0 {lane.ramped('{vcc}')}",
         f"vlfb_n lfb_n 0 {lane.ramped('{vcc-0.2}')}",
         "rlih1 lih1 0 1meg",
-        "xlm sin_p sin_n lck_p lck_n lfb_p lfb_n lmq_p lmq_n lmoff_p lmoff_n lmih1 vbn vcc 0 monitor_slicer",
-        "xdac_lmon " + " ".join(f"lmon_off_{bit}" for bit in range(6)) + " lmoff_n lmoff_p vgn vcas vdd 0 offset_dac",
-        lane.bit_sources("lmon_off", 32, 6),
-        "rlmih1 lmih1 0 1meg",
+        monitor_load("l", "sin_p sin_n", "lck_p lck_n", "lfb_p lfb_n"),
         f"xdac_ioff {lane.code_pins('ioff', 7)} ioffd vgn vcas vdd 0 idac6 unit={units['ioff']}",
         f"xdac_hp {lane.code_pins('hp')} ihp vgn vcas vdd 0 idac6 unit={units['hp']}",
         f"xdac_lp {lane.code_pins('lp')} ilp vgn vcas vdd 0 idac6 unit={units['lp']}",
@@ -167,16 +179,6 @@ def decision_path(data_p, data_n):
     ])
 
 
-def monitor_fanout():
-    """The monitor's h1 pair on the odd sampler's master latch, as in the lane, with its clock static."""
-    return "\n".join([
-        "xfm dd_p dd_n lck_p lck_n lato_p lato_n fmq_p fmq_n fmoff_p fmoff_n fmih1 vbn vcc 0 monitor_slicer",
-        "xdac_fmon " + " ".join(f"fmon_off_{bit}" for bit in range(6)) + " fmoff_n fmoff_p vgn vcas vdd 0 offset_dac",
-        lane.bit_sources("fmon_off", 32, 6),
-        "rfmih1 fmih1 0 1meg",
-    ])
-
-
 def sampling_instants(header, netlist, workdir):
     """Sampling instants of the data path's clock, with the samplers and mux21 as its loads, and the
     monitor clock's delay at a few mon_dly codes, with the monitor slicer and mon_capture as its loads."""
@@ -190,10 +192,7 @@ def sampling_instants(header, netlist, workdir):
         "rh1e ih1e 0 1meg",
         "rh1o ih1o 0 1meg",
         "xsd ckr_p ckr_n cks_p cks_n " + " ".join(f"mon_dly_{bit}" for bit in range(6)) + " vbn vcc 0 scan_delay",
-        "xmon dd dd cks_p cks_n lato_p lato_n mq_p mq_n moff_p moff_n ih1m vbn vcc 0 monitor_slicer",
-        "xdac_mon " + " ".join(f"mon_off_{bit}" for bit in range(6)) + " moff_n moff_p vgn vcas vdd 0 offset_dac",
-        lane.bit_sources("mon_off", 32, 6),
-        "rh1m ih1m 0 1meg",
+        monitor_load("m", "dd dd", "cks_p cks_n", "lato_p lato_n"),
         "xcap mq_p mq_n cks_p cks_n ck1h_p ck1h_n mc_p mc_n vbn vcc 0 mon_capture",
         f"vck1h_p ck1h_p 0 {lane.ramped('{vcc-0.3}')}",
         f"vck1h_n ck1h_n 0 {lane.ramped('{vcc}')}",
@@ -294,7 +293,8 @@ def injection_response(header, netlist, workdir, units, ioff_code, path, instant
         front_end(units, ioff_code, codes["hp"], codes["lp"],
                   iir_input="* iir_dfe driven by mux21 below"),
         decision_path("dd_p", "dd_n"),
-        monitor_fanout(),
+        # the monitor's h1 pair on the odd master latch, as in the lane, with its clock static
+        monitor_load("f", "dd_p dd_n", "lck_p lck_n", "lato_p lato_n"),
         f"vdp dsrc_p dcm pwl({pwl_p})",
         f"vdn dsrc_n dcm pwl({pwl_n})",
         f"vdcm dcm 0 {lane.ramped('{vcc-0.5}')}",

@@ -34,6 +34,8 @@ R_EXT = "w=1u l=78u"
 # The bias settles within about 40 ns of the ramp at every corner; the clock starts after it.
 SUPPLY_RAMP = 5e-9
 CLOCK_START = 45e-9
+# The data clock's phase still moves by about 25 ps over the first 2.5 ns after its start at slow.
+CLOCK_SETTLED = 3.5e-9
 # At 10 ps the HBT self-heating limiter met NaN in the DAC cascodes and mon_capture's output latch.
 POWERUP_STEP = "5p"
 POWERUP_STEP_MONITOR = POWERUP_STEP

@@ -9,7 +9,6 @@ from madir.prbs import prbs7
 CODE_ORDER = ("h1", "hp", "lp", "ioff", "mon_off", "mon_dly")
 EYE_OFFSETS = np.arange(-31e-12, 31.5e-12, 1e-12)
 ENERGY_WINDOW = 16e-9
-SETTLED_CLOCK = 3.5e-9
 BIAS_NETS = ("vbn", "vgn", "vcas")
 # Block groups of lane_core, each behind its own zero-volt supply sense.
 SUPPLY_GROUPS = {
@@ -88,10 +87,9 @@ def run(header, netlist, workdir, found, codes, params):
     bits_total = lane.PREAMBLE_BITS + lane.COMPARED_BITS + lane.TAIL_BITS
     sent = prbs7(bits_total)
     clock_delay = found["hp"]["clock_delay"]
-    # At slow the data clock's phase still moves by about 25 ps over the first 2.5 ns after the clock
-    # starts, so the light is aligned to an instant after that, then moved back by whole periods.
+    # The light is aligned to a settled instant of the data clock, then moved back by whole periods.
     instants = found["hp"]["clock_instants"]
-    settled = instants[instants > lane.CLOCK_START + SETTLED_CLOCK][0]
+    settled = instants[instants > lane.CLOCK_START + lane.CLOCK_SETTLED][0]
     first = settled - 2 * UI * np.floor((settled - lane.CLOCK_START - 2e-9) / (2 * UI))
     start = first - found["tau"]
     stop = start + bits_total * UI
