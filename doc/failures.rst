@@ -113,6 +113,11 @@ Clocks
 - **Reset pulse length moves with corner (5, 6 and 4 ck8 cycles).** It comes from CMOS delay gates.
   Open, together with the release margin of 15 to 20 ps at slow.
 
+- **The clock receiver drew 19 mW.** Most of it was not the receiver: the clock source rests 0.3 V
+  below vcc and drove that offset through the two 50 Ω termination legs, about 6 mA, in the clock
+  bench and in the lane. Fix: a 2 pF cap_cmim on each input ahead of the termination, and the
+  followers and limiter cut to their loads (3.5 mW at typical).
+
 Demux and CMOS
 --------------
 
@@ -299,6 +304,10 @@ Lane
   instant 3.5 ns after the start and moved back by whole periods. The slow lane then gives 80.6 mV,
   0.88 UI, 7.4 % residual ISI and 9.9 % between model and transistors (by hand); typical and fast
   move by less than 0.1 ps.
+- **The block runs were not shared in CI.** The model and lane benches of a corner were meant to share
+  one characterisation through a cache keyed by the header and the netlist, but signoff writes the
+  bench's name into the netlist's first comment line, so the keys differed and every corner was
+  characterised twice (193 CPU min). Fix: the key leaves comment lines out.
 - **NaN in the power-up at a 10 ps step.** With the new sampler, data delay and monitor capture, the
   HBT self-heating limiter met NaN in an h1 DAC cascode and in mon_capture's output latch while ck1 was
   still static. Fix: a 5 ps power-up step in every run, which roughly doubles the cost of the
