@@ -77,7 +77,7 @@ def front_end(units, ioff_code, hp_code=0, lp_code=0, iir_input=None, ioff_sourc
         f"vlfb_p lfb_p 0 {lane.ramped('{vcc}')}",
         f"vlfb_n lfb_n 0 {lane.ramped('{vcc-0.2}')}",
         "rlih1 lih1 0 1meg",
-        monitor_load("l", "sin_p sin_n", "lck_p lck_n", "lfb_p lfb_n"),
+        monitor_load("lm", "sin_p sin_n", "lck_p lck_n", "lfb_p lfb_n"),
         f"xdac_ioff {lane.code_pins('ioff', 7)} ioffd vgn vcas vdd 0 idac6 unit={units['ioff']}",
         f"xdac_hp {lane.code_pins('hp')} ihp vgn vcas vdd 0 idac6 unit={units['hp']}",
         f"xdac_lp {lane.code_pins('lp')} ilp vgn vcas vdd 0 idac6 unit={units['lp']}",
