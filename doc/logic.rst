@@ -52,6 +52,11 @@ waiting state has its own time-out, and any time-out ends in FAIL with a sticky 
   because a monitor sample carries little information before equalisation, and it leaves ADAPT as its
   rounded mean over the last block. READY needs every code to stay inside a small window, off the
   rails, for a set number of blocks. A code at a rail is never settled.
+  h1 is updated on d[n−1]. Each injection path reaches several cursors, so the hp and lp updates use
+  the sign of the decided bits d[n−1] to d[n−4] weighted like that path's cursors. The reset weights
+  follow the paths' cursors at typical and hold at slow and fast. A single regressor bit is not
+  enough: at fast the HP path lands mostly on d[n−1] and lifts d[n−2], so an update on d[n−2] alone
+  drove hp to its rail.
 - LOCK needs zero PRBS errors over a window, then READY is asserted.
 
 The settle count runs from the start of ADAPT to READY. Its least value is set by the settle rule
@@ -72,8 +77,7 @@ address  name           access  fields (reset value)
 0x0C     MONITOR        RW      [7:0] mon_zero in quarter codes (128), [13:8] dlev (16),
                                 [21:16] mon_dly at the data phase (32)
 0x10     SAMPLE         RW      [6:0] mon_bit (64), [10:8] mon_delay (1), [13:12] dwell_log2 (0)
-0x14     STEP           RW      LMS steps as 2^−n codes an update for h1, hp, lp and dlev (4 each),
-                                and the regressor spans (hp on d[n−2], lp on d[n−3] to d[n−5])
+0x14     STEP           RW      LMS steps as 2^−n codes an update for h1, hp, lp and dlev (4 each)
 0x18     SETTLE         RW      [3:0] block_log2 (9), [7:4] window (3), [15:8] blocks (4),
                                 [19:16] lock_window_log2 (8)
 0x1C     SIGNAL_OFFSET  RW      [5:0] signal_level (8), [15:8] signal_min (64 in 256 words),
@@ -93,6 +97,8 @@ address  name           access  fields (reset value)
 0x48     SETTLE_COUNT   RO      word clocks from the start of ADAPT to READY
 0x4C     EDGES          RO      TRIM's low and high edges, in half codes
 0x50     ADAPT_OFFSET   RW      [3:0] ioff step (5), [8] track_ioff (1)
+0x54     REGRESSOR      RW      signed 4-bit weights of d[n−1] to d[n−4], hp in [15:0] (7, 0, −5, −2),
+                                lp in [31:16] (0, 7, 6, 2)
 =======  =============  ======  =====================================================================
 
 An access to an unmapped address sets ``pslverr``; ``pready`` is always high.

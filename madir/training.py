@@ -39,7 +39,7 @@ REGISTERS = {
     "settle": 0x18, "signal_offset": 0x1C, "cal_settle": 0x20, "edge": 0x24, "timeout0": 0x28,
     "timeout1": 0x2C, "scan_offset": 0x30, "scan_delay": 0x34, "scan_point": 0x38,
     "scan_errors": 0x3C, "scan_samples": 0x40, "prbs_errors": 0x44, "settle_count": 0x48,
-    "edges": 0x4C, "adapt_offset": 0x50,
+    "edges": 0x4C, "adapt_offset": 0x50, "regressor": 0x54,
 }
 STATES = ("RESET", "DIVIDER", "SIGNAL", "OFFSET", "TRIM", "ADAPT", "LOCK", "READY", "FAIL")
 TIMEOUT_UNIT = 128          # word clocks per time-out count

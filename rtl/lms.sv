@@ -26,10 +26,8 @@ module lms (
   input  logic [3:0] step_dlev,
   input  logic [3:0] step_ioff,
   input  logic       track_ioff,
-  input  logic [2:0] hp_first,         // regressor of each IIR gain: the bits this far back
-  input  logic [2:0] hp_last,
-  input  logic [2:0] lp_first,
-  input  logic [2:0] lp_last,
+  input  logic [15:0] hp_weights,      // regressor of each IIR gain: signed weights of d[n-1] to d[n-4]
+  input  logic [15:0] lp_weights,
   input  logic [3:0] block_log2,
   input  logic [3:0] window,
   input  logic [7:0] blocks,
@@ -86,12 +84,18 @@ module lms (
   endfunction
 
   // REGRESSORS
-  function automatic logic [1:0] majority(input logic [7:0] data, input logic [2:0] first,
-                                          input logic [2:0] last);
-    logic signed [4:0] total;
+  // An injection path reaches several cursors, so its regressor is the sign of the decided bits
+  // weighted as the path's own cursors. A single bit fails where the path's cursor there has the
+  // other sign from its net effect: at the fast corner the HP path lands mostly on d[n-1] and
+  // lifts d[n-2], and an update on d[n-2] alone drove hp to its rail.
+  function automatic logic [1:0] weighted(input logic [7:0] data, input logic [15:0] weights);
+    logic signed [7:0] total;
+    logic signed [7:0] weight;
     total = '0;
-    for (int k = 0; k < 8; k++)
-      if (3'(k) >= first && 3'(k) <= last) total = total + (data[k] ? 5'sd1 : -5'sd1);
+    for (int k = 1; k <= 4; k++) begin
+      weight = {{4{weights[4 * k - 1]}}, weights[4 * (k - 1) +: 4]};
+      total  = data[k] ? total + weight : total - weight;
+    end
     return total > 0 ? UP : (total < 0 ? DOWN : HOLD);
   endfunction
 
@@ -114,8 +118,8 @@ module lms (
 
   assign dlev_direction = direction(sample_mon, sample_data[0] ? UP : DOWN);
   assign h1_direction   = direction(sample_mon, sample_data[1] ? UP : DOWN);
-  assign hp_direction   = direction(sample_mon, majority(sample_data, hp_first, hp_last));
-  assign lp_direction   = direction(sample_mon, majority(sample_data, lp_first, lp_last));
+  assign hp_direction   = direction(sample_mon, weighted(sample_data, hp_weights));
+  assign lp_direction   = direction(sample_mon, weighted(sample_data, lp_weights));
 
   // A sample above its level on either side says the mean level sits high, and more ioff lowers it.
   assign ioff_direction = sample_mon ? UP : DOWN;

@@ -77,10 +77,8 @@ module madir_logic (
   logic [3:0]  step_dlev;
   logic [3:0]  step_ioff;
   logic        track_ioff;
-  logic [2:0]  hp_first;
-  logic [2:0]  hp_last;
-  logic [2:0]  lp_first;
-  logic [2:0]  lp_last;
+  logic [15:0] hp_weights;
+  logic [15:0] lp_weights;
   logic [3:0]  adapt_block_log2;
   logic [3:0]  adapt_window;
   logic [7:0]  adapt_blocks;
@@ -227,7 +225,7 @@ module madir_logic (
     .ioff_start(ioff_code),
     .step_h1(step_h1), .step_hp(step_hp), .step_lp(step_lp), .step_dlev(step_dlev),
     .step_ioff(step_ioff), .track_ioff(track_ioff),
-    .hp_first(hp_first), .hp_last(hp_last), .lp_first(lp_first), .lp_last(lp_last),
+    .hp_weights(hp_weights), .lp_weights(lp_weights),
     .block_log2(adapt_block_log2), .window(adapt_window), .blocks(adapt_blocks),
     .h1(h1_adapted), .hp(hp_adapted), .lp(lp_adapted), .dlev(dlev_adapted),
     .ioff(ioff_adapted), .code_load(adapt_load), .ioff_load(adapt_ioff_load), .mon_off(adapt_mon_off), .tag(adapt_tag), .settled(adapt_done)
@@ -281,7 +279,7 @@ module madir_logic (
     .mon_bit(mon_bit), .mon_delay(mon_delay), .dwell_log2(dwell_log2),
     .step_h1(step_h1), .step_hp(step_hp), .step_lp(step_lp), .step_dlev(step_dlev),
     .step_ioff(step_ioff), .track_ioff(track_ioff),
-    .hp_first(hp_first), .hp_last(hp_last), .lp_first(lp_first), .lp_last(lp_last),
+    .hp_weights(hp_weights), .lp_weights(lp_weights),
     .adapt_block_log2(adapt_block_log2), .adapt_window(adapt_window),
     .adapt_blocks(adapt_blocks), .lock_window_log2(lock_window_log2),
     .signal_level(signal_level), .signal_min(signal_min), .decimation_log2(decimation_log2),

@@ -52,10 +52,8 @@ module registers (
   output logic [3:0]  step_dlev,
   output logic [3:0]  step_ioff,
   output logic        track_ioff,
-  output logic [2:0]  hp_first,
-  output logic [2:0]  hp_last,
-  output logic [2:0]  lp_first,
-  output logic [2:0]  lp_last,
+  output logic [15:0] hp_weights,
+  output logic [15:0] lp_weights,
   output logic [3:0]  adapt_block_log2,
   output logic [3:0]  adapt_window,
   output logic [7:0]  adapt_blocks,
@@ -129,6 +127,7 @@ module registers (
   localparam logic [7:0] SETTLE_COUNT  = 8'h48;
   localparam logic [7:0] EDGES         = 8'h4c;
   localparam logic [7:0] ADAPT_OFFSET  = 8'h50;
+  localparam logic [7:0] REGRESSOR     = 8'h54;
 
   logic write;
   logic known;
@@ -161,10 +160,8 @@ module registers (
       step_dlev              <= 4'd4;
       step_ioff              <= 4'd5;
       track_ioff             <= 1'b1;
-      hp_first               <= 3'd2;
-      hp_last                <= 3'd2;
-      lp_first               <= 3'd3;
-      lp_last                <= 3'd5;
+      hp_weights             <= 16'heb07;  // 7, 0, -5, -2 on d[n-1] to d[n-4]
+      lp_weights             <= 16'h2670;  // 0, 7, 6, 2
       adapt_block_log2       <= 4'd9;
       adapt_window           <= 4'd3;
       adapt_blocks           <= 8'd4;
@@ -227,10 +224,6 @@ module registers (
             step_hp   <= pwdata[7:4];
             step_lp   <= pwdata[11:8];
             step_dlev <= pwdata[15:12];
-            hp_first  <= pwdata[18:16];
-            hp_last   <= pwdata[22:20];
-            lp_first  <= pwdata[26:24];
-            lp_last   <= pwdata[30:28];
           end
           SETTLE: begin
             adapt_block_log2 <= pwdata[3:0];
@@ -263,6 +256,10 @@ module registers (
           ADAPT_OFFSET: begin
             step_ioff  <= pwdata[3:0];
             track_ioff <= pwdata[8];
+          end
+          REGRESSOR: begin
+            hp_weights <= pwdata[15:0];
+            lp_weights <= pwdata[31:16];
           end
           TIMEOUT1: begin
             timeout_adapt <= pwdata[7:0];
@@ -307,8 +304,8 @@ module registers (
       CODES:         prdata = {1'b0, ioff, 2'd0, lp, 2'd0, hp, 2'd0, h1};
       MONITOR:       prdata = {10'd0, mon_dly, 2'd0, dlev, mon_zero};
       SAMPLE:        prdata = {18'd0, dwell_log2, 1'b0, mon_delay, 1'b0, mon_bit};
-      STEP:          prdata = {1'b0, lp_last, 1'b0, lp_first, 1'b0, hp_last, 1'b0, hp_first,
-                               step_dlev, step_lp, step_hp, step_h1};
+      STEP:          prdata = {16'd0, step_dlev, step_lp, step_hp, step_h1};
+      REGRESSOR:     prdata = {lp_weights, hp_weights};
       SETTLE:        prdata = {12'd0, lock_window_log2, adapt_blocks, adapt_window, adapt_block_log2};
       SIGNAL_OFFSET: prdata = {8'd0, deadband, 1'b0, decimation_log2, signal_min, 2'd0, signal_level};
       CAL_SETTLE:    prdata = {8'd0, settle_words, calibration_blocks, calibration_window,

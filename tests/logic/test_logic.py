@@ -100,10 +100,11 @@ async def reset_outputs_known(dut):
 # REGISTERS
 
 WRITABLE = {
-    "codes": 0x7F3F3F3F, "monitor": 0x003F3FFF, "sample": 0x0000377F, "step": 0x7777FFFF,
+    "codes": 0x7F3F3F3F, "monitor": 0x003F3FFF, "sample": 0x0000377F, "step": 0x0000FFFF,
     "settle": 0x000FFFFF, "signal_offset": 0x00F7FF3F, "cal_settle": 0x00FFFFFF, "edge": 0x0000FF0F,
     "timeout0": 0xFFFFFFFF, "timeout1": 0x0000FFFF, "scan_offset": 0x0F3F3F3F,
     "scan_delay": 0x003F3F3F, "adapt_offset": 0x0000010F,
+    "regressor": 0xFFFFFFFF,
 }
 
 
