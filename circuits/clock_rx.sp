@@ -10,7 +10,13 @@ xrtp tp vcc vss rppd w=6u l=0.9u                $ 50 ohm
 xrtn tn vcc vss rppd w=6u l=0.9u                $ 50 ohm
 cw_ckin_p ckin_p vss 15f                        $ pad to receiver route
 cw_ckin_n ckin_n vss 15f
+xridle tn vss vss rhigh w=0.5u l=33u           $ 100 kohm: 25 uA, 1.25 mV of idle offset
 
+* IDLE STATE
+* With no clock at the pins the receiver and the delay chains behind it sit balanced, and their
+* gain turns noise into a chattering clock that runs the dividers on their own. The pull on tn
+* puts 1.25 mV of offset on the input, which the limiting chain carries to a static level; on
+* the pin clock's 30 V/ns edge it moves a crossing by about 0.04 ps.
 * INPUT FOLLOWERS
 xqfp vcc tp fp vss npn13G2 Nx=1
 xqfn vcc tn fn vss npn13G2 Nx=1
