@@ -99,104 +99,40 @@ let vload = v(xcap.fhp) - v(xcap.fhn)
 * Both lines are summed stage by stage from the same clock_rx edge at code 32, so neither
 * reading aliases by a clock period.
 meas tran t_ref when vref=0 rise=1 td=52n
-let v_data1 = v(xdd.d1p) - v(xdd.d1n)
-meas tran t_data1 when v_data1=0 rise=1 td=$&t_ref
-let v_data2 = v(xdd.d2p) - v(xdd.d2n)
-meas tran t_data2 when v_data2=0 rise=1 td=$&t_data1
-let v_data3 = v(xdd.d3p) - v(xdd.d3n)
-meas tran t_data3 when v_data3=0 rise=1 td=$&t_data2
-let v_data4 = v(xdd.d4p) - v(xdd.d4n)
-meas tran t_data4 when v_data4=0 rise=1 td=$&t_data3
-let v_data5 = v(xdd.d5p) - v(xdd.d5n)
-meas tran t_data5 when v_data5=0 rise=1 td=$&t_data4
-let v_data6 = v(xdd.d6p) - v(xdd.d6n)
-meas tran t_data6 when v_data6=0 rise=1 td=$&t_data5
-let v_data7 = v(xdd.d7p) - v(xdd.d7n)
-meas tran t_data7 when v_data7=0 rise=1 td=$&t_data6
-let v_data8 = v(xdd.d8p) - v(xdd.d8n)
-meas tran t_data8 when v_data8=0 rise=1 td=$&t_data7
-let v_data9 = v(xdd.d9p) - v(xdd.d9n)
-meas tran t_data9 when v_data9=0 rise=1 td=$&t_data8
-let v_data10 = v(xdd.d10p) - v(xdd.d10n)
-meas tran t_data10 when v_data10=0 rise=1 td=$&t_data9
-let v_data11 = v(xdd.d11p) - v(xdd.d11n)
-meas tran t_data11 when v_data11=0 rise=1 td=$&t_data10
-let v_data12 = v(xdd.d12p) - v(xdd.d12n)
-meas tran t_data12 when v_data12=0 rise=1 td=$&t_data11
-let v_data13 = v(xdd.d13p) - v(xdd.d13n)
-meas tran t_data13 when v_data13=0 rise=1 td=$&t_data12
-let v_data14 = v(xdd.d14p) - v(xdd.d14n)
-meas tran t_data14 when v_data14=0 rise=1 td=$&t_data13
-let v_data15 = v(xdd.d15p) - v(xdd.d15n)
-meas tran t_data15 when v_data15=0 rise=1 td=$&t_data14
-let v_data16 = v(xdd.d16p) - v(xdd.d16n)
-meas tran t_data16 when v_data16=0 rise=1 td=$&t_data15
-let v_data17 = v(xdd.d17p) - v(xdd.d17n)
-meas tran t_data17 when v_data17=0 rise=1 td=$&t_data16
-let v_data18 = v(xdd.d18p) - v(xdd.d18n)
-meas tran t_data18 when v_data18=0 rise=1 td=$&t_data17
-let v_data19 = v(xdd.d19p) - v(xdd.d19n)
-meas tran t_data19 when v_data19=0 rise=1 td=$&t_data18
-let v_data20 = v(xdd.d20p) - v(xdd.d20n)
-meas tran t_data20 when v_data20=0 rise=1 td=$&t_data19
-let v_data21 = v(xdd.d21p) - v(xdd.d21n)
-meas tran t_data21 when v_data21=0 rise=1 td=$&t_data20
-let v_data22 = v(xdd.d22p) - v(xdd.d22n)
-meas tran t_data22 when v_data22=0 rise=1 td=$&t_data21
-let v_data23 = v(xdd.d23p) - v(xdd.d23n)
-meas tran t_data23 when v_data23=0 rise=1 td=$&t_data22
-let v_data24 = v(xdd.d24p) - v(xdd.d24n)
-meas tran t_data24 when v_data24=0 rise=1 td=$&t_data23
-meas tran t_data when vdata=0 rise=1 td=$&t_data24
-let v_scan1 = v(xscan.d1p) - v(xscan.d1n)
-meas tran t_scan1 when v_scan1=0 rise=1 td=$&t_ref
-let v_scan2 = v(xscan.d2p) - v(xscan.d2n)
-meas tran t_scan2 when v_scan2=0 rise=1 td=$&t_scan1
-let v_scan3 = v(xscan.d3p) - v(xscan.d3n)
-meas tran t_scan3 when v_scan3=0 rise=1 td=$&t_scan2
-let v_scan4 = v(xscan.d4p) - v(xscan.d4n)
-meas tran t_scan4 when v_scan4=0 rise=1 td=$&t_scan3
-let v_scan5 = v(xscan.d5p) - v(xscan.d5n)
-meas tran t_scan5 when v_scan5=0 rise=1 td=$&t_scan4
-let v_scan6 = v(xscan.d6p) - v(xscan.d6n)
-meas tran t_scan6 when v_scan6=0 rise=1 td=$&t_scan5
-let v_scan7 = v(xscan.d7p) - v(xscan.d7n)
-meas tran t_scan7 when v_scan7=0 rise=1 td=$&t_scan6
-let v_scan8 = v(xscan.d8p) - v(xscan.d8n)
-meas tran t_scan8 when v_scan8=0 rise=1 td=$&t_scan7
-let v_scan9 = v(xscan.d9p) - v(xscan.d9n)
-meas tran t_scan9 when v_scan9=0 rise=1 td=$&t_scan8
-let v_scan10 = v(xscan.d10p) - v(xscan.d10n)
-meas tran t_scan10 when v_scan10=0 rise=1 td=$&t_scan9
-let v_scan11 = v(xscan.d11p) - v(xscan.d11n)
-meas tran t_scan11 when v_scan11=0 rise=1 td=$&t_scan10
-let v_scan12 = v(xscan.d12p) - v(xscan.d12n)
-meas tran t_scan12 when v_scan12=0 rise=1 td=$&t_scan11
-let v_scan13 = v(xscan.d13p) - v(xscan.d13n)
-meas tran t_scan13 when v_scan13=0 rise=1 td=$&t_scan12
-let v_scan14 = v(xscan.d14p) - v(xscan.d14n)
-meas tran t_scan14 when v_scan14=0 rise=1 td=$&t_scan13
-let v_scan15 = v(xscan.d15p) - v(xscan.d15n)
-meas tran t_scan15 when v_scan15=0 rise=1 td=$&t_scan14
-let v_scan16 = v(xscan.d16p) - v(xscan.d16n)
-meas tran t_scan16 when v_scan16=0 rise=1 td=$&t_scan15
-let v_scan17 = v(xscan.d17p) - v(xscan.d17n)
-meas tran t_scan17 when v_scan17=0 rise=1 td=$&t_scan16
-let v_scan18 = v(xscan.d18p) - v(xscan.d18n)
-meas tran t_scan18 when v_scan18=0 rise=1 td=$&t_scan17
-let v_scan19 = v(xscan.d19p) - v(xscan.d19n)
-meas tran t_scan19 when v_scan19=0 rise=1 td=$&t_scan18
-let v_scan20 = v(xscan.d20p) - v(xscan.d20n)
-meas tran t_scan20 when v_scan20=0 rise=1 td=$&t_scan19
-let v_scan21 = v(xscan.d21p) - v(xscan.d21n)
-meas tran t_scan21 when v_scan21=0 rise=1 td=$&t_scan20
-let v_scan22 = v(xscan.d22p) - v(xscan.d22n)
-meas tran t_scan22 when v_scan22=0 rise=1 td=$&t_scan21
-let v_scan23 = v(xscan.d23p) - v(xscan.d23n)
-meas tran t_scan23 when v_scan23=0 rise=1 td=$&t_scan22
-let v_scan24 = v(xscan.d24p) - v(xscan.d24n)
-meas tran t_scan24 when v_scan24=0 rise=1 td=$&t_scan23
-meas tran t_scan when vscan=0 rise=1 td=$&t_scan24
+let v_data_i = v(xdd.i_p) - v(xdd.i_n)
+meas tran t_data_i when v_data_i=0 rise=1 td=$&t_ref
+let v_data_c1 = v(xdd.c1_p) - v(xdd.c1_n)
+meas tran t_data_c1 when v_data_c1=0 rise=1 td=$&t_data_i
+let v_data_c2 = v(xdd.c2_p) - v(xdd.c2_n)
+meas tran t_data_c2 when v_data_c2=0 rise=1 td=$&t_data_c1
+let v_data_a = v(xdd.a_p) - v(xdd.a_n)
+meas tran t_data_a when v_data_a=0 rise=1 td=$&t_data_c2
+let v_data_c4 = v(xdd.c4_p) - v(xdd.c4_n)
+meas tran t_data_c4 when v_data_c4=0 rise=1 td=$&t_data_a
+let v_data_c5 = v(xdd.c5_p) - v(xdd.c5_n)
+meas tran t_data_c5 when v_data_c5=0 rise=1 td=$&t_data_c4
+let v_data_b = v(xdd.b_p) - v(xdd.b_n)
+meas tran t_data_b when v_data_b=0 rise=1 td=$&t_data_c5
+let v_data_mx = v(xdd.mx_p) - v(xdd.mx_n)
+meas tran t_data_mx when v_data_mx=0 rise=1 td=$&t_data_b
+meas tran t_data when vdata=0 rise=1 td=$&t_data_mx
+let v_scan_i = v(xscan.i_p) - v(xscan.i_n)
+meas tran t_scan_i when v_scan_i=0 rise=1 td=$&t_ref
+let v_scan_c1 = v(xscan.c1_p) - v(xscan.c1_n)
+meas tran t_scan_c1 when v_scan_c1=0 rise=1 td=$&t_scan_i
+let v_scan_c2 = v(xscan.c2_p) - v(xscan.c2_n)
+meas tran t_scan_c2 when v_scan_c2=0 rise=1 td=$&t_scan_c1
+let v_scan_a = v(xscan.a_p) - v(xscan.a_n)
+meas tran t_scan_a when v_scan_a=0 rise=1 td=$&t_scan_c2
+let v_scan_c4 = v(xscan.c4_p) - v(xscan.c4_n)
+meas tran t_scan_c4 when v_scan_c4=0 rise=1 td=$&t_scan_a
+let v_scan_c5 = v(xscan.c5_p) - v(xscan.c5_n)
+meas tran t_scan_c5 when v_scan_c5=0 rise=1 td=$&t_scan_c4
+let v_scan_b = v(xscan.b_p) - v(xscan.b_n)
+meas tran t_scan_b when v_scan_b=0 rise=1 td=$&t_scan_c5
+let v_scan_mx = v(xscan.mx_p) - v(xscan.mx_n)
+meas tran t_scan_mx when v_scan_mx=0 rise=1 td=$&t_scan_b
+meas tran t_scan when vscan=0 rise=1 td=$&t_scan_mx
 let data_delay_ps = (t_data - t_ref) * 1e12
 let scan_mid_delay_ps = (t_scan - t_ref) * 1e12
 let mid_code_skew_ps = scan_mid_delay_ps - data_delay_ps

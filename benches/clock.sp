@@ -69,61 +69,28 @@ let vdd_out = v(ckd_p) - v(ckd_n)
 let vlatch = v(xse.ckl_p) - v(xse.ckl_n)
 
 * DELAY CHAIN
-* Every stage is shorter than a clock period, so the delay is summed stage by stage from one
-* input edge and never aliases by a whole period.
+* The delay is summed stage by stage from one input edge, so it never aliases by a whole period.
 meas tran t_in when vin=0 rise=1 td=58n
 let vrx1 = v(xrx.ap) - v(xrx.an)
 meas tran t_rx1 when vrx1=0 rise=1 td=$&t_in
 meas tran t_rx when vrx=0 rise=1 td=$&t_rx1
-let vdd1 = v(xdd.d1p) - v(xdd.d1n)
-let vdd2 = v(xdd.d2p) - v(xdd.d2n)
-let vdd3 = v(xdd.d3p) - v(xdd.d3n)
-let vdd4 = v(xdd.d4p) - v(xdd.d4n)
-let vdd5 = v(xdd.d5p) - v(xdd.d5n)
-let vdd6 = v(xdd.d6p) - v(xdd.d6n)
-let vdd7 = v(xdd.d7p) - v(xdd.d7n)
-let vdd8 = v(xdd.d8p) - v(xdd.d8n)
-let vdd9 = v(xdd.d9p) - v(xdd.d9n)
-let vdd10 = v(xdd.d10p) - v(xdd.d10n)
-let vdd11 = v(xdd.d11p) - v(xdd.d11n)
-let vdd12 = v(xdd.d12p) - v(xdd.d12n)
-let vdd13 = v(xdd.d13p) - v(xdd.d13n)
-let vdd14 = v(xdd.d14p) - v(xdd.d14n)
-let vdd15 = v(xdd.d15p) - v(xdd.d15n)
-let vdd16 = v(xdd.d16p) - v(xdd.d16n)
-let vdd17 = v(xdd.d17p) - v(xdd.d17n)
-let vdd18 = v(xdd.d18p) - v(xdd.d18n)
-let vdd19 = v(xdd.d19p) - v(xdd.d19n)
-let vdd20 = v(xdd.d20p) - v(xdd.d20n)
-let vdd21 = v(xdd.d21p) - v(xdd.d21n)
-let vdd22 = v(xdd.d22p) - v(xdd.d22n)
-let vdd23 = v(xdd.d23p) - v(xdd.d23n)
-let vdd24 = v(xdd.d24p) - v(xdd.d24n)
-meas tran t_dd1 when vdd1=0 rise=1 td=$&t_rx
-meas tran t_dd2 when vdd2=0 rise=1 td=$&t_dd1
-meas tran t_dd3 when vdd3=0 rise=1 td=$&t_dd2
-meas tran t_dd4 when vdd4=0 rise=1 td=$&t_dd3
-meas tran t_dd5 when vdd5=0 rise=1 td=$&t_dd4
-meas tran t_dd6 when vdd6=0 rise=1 td=$&t_dd5
-meas tran t_dd7 when vdd7=0 rise=1 td=$&t_dd6
-meas tran t_dd8 when vdd8=0 rise=1 td=$&t_dd7
-meas tran t_dd9 when vdd9=0 rise=1 td=$&t_dd8
-meas tran t_dd10 when vdd10=0 rise=1 td=$&t_dd9
-meas tran t_dd11 when vdd11=0 rise=1 td=$&t_dd10
-meas tran t_dd12 when vdd12=0 rise=1 td=$&t_dd11
-meas tran t_dd13 when vdd13=0 rise=1 td=$&t_dd12
-meas tran t_dd14 when vdd14=0 rise=1 td=$&t_dd13
-meas tran t_dd15 when vdd15=0 rise=1 td=$&t_dd14
-meas tran t_dd16 when vdd16=0 rise=1 td=$&t_dd15
-meas tran t_dd17 when vdd17=0 rise=1 td=$&t_dd16
-meas tran t_dd18 when vdd18=0 rise=1 td=$&t_dd17
-meas tran t_dd19 when vdd19=0 rise=1 td=$&t_dd18
-meas tran t_dd20 when vdd20=0 rise=1 td=$&t_dd19
-meas tran t_dd21 when vdd21=0 rise=1 td=$&t_dd20
-meas tran t_dd22 when vdd22=0 rise=1 td=$&t_dd21
-meas tran t_dd23 when vdd23=0 rise=1 td=$&t_dd22
-meas tran t_dd24 when vdd24=0 rise=1 td=$&t_dd23
-meas tran t_dd when vdd_out=0 rise=1 td=$&t_dd24
+let vdd_i = v(xdd.i_p) - v(xdd.i_n)
+let vdd_c1 = v(xdd.c1_p) - v(xdd.c1_n)
+let vdd_c2 = v(xdd.c2_p) - v(xdd.c2_n)
+let vdd_a = v(xdd.a_p) - v(xdd.a_n)
+let vdd_c4 = v(xdd.c4_p) - v(xdd.c4_n)
+let vdd_c5 = v(xdd.c5_p) - v(xdd.c5_n)
+let vdd_b = v(xdd.b_p) - v(xdd.b_n)
+let vdd_mx = v(xdd.mx_p) - v(xdd.mx_n)
+meas tran t_dd_i when vdd_i=0 rise=1 td=$&t_rx
+meas tran t_dd_c1 when vdd_c1=0 rise=1 td=$&t_dd_i
+meas tran t_dd_c2 when vdd_c2=0 rise=1 td=$&t_dd_c1
+meas tran t_dd_a when vdd_a=0 rise=1 td=$&t_dd_c2
+meas tran t_dd_c4 when vdd_c4=0 rise=1 td=$&t_dd_a
+meas tran t_dd_c5 when vdd_c5=0 rise=1 td=$&t_dd_c4
+meas tran t_dd_b when vdd_b=0 rise=1 td=$&t_dd_c5
+meas tran t_dd_mx when vdd_mx=0 rise=1 td=$&t_dd_b
+meas tran t_dd when vdd_out=0 rise=1 td=$&t_dd_mx
 meas tran t_dd_fall when vdd_out=0 fall=1 td=$&t_dd
 meas tran t_dd_next when vdd_out=0 rise=1 td=$&t_dd_fall
 

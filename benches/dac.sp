@@ -50,6 +50,17 @@ xdac code_0 code_1 code_2 code_3 code_4 code_5 ioffs_n ioffs_p vgn vcas vdd_dac 
 cq_p q_p 0 20f
 cq_n q_n 0 20f
 
+* STEP GUARD
+* A 100 GHz sine pair on its own RC node holds the step near 2.5 ps over the supply ramp and the
+* bias start-up. At a 100 ps step the DAC cascode met NaN in the HBT self-heating limiter at 7 ns,
+* at fast and 85 C, once the bias start-up follower brought the tails up within nanoseconds.
+bguard_s guard_s 0 v = (time < 16n) ? sin(2*pi*1e11*time) : 0
+bguard_c guard_c 0 v = (time < 16n) ? cos(2*pi*1e11*time) - 1 : 0
+rguard_s guard_s guard_s_rc 1k
+rguard_c guard_c guard_c_rc 1k
+cguard_s guard_s_rc 0 10f
+cguard_c guard_c_rc 0 10f
+
 .control
 set num_threads=1
 tran 50p 236n 0 100p uic

@@ -50,7 +50,7 @@ cl1n ck1_n 0 90f
 
 .control
 set num_threads=1
-tran 1p 50n 0 1p
+tran 1p 50n 0 2.5p
 let vckd = v(ckd_p) - v(ckd_n)
 let v4 = v(ck4_p) - v(ck4_n)
 let v2 = v(ck2_p) - v(ck2_n)

@@ -71,12 +71,15 @@ reven_h1 even_h1 0 1meg
 rodd_h1 odd_h1 0 1meg
 rmon_h1 mon_h1 0 1meg
 
-* TIME GRID
-* Edges every 1 ps over both read windows keep the step fine there and coarse in the power-up.
-vgrid_step grid_step 0 pulse(0 1m 49.8n 0.5p 0.5p 0.5p 2p 2100)
-rgrid_step grid_step 0 1k
-vgrid_pulse grid_pulse 0 pulse(0 1m 55.8n 0.5p 0.5p 0.5p 2p 500)
-rgrid_pulse grid_pulse 0 1k
+* STEP GUARD
+* A 100 GHz sine pair on its own RC node holds the step near 2.5 ps over both read windows, with
+* none of the breakpoints that a pulse grid adds, and leaves the power-up coarse.
+bguard_s guard_s 0 v = time > 49.8n ? sin(2*pi*1e11*time) : 0
+bguard_c guard_c 0 v = time > 49.8n ? cos(2*pi*1e11*time) - 1 : 0
+rguard_s guard_s guard_s_rc 1k
+rguard_c guard_c guard_c_rc 1k
+cguard_s guard_s_rc 0 10f
+cguard_c guard_c_rc 0 10f
 
 .control
 set num_threads=1

@@ -203,8 +203,33 @@ moved 150 mV lower by a diagnostic source, so the forward-biased junction loads 
 the small-signal run. The row is met in the frontend bench, but the two benches differ there by
 0.7 GHz, which no crossing above shows.
 
-Not run yet
------------
+Clock path and monitor capture
+------------------------------
 
-The clock, delay and capture benches have not been run at the crossed corners, since their
-circuits are still changing. They stand in ``signoff/pending`` as ``crossed_corners``.
+The clock bench (clock receiver, data delay, both samplers, mux21 and the divider as loads) and the
+capture bench (data and scan delays, divider, monitor slicer and mon_capture), schematic, one
+ngspice thread each, four runs of each side by side. The capture windows are setup and hold of the
+word capture about the held monitor decision, at mon_dly 0 and 63.
+
+======================  =============  =================  ==================  ==================
+figure                  slow_cold      fast_hot_low       slow_bcs_passives   fast_wcs_passives
+======================  =============  =================  ==================  ==================
+clock path delay        372.8 ps       not finished       339.1 ps            335.4 ps
+data delay alone        354.0 ps       not finished       322.2 ps            320.5 ps
+latch clock swing       0.550 Vppd     not finished       0.555 Vppd          0.621 Vppd
+clock period, min/max   124.2/125 ps   not finished       125/125 ps          125/125 ps
+duty error              0.08 %         not finished       0.02 %              0.02 %
+mid-code skew           −4.09 ps       −5.65 ps           −4.79 ps            −4.84 ps
+capture, code 0         150.6, 99.4    92.9, 157.1        224.2, 25.8         137.8, 112.2
+capture, code 63        64.5, 192.4    248.2, **2.35**    161.8, 90.5         15.2, 235.2
+======================  =============  =================  ==================  ==================
+
+The clock bench at fast_hot_low had not finished after 50 CPU minutes (about 5 at the other three
+crossings) and was stopped, so its figures are missing. The capture bench at the same corner holds
+the same clock path and ran to its end. The capture rows give setup and hold in picoseconds. Every
+window stays open, but the hold at code 63 shrinks to 2.35 ps at fast_hot_low, where the 1 GHz
+capture edge nearly meets the next load edge of the held decision. Both stay listed in
+``signoff/pending`` under ``crossed_corners``.
+
+The delay bench has not been run at the crossed corners: one run costs about 25 CPU minutes, and the
+delay lines are to be shortened next. It stands in ``signoff/pending`` as ``crossed_corners``.

@@ -205,3 +205,85 @@ Cases of the second review
        value of d[n−1] and shifted by h1 in logic, and off-centre columns are checked on transistors.
      - open: the lane has no switch for the monitor's h1, so the eye scan keeps it on and counts the
        map for each value of d[n−1]; off-centre columns on transistors wait for ``make bist``
+
+Faults of the third review
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 30 19
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R21
+     - The model and lane benches of a corner shared their block runs through a cache under
+       ``build/``, keyed on the netlist, the header and the scripts. A change that the key missed (a
+       bench deck, an environment setting) would then be judged on an earlier run, and on a working
+       copy the cache outlived the checkout.
+     - medium
+     - The cache is gone. Each bench makes its own block runs from the corner's header and netlist,
+       and the runs were made cheaper: levels held at a 50 ps step after a guarded supply ramp, the
+       step guard in place of a breakpoint grid, one clocked decision run whose mux21 output the
+       injection runs replay into a front end with no clock path, and the lane bench's independent
+       runs two at a time. CI stays over its CPU budget (open).
+     - each bench's log prints its own block-run CPU; nothing is written under ``build/`` outside a
+       bench's own run folder
+   * - R22
+     - The circuit fault meant to move a model row named ``lp_feedback_sign``, a row of the
+       ``frontend_ac`` block bench, while this table named ``adaptation_settle``.
+     - medium
+     - The crossed LP series resistors carry two fault entries, one on ``lp_feedback_sign`` and one
+       on ``adaptation_settle``, which the model bench must miss at every corner.
+     - the ``[[fault]]`` entries of ``signoff/madir.toml``
+
+Faults of the fourth review
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 30 19
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R24
+     - The lane bench did about 46 CPU minutes of serial work against its 60-minute limit. Its block
+       runs ran one after another, the DC-holding runs took a 5 ps step, the clocked runs a 2 ps
+       breakpoint grid, and every clocked run paid a 45 ns power-up, because the bias settled in up
+       to 41 ns. With signoff giving each bench one core, a clean-clone CI timed out at every corner.
+     - high
+     - Runs without a clock path take 50 ps steps after the supply ramp and read where the bias has
+       settled. Clocked runs use the step guard and KLU. The bias brings vgn and vcas up before vbn
+       and holds vbn low until then. Every clocked run starts its clock from one constant
+       (``lane.CLOCK_START``), which stays at 45 ns because the HBTs' own heating settles with a
+       time constant near 6 ns, and the wait costs only 50 ps steps. The scan delay is read at the two codes the model needs. A
+       bench's block runs go two at a time, the lane bench comes first in the configuration, and
+       every other command bench runs niced. The tree's power run goes with the lane at typical
+       only, where the energy row stands. The bias still settles in 17 ns at typical in the lane,
+       against an aim of 10 ns (open).
+     - ``.ci/run`` prints its wall and CPU time; each bench's log prints every run's CPU; the lane
+       bench prints ``bias_settle_ns`` and ``vbn_overshoot_mv``
+   * - R25
+     - The front end's pulse was read against one baseline sample 0.2 ns before the bit, while the
+       sampler input still drifted by about −0.03 to −0.05 mV a UI after the light stepped from its
+       mean to the zero level, so cursors 5 to 12 were mostly drift.
+     - medium
+     - The pulse is half the difference of two runs with the same light step, with and without the
+       one. A long step gives the slow heating tail's amplitude and time constant (about 5 mV and
+       6 ns at the sampler input). The tail is printed but not yet a term of the model (open).
+     - the model and lane benches print ``pulse_drift_uv_per_ui``, ``heating_tail_mv`` and
+       ``heating_tail_ns``; ``test_pulse_difference_removes_a_drifting_baseline``
+   * - R26
+     - Without shared results and with a fault on a model row, one CI run makes the block runs nine
+       times, and the model-row fault's three model benches run after every other check.
+     - medium
+     - The model bench's chain (its longest block run and training) stays near 7 minutes, so the
+       fault's model benches add about that much at the end. The fault names ``adaptation_settle``
+       only, never a lane row.
+     - ``.ci/run`` prints its CPU; the CI table of the README lists each bench's CPU at each corner
+       and the faults'

@@ -179,9 +179,53 @@ Bias and DACs
   side.
 - **The servo's tail mirror started through 62 kΩ.** Its reference node took about 40 ns. Fix: 40 µA
   through a quarter of the resistor.
+- **The bias bench's load was an older lane.** ``benches/bias_powerup.sp`` lumped 396 tails on vbn and
+  290 µm² of DAC gate on vgn, while the lane hangs 656 tail devices on vbn and 906 µm² of gate (about
+  13 pF) on vgn from the six idac6 cells and the offset DAC. On that load the bias settled 25, 46 and
+  16 ns after the supply ramp at typical, slow and fast, with bands of 1 mV on vgn and 1.5 mV on vbn
+  (1 % of a unit's current). Fix: the bench carries the counted load and judges each net in its own
+  band.
+- **A stronger start-up device on vgn overshot it.** With xmsu widened, the iref pin still swung to
+  1 V and took about 5 ns to fall back through 12 kΩ, and the OTA pushed vgn 20 to 30 mV past its
+  value meanwhile. Fix: a diode clamp holds the pin near 0.5 V, and twenty times the clamp current
+  charges vgn, fading as the DAC units take the pin current over.
+- **The OTA tail starved during the supply ramp.** The tail mirror's gates coupled the vdd ramp onto
+  pb, and the tail reached its current only near 8 ns. Fix: 0.35 pF from pb to vss.
+- **The iref loop could not be made fast enough for 10 ns at every corner.** Three designs were
+  tried. A doubled OTA with a wider start-up device and a lead resistor on vgn settled in 14.8 ns
+  (vgn) and 15.8 ns (vbn) at typical with 28 mV of vbn overshoot, and a tripled OTA rang. A shunt
+  regulator at the pin with a mirrored boost took 29 to 35 ns, its tail starved during the ramp, and
+  overshot vbn by up to 200 mV. The pin clamp with a mirrored boost and a doubled OTA (kept) settles
+  in 13.7, 20.3 and 10.5 ns with 14 to 22 mV of vbn overshoot. The last few mV follow the pin's own
+  pole, 60 to 100 fF behind the external resistor, at about 50 MHz of loop bandwidth; a faster OTA
+  would have to hold its pin offset within 0.4 mV at every corner. Open (``bias_settle`` in the
+  pending list).
+- **vbn rose to 1.63 V with vcc up and vdd absent.** The vbn servo's amplifier tail and follower sink
+  take their gates from vgn. Fix: a follower on the reference leg's collector drives a clamp across
+  the vbn loop's pole capacitor until vgn draws the reference current. With vdd 1 µs late vbn stays
+  at or under 0.33 V at every corner, and xmet sits under a cascode on vcas, so no lv device passes
+  its rating during the power-up (both by hand with ``benches/bias_powerup.sp``).
 
 Monitor
 -------
+
+- **The scan delay's readings drifted with the clock started at 30 ns.** Once the bias settled by
+  25 ns, the clock start moved from 45 to 30 ns. The delay bench at fast then read the first codes
+  of each segment up to 0.6 ps off a run started at 45 ns, and one step came to 4.15 ps against
+  the row's 4 ps. The HBTs' own heating settles with a time constant near 6 ns and the readings
+  compare sub-ps steps across separately powered runs. Fix: every clocked run starts its clock at
+  45 ns again, which costs only 50 ps steps.
+- **The delay bench read a carry before it had settled.** At slow a change of one bit reads within
+  0.02 ps 1.9 ns after it, while code 8 still read 1.31 ps high, because a change that toggles more
+  bits swaps more mixer units and its weight lines settle longer. Equal 2.3 and 2.5 ns holds gave
+  a 0.03 to 0.07 ps reversal at fast. Fix: each further toggled bit adds 1 ns to the hold.
+- **The delay readings depended on the time step.** Without a guard they moved by up to 4.6 ps, and
+  with a 50 GHz pair over the settling part of each hold by up to 0.4 ps in a pattern that repeated
+  every three codes. Fix: a 100 GHz pair over the whole sweep. The readings then lie about 0.4 ps
+  above a run at 1 ps steps, and their steps within 0.03 ps.
+- **Three side-by-side runs of the jitter bench, one a level, cost twice the CPU.** Each run pays
+  its own power-up, so the CPU went from 287 to 587 s at fast while the wall time under load went
+  from 4.8 to 4.5 minutes. Kept: one run with the three levels in turn.
 
 - **Monitor hysteresis of about 4 mV with a static input.** When the slave starts to track, its input
   pair kicks charge back into the master's outputs. A stronger master did not help. Fix: a dummy
@@ -211,6 +255,23 @@ Model and logic
   signal. Fix: SIGNAL turns the taps off.
 - **A stuck stream passed the PRBS check.** A self-synchronising checker sees no error in an all-zero
   stream. Fix: an all-zero or all-one word counts as 128 errors.
+- **hp ran to its rail at fast, and training ended in FAIL.** The LMS took hp's update from d[n−2]
+  alone. At fast the HP path lands mostly on the first postcursor (0.44 mV a code) and lifts the
+  second (0.22 mV a code), so every update on d[n−2] raised hp further, while h1 fell to zero. Fix:
+  hp and lp are updated on the sign of d[n−1] to d[n−4] weighted like each path's cursors at typical
+  (hp 7, 0, −5, −2; lp 0, 7, 6, 2). On the model of each corner the logic then reaches READY (RTL by
+  hand on the parameter sets of the lane and model benches).
+- **The model put the monitor 20 ps off the data phase at slow.** The clock run read the scan delay
+  at codes 63, 32 and 0, 2 ns apart. A jump across the phase mixer's segments still moved the phase by
+  tens of ps 2 ns later, so the fit gave 0.68 ps a code and the data phase at code 1.9 at slow, and
+  training at mon_dly 32 adapted on a sample 20 ps late (h1 26, hp 18, lp 17, and a 39 mV eye in the
+  lane at slow). Fix: code 32 is held from the power-up and code 40, a step within one segment that
+  settles in 1.5 ns, is read 2.5 ns after its change. The data phase lies at code 31.0 to 31.4.
+- **Cursors 5 to 12 of the pulse were mostly drift.** After the light steps from its mean to the zero
+  level, the front end's own heating still settles with a time constant near 6 ns, and the pulse was
+  read against one baseline sample. Fix: the pulse is the difference of two runs with the same light
+  step, with and without the one; the model bench prints the drift and the tail's amplitude and time
+  constant from a long step.
 - **No operating point for the noise run.** gmin and source stepping both failed on the front end with
   its samplers, whose holding slave latches have no unique DC state under a static clock. Fix: every
   node is set from the end of a power-up transient, then ``op`` and ``.noise`` run from there.
@@ -313,16 +374,130 @@ Lane
   still static. Fix: a 5 ps power-up step in every run, which roughly doubles the cost of the
   power-up.
 
+- **CI past its time, with every block run made twice.** A clean clone's CI took 64 minutes and
+  237 CPU minutes and ended in a fail. Each corner's block runs cost about 41 CPU minutes one after
+  another (the clock run 13, each injection run 9), the cache that was to share them between the
+  model and lane benches is gone because benches share no results, and the lane bench passed its
+  60 minutes at every corner. Fix: runs with no clock path (DC balance, h1 step, monitor terms, the
+  noise run's power-up and the front-end pulse) have the step guard over the supply ramp and a 50 ps
+  step after it. At typical the monitor levels agree within 0.01 mV at 14 CPU s against 73, the DC
+  balance within 0.06 mV at 58 s against 326 and the noise run takes 57 s against 124. The clocked
+  runs take the step guard in place of the 2 ps breakpoint grid, 496 CPU s against 1205 for the
+  clock run, with the data clock 0.9 ps later and the scan delays within 0.4 ps. The injection runs
+  no longer wait for the clock run: each sends two isolated ones 40.5 UI apart and reads the one
+  nearer a sampling instant (10 to 11 ps off centre at typical), and the cursors agree within
+  2 µV. The scan run sets mon_dly 63 from the power-up and only switches loads out after it, so each
+  code is held 2 ns (step 1.51 ps, mid code 34.6, against 1.50 ps and 34.7). Together these take a
+  corner's block runs from about 41 to 24 CPU minutes (1420 CPU s at typical, one run at a time).
+- **More runs than cores in CI.** With four block runs side by side in each lane and model bench,
+  a clean clone's CI put about 30 ngspice runs on 8 cores. Every run slowed on the shared caches as
+  well as by its share of the cores: a lane transient that takes 778 CPU s alone took 2785 CPU s on
+  a loaded machine, the lane benches were on course to pass their 60 minutes, and the delay bench at
+  fast passed its 20 (the slow corner took 19.6). The run was stopped. Fix: block runs side by side
+  only in the lane bench, and the model bench, which has time to spare, at a lower priority than the
+  lane bench.
+- **The lane bench at fast passed its 60 minutes.** In the next clean-clone CI, with two block runs
+  at a time in the lane bench, the block runs and training took 19 to 20 minutes and the three lane
+  transients, side by side, 2242 and 2336 CPU s at slow and typical (778 s alone at typical in an
+  earlier run). Slow and typical ended 1 to 3 minutes inside the 60, fast did not. The delay bench
+  took 12 and 15 minutes. Fix: three block runs at a time in the lane bench, so the scan run no
+  longer holds back an injection run (about 990 to 590 CPU s on the block runs' longest chain). Not
+  yet run in CI. The lane transient itself is the larger share and is open (``ci_time``).
+- **The delay bench passed its 20 minutes at fast.** One transient holds each of the 64 scan codes
+  2.5 ns after a 45 ns power-up, about 31 CPU minutes at fast and 23 at slow with other runs beside
+  it, and neither the holds nor the step can be cut (a carry code is still about 1 ps short 1.8 ns
+  after it changes at slow, and a breakpoint-free clock moved every reading by 0.5 to 1.8 ps).
+  Fix: the bench runs the deck as three overlapping segments of codes side by side and joins them on
+  the shared codes, 13.5 minutes wall at fast against 37 for the single run on a loaded machine,
+  every code within 0.14 ps at fast and within 0.35 ps at slow, for 7 % more CPU at fast. A code set
+  from the power-up reads 0.5 to 1.0 ps longer at slow than the same code read 2.5 ns after a
+  change, so a shared code keeps the reading taken after a change. The deck's per-code echo had
+  printed seconds under a ps label. Fixed with it.
+- **A larger power-up step in the clocked runs.** With the step above 5 ps before the clock start,
+  the HBT self-heating limiter met NaN in mon_capture's output latch tail, in an h1 DAC cascode and
+  in the demux tails, between 32 and 38 ns at typical. It did so at 50 ps even from 40 ns on, with
+  the bias settled, and with a static offset at the clock receiver's input. Kept: a 5 ps step
+  until the clock starts, so the power-up is still about 60 % of a clocked run. Open.
+- **The landing CI took 115 minutes and 417 CPU minutes.** signoff gives every bench run one core
+  and starts eight at a time, while each lane bench ran three ngspice and each delay bench three, so
+  the machine carried up to twice as many runs as cores, and the lane transients slowed about three
+  times on the shared caches. The lane bench at fast passed its 60 minutes, and the faults, whose
+  longest plants the crossed-LP patch into the model bench at three corners, took 54 minutes. Each injection run also carried its own
+  clock path (clock receiver, 24-stage data delay, two samplers and mux21) through the 45 ns power-up
+  at a 5 ps step, beside the front end. Fix: one clocked decision run holds the clock path, the
+  samplers on bench data with the two isolated ones, mux21 into an iir_dfe, and the scan path. It
+  gives the scan delays and mux21's output around the decided one, and the HP and LP injection runs
+  replay that output, as a PWL within 0.5 mV of the recording, into the front end with no clock path.
+  At typical the replayed front end follows the old combined run within 0.33 mV on a 45 mV response,
+  and the model's figures moved by less than a code (h1, hp, lp 32, 35, 39 against 33, 36, 41, the
+  sampling phase 94 against 92 ps, the least-squares eye 112.2 against 112.8 mV). A corner's block
+  runs fell from 1420 to 717 CPU s at typical, one run at a time (decision run 491, DC balance 66,
+  injection runs 61 and 54, pulse 38, h1 6, without the monitor and noise runs). The lane bench runs
+  two block runs at a time, the model bench one.
+- **An earlier clock start left the slow lane 17 % off its model.** With the bias start-up follower,
+  vbn, vgn and vcas settle within 1 % by 13, 20.5 and 14.5 ns at typical, slow and fast, and the
+  clock was moved from 45 to 30 ns. The lane bench at slow then read 0 errors in 254 bits but a
+  75.6 mV eye against 80.6 mV before, and the model 17.1 % off against 9.9 %, while the model's own
+  eye did not move. The HBTs' self-heating settles with a time constant near 5 ns (rth times cth of
+  an Nx = 1 device), and the compared bits began 8 ns after the lane's bias had settled. Fix: the
+  clock starts at 45 ns again, and the start-up follower stays, so the slow lane's bias settles
+  before the clock rather than a nanosecond after it.
+- **A longer power-up step with the faster bias start-up.** The NaN of the clocked runs' power-up
+  was thought to come from the old bias, which held vbn near 1.2 V for tens of nanoseconds. With the
+  start-up follower a 20 ps step passed the decision run at slow to 45 ns, but the lane deck and the
+  delay deck met NaN at 10 to 20 ns in the demux tails and in mon_capture's output latch tail at
+  every corner, and so did 10 ps. Kept: 5 ps.
+- **Four delay segments cost more CPU than three.** Moving the delay bench's sweep from 50 to 35 ns
+  and cutting it into four segments gave 2394 CPU s at fast against 2127 s for three segments in CI,
+  about 10 minutes wall, with the readings within 0.14 ps (step_max 3.218 against 3.083 ps, range
+  88.555 against 88.55 ps). Every segment pays the power-up once, and the 64 holds of 2.5 ns at a
+  2.5 ps step are the bulk. With the clock start back at 45 ns the four segments stay, for the wall
+  time, and the shorter delay lines are the fix that is left (``ci_time``).
+- **The lane bench passed its 60 minutes with its block runs one at a time.** In the next clean-clone
+  CI (block runs one at a time in both benches, four delay segments, the decision run and the
+  replayed injection runs) a corner's block runs cost 816 to 887 CPU s and took about 22 minutes
+  beside the delay benches' eight segments, and the lane transients had passed 2070 CPU s, with the
+  machine otherwise lightly loaded, when the 60 minutes ran out at every corner. A lane transient
+  holds about 9000 steps of the 45 ns power-up and 10000 of the 2.5 ps guard, near 0.1 CPU s a step
+  alone, so it costs about 35 CPU minutes on its own, not the 13 that an older lane took. The model
+  bench, the delay bench (1908 and 2433 CPU s at slow and fast, 17 minutes wall) and every other
+  bench finished. Fix: the lane bench's block runs two at a time again, so the decision run goes
+  beside the others. The lane transient itself is open (``ci_time``).
+- **The offset DAC's cascode met NaN at fast and 85 °C.** With the bias start-up follower, the dac
+  bench's 100 ps step met NaN in the HBT self-heating limiter at 7 ns, as the tails came up within
+  nanoseconds. Fix: a step guard over the first 16 ns. The bench then reads a 3.62 mV worst step and
+  112.7 mV range at fast and 85 °C (3.63 mV and 113.3 mV at 0 °C).
+- **A longer step after the bias has settled.** A 5 ps step (a 50 GHz guard) until 25 ns and up to
+  40 ps from there to the clock start met NaN in a demux tail (xodd1d, fall side) within 0.4 ns of
+  the guard's end, at all three corners, with vbn long settled. The power-up step stays at 5 ps.
+- **The clock path chattered before the clock started.** With the pins at zero differential the
+  AC-coupled clock receiver sits exactly balanced, and the gain behind it turned numerical noise
+  into a free-running clock: the old 25-stage data delay swung 0.37 V at about 5 GHz by 18 ns, and
+  with the seven-stage chain the divider ran on its own (ck4 about 0.19 V at 5.5 GHz), clocking the
+  demux and mon_capture. Those were the tails that met NaN at any step above 5 ps. Fix: 100 kΩ from
+  the receiver's tn leg to vss, a 1.25 mV idle offset that the limiting chain carries to a static
+  level (ckr 39 mV, ckd 0.36 V, every divided clock static at fast), which moves a crossing of the
+  30 V/ns pin clock by about 0.04 ps. The clocked runs then take 50 ps steps from 12 ns to the clock
+  start: the lane's 45 ns power-up passed at every corner in 141 to 143 CPU s with the guard to 10 ns
+  (50 ps from 6 ns still met NaN at 8.2 ns at fast), and the decision run fell from 291 to 141 to 173
+  CPU s.
+- **KLU in an operating point.** The KLU solver gives the same time points as Sparse at about 30 %
+  less CPU in the lane's power-up, but it cannot place a .nodeset on a node without a matrix entry
+  (the noise run's operating point aborted) and it found the tree deck's operating point singular
+  at a PSP noise node. Fix: KLU only in the power-ups from zero (uic); every deck with an operating
+  point keeps Sparse.
+
 
 Behavioural lane and block swaps
 --------------------------------
 
-The lane was closed on behavioural stand-ins first (``benches/reference/``, one file a block with
-the transistor block's pins and levels, run by ``python3 -m madir.reference``), then each block was
+The lane was closed on behavioural stand-ins first (one file a block with the transistor block's
+pins and levels), then each block was
 swapped for its transistor subcircuit in signal-path order, keeping the earlier swaps, at typical.
 Every run starts from zero, with the codes h1 = 30, hp = 20, lp = 30 and ioff = 57 set by hand on
-the behavioural lane, and compares 254 PRBS7 bits at the demux lines. These runs are a reference
-and no signoff row reads them.
+the behavioural lane, and compares 254 PRBS7 bits at the demux lines. No signoff row read these
+runs. The stand-ins were retired once the monitor path, the new data delay and the AC-coupled clock
+receiver had left them behind, and the table below is their record.
 
 =====================================  ======================  ===========  ==============
 blocks in transistors                  bias settled (ns)       CPU s        bit errors

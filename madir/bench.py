@@ -2,21 +2,29 @@
 
 python3 -m madir.bench model                 block runs, model figures and training
 python3 -m madir.bench model --case PATH     the same, and the corner's parameter set written to PATH
-python3 -m madir.bench lane                  the same, then the transistor lane with the trained codes
+python3 -m madir.bench lane                  block runs and training, then the transistor lane with the trained codes
 """
 
 import os
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
-from madir import cache, characterise, lane, lanerun, measure, model, monitor_runs, noise, spice, training
+from madir import characterise, lane, lanerun, measure, model, monitor_runs, noise, spice, training
 
 # Sampling jitter is not simulated. Every model figure states this assumed rms value.
 JITTER_SIGMA = 1e-12
 TRAINING_SEED = 1
+# signoff counts one core a bench and starts as many benches as there are cores, and with more
+# ngspice runs than cores each run's own CPU time grew up to three times on the shared caches. Two
+# block runs at a time put the decision run, the longest, beside all the others, and the model
+# bench yields the cores to the lane bench's chain.
+SIDE_BY_SIDE = {"lane": 2, "model": 2}
+# The energy row stands at typical alone, and the tree's power run is needed for nothing else.
+ENERGY_CORNER = "typical"
 
 
 def monitor_model(terms, scan):
@@ -49,10 +57,13 @@ def model_figures(params, codes, front):
     }
 
 
-def block_runs(header, netlist, workdir):
-    found = characterise.run_all(header, netlist, workdir)
-    terms = monitor_runs.monitor_terms(header, netlist, workdir, found["units"])
-    front = noise.run(header, netlist, workdir / "noise", found["units"], found["codes"])
+def block_runs(header, netlist, workdir, side_by_side):
+    units = characterise.dac_units()
+    with ThreadPoolExecutor(side_by_side) as pool:
+        monitor_run = pool.submit(monitor_runs.monitor_terms, header, netlist, workdir, units)
+        found = characterise.run_all(header, netlist, workdir, units, pool)
+        front = noise.run(header, netlist, workdir / "noise", units, found["codes"])
+        terms = monitor_run.result()
     return found, terms, front
 
 
@@ -64,6 +75,8 @@ def main(argv):
         print(__doc__)
         return 2
     mode = argv[0]
+    if mode == "model":
+        os.nice(spice.BACKGROUND_NICENESS)
     started = time.process_time()
     corner = os.environ.get("SIGNOFF_CORNER", "typical")
     workdir = Path(os.environ.get("SIGNOFF_DIR") or spice.ROOT / "build" / "bench" / f"{mode}.{corner}")
@@ -72,12 +85,8 @@ def main(argv):
     try:
         workdir.mkdir(parents=True, exist_ok=True)
         before = spice.children_cpu()
-        (found, terms, front), reused = cache.shared("blocks", (header, netlist),
-                                                     lambda: block_runs(header, netlist, workdir))
-        if reused:
-            lane.log("block runs: taken from the other bench's run of this corner, same netlist, header and scripts")
-        else:
-            lane.log(f"block runs: {spice.children_cpu() - before:.0f} CPU s")
+        found, terms, front = block_runs(header, netlist, workdir, SIDE_BY_SIDE[mode])
+        lane.log(f"block runs: {spice.children_cpu() - before:.0f} CPU s")
         np.savez(workdir / "pulse.npz", offsets=found["pulse"][0], response=found["pulse"][1], tau=found["tau"],
                  cursors=found["responses"].pulse, precursor=found["responses"].precursor)
         params = model.from_characterisation(found, front["sigma"], JITTER_SIGMA,
@@ -105,14 +114,16 @@ def main(argv):
         codes = trained["codes"]
         for key, value in codes.items():
             print(f"trained_{key} = {value}")
-        for key, value in model_figures(params, codes, front).items():
-            print(f"{key} = {value:.6g}")
+        if mode == "model":
+            for key, value in model_figures(params, codes, front).items():
+                print(f"{key} = {value:.6g}")
 
         if mode == "lane":
             if not trained["ready"]:
                 raise lane.BenchError(f"the logic did not reach READY on the model ({trained['state']}), "
                                       f"so the lane has no codes")
-            figures = lanerun.run(header, netlist, workdir, found, codes, params)
+            figures = lanerun.run(header, netlist, workdir, found, codes, params,
+                                  with_tree=corner == ENERGY_CORNER)
             for key, value in figures.items():
                 print(f"{key} = {value:.6g}")
     except (spice.SimulationError, measure.MeasurementError, model.ModelError, lane.BenchError,

@@ -108,7 +108,7 @@ def dc_at_codes(header, netlist, workdir, units, codes, name):
     stop = lane.CLOCK_START + (len(codes) - 1) * HOLD + 1e-12
     text = lane.deck("dc balance", header, netlist, body)
     waves = lane.run_transient(name, text, workdir / name, ["v(sin_p)", "v(sin_n)", "i(vioff)"], stop,
-                               lane.CLOCK_START - HOLD_READ - 1e-9, fine=None)
+                               save_from=lane.CLOCK_START - HOLD_READ - 1e-9, clocked=False)
     t = waves["time"]
     v = lane.differential(waves, ("sin_p", "sin_n"))
     found = {}
@@ -133,23 +133,52 @@ def dc_balance(header, netlist, workdir, units):
 
 
 # FRONT-END PULSE
+# The front end's own heating still settles after the light steps from its mean to the zero level,
+# so the pulse is the difference of two runs with the same step, one with the one and one without.
+# Its time constant, near 5 ns, is fitted from a long step.
+PULSE_LEAD_BITS = 24
+TAIL_SPAN = 24e-9
+TAIL_FROM = 1e-9
+TAIL_TAU_RANGE = (0.3e-9, 200e-9)
 
-def pulse_response(header, netlist, workdir, units, ioff_code):
-    """1 UI light pulse on the zero level: p(t) per unit symbol, t from the bit's leading edge."""
-    bits = [0] * 24 + [1] + [0] * (PULSE_CURSORS + 12)
+
+def pulse_run(header, netlist, workdir, units, ioff_code, bits, name):
     start = lane.CLOCK_START
     body = front_end(units, ioff_code) + "\n" + lane.light_pwl(bits, start)
     stop = start + len(bits) * UI
-    text = lane.deck("front-end pulse", header, netlist, body)
-    waves = lane.run_transient("pulse", text, workdir / "pulse", ["v(sin_p)", "v(sin_n)"], stop,
-                               start - 1e-9)
+    text = lane.deck(f"front-end {name}", header, netlist, body)
+    waves = lane.run_transient(name, text, workdir / name, ["v(sin_p)", "v(sin_n)"], stop,
+                               start - 1e-9, clocked=False)
+    return waves["time"], lane.differential(waves, ("sin_p", "sin_n"))
+
+
+def pulse_response(header, netlist, workdir, units, ioff_code):
+    """1 UI light pulse on the zero level: p(t) per unit symbol, t from the bit's leading edge, and
+    the baseline's drift over the pulse window in V per UI."""
+    zeros = [0] * (PULSE_LEAD_BITS + 1 + PULSE_CURSORS + 12)
+    ones = list(zeros)
+    ones[PULSE_LEAD_BITS] = 1
+    t_one, v_one = pulse_run(header, netlist, workdir, units, ioff_code, ones, "pulse")
+    t_zero, v_zero = pulse_run(header, netlist, workdir, units, ioff_code, zeros, "baseline")
+    edge = lane.CLOCK_START + PULSE_LEAD_BITS * UI
+    offsets = np.arange(0, (PULSE_CURSORS + 10) * UI, 1e-12)
+    response = measure.pulse_difference(t_one, v_one, t_zero, v_zero, edge, offsets)
+    slope = measure.drift(t_zero, v_zero, edge, edge + offsets[-1])
+    return offsets, response, slope * UI
+
+
+def heating_tail(header, netlist, workdir, units, ioff_code):
+    """The sampler input's slow settling after the light steps from its mean to the zero level:
+    amplitude 1 ns after the step (V, differential) and time constant (s)."""
+    start = lane.CLOCK_START
+    body = front_end(units, ioff_code) + "\n" + lane.light_pwl([0], start)
+    text = lane.deck("front-end heating tail", header, netlist, body)
+    waves = lane.run_transient("tail", text, workdir / "tail", ["v(sin_p)", "v(sin_n)"], start + TAIL_SPAN,
+                               save_from=start, clocked=False)
     t = waves["time"]
     v = lane.differential(waves, ("sin_p", "sin_n"))
-    edge = start + 24 * UI
-    baseline = measure.sample(t, v, [edge - 0.2e-9])[0]
-    offsets = np.arange(0, (PULSE_CURSORS + 10) * UI, 1e-12)
-    response = (measure.sample(t, v, edge + offsets) - baseline) / 2
-    return offsets, response
+    _, amplitude, tau = measure.exponential_tail(t, v, start + TAIL_FROM, *TAIL_TAU_RANGE)
+    return amplitude, tau
 
 
 def cursors_at(offsets, response, tau, count):
@@ -179,46 +208,23 @@ def decision_path(data_p, data_n):
     ])
 
 
-def sampling_instants(header, netlist, workdir):
-    """Sampling instants of the data path's clock, with the samplers and mux21 as its loads, and the
-    monitor clock's delay at a few mon_dly codes, with the monitor slicer and mon_capture as its loads."""
-    vdd = spice.corner_values(header)["vdd"]
-    first_step = lane.CLOCK_START + INJECTION_LEAD + 1e-9
-    body = "\n".join([
-        "xbias iref vbn vgn vcas vcc vdd 0 bias",
-        lane.supplies(),
-        decision_path("dd", "dd"),
-        f"vdcm dd 0 {lane.ramped('{vcc-0.5}')}",
-        "rh1e ih1e 0 1meg",
-        "rh1o ih1o 0 1meg",
-        "xsd ckr_p ckr_n cks_p cks_n " + " ".join(f"mon_dly_{bit}" for bit in range(6)) + " vbn vcc 0 scan_delay",
-        monitor_load("m", "dd dd", "cks_p cks_n", "lato_p lato_n"),
-        "xcap mq_p mq_n cks_p cks_n ck1h_p ck1h_n mc_p mc_n vbn vcc 0 mon_capture",
-        f"vck1h_p ck1h_p 0 {lane.ramped('{vcc-0.3}')}",
-        f"vck1h_n ck1h_n 0 {lane.ramped('{vcc}')}",
-        scan_levels(SCAN_CODES, vdd, first_step),
-    ])
-    stop = first_step + (len(SCAN_CODES) - 1) * SCAN_HOLD + 1e-12
-    text = lane.deck("sampling instants", header, netlist, body)
-    waves = lane.run_transient("clock", text, workdir / "clock",
-                               ["v(ckd_p)", "v(ckd_n)", "v(cks_p)", "v(cks_n)"], stop, lane.CLOCK_START,
-                               powerup_step=lane.POWERUP_STEP_MONITOR)
-    instants = measure.crossings(waves["time"], lane.differential(waves, ("ckd_p", "ckd_n"))) + lane.APERTURE
+def running_clock(instants, before, name):
+    """Raise unless the data clock crosses every UI from 3 ns after its start until before."""
     # At slow the data delay's limiting stages take about 2.5 ns from the clock start to follow it.
-    early = instants[(instants > lane.CLOCK_START + 3e-9) & (instants < first_step)]
+    early = instants[(instants > lane.CLOCK_START + 3e-9) & (instants < before)]
     periods = np.diff(early)
     if periods.size < 4 or np.any(np.abs(periods - UI) > 5e-12):
-        raise BenchError("the data clock is not running at 8 GHz after its start")
-    delays = monitor_phase(waves, first_step)
-    return instants[instants < first_step], delays
+        raise BenchError(f"{name}: the data clock is not running at 8 GHz after its start")
 
 
 # MONITOR PHASE
 
-# Switching loads in settles over a few ns at slow (the gate lines' filters), switching them
-# out within a few hundred ps, so code 63 comes before code 0 and each code is held 4 ns.
-SCAN_CODES = (32, 63, 0)
-SCAN_HOLD = 4e-9
+# The training holds mon_dly at 32, so the model needs the delay there and the step near it. A
+# jump across the mixer's segments (63 to 32 to 0) still moved the phase by tens of ps 2 ns later
+# at slow, while a step within one segment (32 to 40) settles within 1.5 ns at every corner. Code
+# 32 is set from the power-up.
+SCAN_CODES = (32, 40)
+SCAN_HOLD = 2.5e-9
 SCAN_READ = 1e-9
 
 
@@ -272,29 +278,117 @@ def monitor_delay_terms(delays):
     return float(step), float(-intercept / step)
 
 
-def injection_response(header, netlist, workdir, units, ioff_code, path, instants):
-    """One isolated decision of a one through samplers, mux21 and iir_dfe; response at the sampler input.
+def scan_path(vdd, first_step):
+    """Scan delay from clock_rx, the monitor slicer on its clock with its h1 pair on the odd master
+    latch, and mon_capture with the word clock static, as the scan clock's loads."""
+    return "\n".join([
+        "xsd ckr_p ckr_n cks_p cks_n " + " ".join(f"mon_dly_{bit}" for bit in range(6)) + " vbn vcc 0 scan_delay",
+        monitor_load("m", "dd_p dd_n", "cks_p cks_n", "lato_p lato_n"),
+        "xcap mq_p mq_n cks_p cks_n ck1h_p ck1h_n mc_p mc_n vbn vcc 0 mon_capture",
+        f"vck1h_p ck1h_p 0 {lane.ramped('{vcc-0.3}')}",
+        f"vck1h_n ck1h_n 0 {lane.ramped('{vcc}')}",
+        scan_levels(SCAN_CODES, vdd, first_step),
+    ])
 
-    The one is centred on a sampling instant from sampling_instants, so it is decided cleanly.
-    """
-    codes = {"hp": 0, "lp": 0, path: lane.CHARACTERISE_CODE}
-    bits = [0] * 40 + [1] + [0] * 24
-    centre = instants[instants > lane.CLOCK_START + INJECTION_LEAD][0]
-    start = centre - UI / 2 - 40 * UI
-    points = [(0.0, -0.1)]
-    for k, bit in enumerate(bits):
-        level = 0.1 if bit else -0.1
-        if level != points[-1][1]:
-            edge = start + k * UI
-            points += [(edge - 8e-12, points[-1][1]), (edge + 8e-12, level)]
+
+# ISOLATED ONES
+
+# Two isolated ones, the second 40.5 UI after the first, so that one of them lies within a quarter
+# UI of a sampling instant wherever the clock path puts the instants. The better-centred one is read.
+FIRST_ONE = lane.CLOCK_START + INJECTION_LEAD + 0.5e-9
+ONE_SPACING = 40.5 * UI
+RESPONSE_SPAN = 14 * UI
+DATA_EDGE = 16e-12
+
+
+def data_pwl(ones, level=0.1):
+    """Differential bench data, -level but for a 1 UI one from each time in ones."""
+    points = [(0.0, -level)]
+    for edge in ones:
+        for t, value in ((edge, level), (edge + UI, -level)):
+            points += [(t - DATA_EDGE / 2, -value), (t + DATA_EDGE / 2, value)]
     pwl_p = " ".join(f"{t:.5e} {v:.3f}" for t, v in points)
     pwl_n = " ".join(f"{t:.5e} {-v:.3f}" for t, v in points)
+    return pwl_p, pwl_n
+
+
+def centred_one(ones, instants):
+    """Centre of the one (each 1 UI from its start time in ones) that lies nearest a sampling instant."""
+    instants = np.asarray(instants, dtype=float)
+    if instants.size == 0 or len(ones) == 0:
+        raise BenchError("no sampling instant or no one to centre")
+    centres = np.asarray(ones, dtype=float) + UI / 2
+    misses = [np.min(np.abs(instants - centre)) for centre in centres]
+    return float(centres[int(np.argmin(misses))])
+
+
+# DECISION RUN
+# One clocked run holds the clock path, both samplers on bench data with the two isolated ones,
+# mux21 into an iir_dfe, and the scan path. It gives the scan delays, the data clock's instants and
+# mux21's output around the decided one. The injection runs replay that output into the iir_dfe of a
+# front end with no clock path, so their power-up takes the long step of an unclocked run.
+
+# The replay starts this long before the deciding instant, so the front end has settled on
+# mux21's ripple before the one arrives.
+REPLAY_LEAD = 1e-9
+# A replayed waveform keeps every recorded point that a straight line between its neighbours
+# would miss by more than this (mux21 swings about 0.2 V a side).
+REPLAY_TOLERANCE = 0.5e-3
+
+
+def polyline(t, v, tolerance):
+    """Indices of the points of (t, v) that a piecewise-linear copy within tolerance needs."""
+    keep = [0]
+    i, last = 0, len(t) - 1
+
+    def fits(j):
+        if j <= i + 1:
+            return True
+        inner = slice(i + 1, j)
+        line = v[i] + (v[j] - v[i]) * (t[inner] - t[i]) / (t[j] - t[i])
+        return np.max(np.abs(v[inner] - line)) <= tolerance
+
+    while i < last:
+        j, stride = i + 1, 1
+        while j + stride <= last and fits(j + stride):
+            j += stride
+            stride *= 2
+        while stride > 1:
+            stride //= 2
+            if j + stride <= last and fits(j + stride):
+                j += stride
+        keep.append(j)
+        i = j
+    return np.array(keep)
+
+
+def iir_load():
+    """iir_dfe on mux21's output, its outputs on the capacitance that the summing node gives them."""
+    return "\n".join([
+        "xiir mx_p mx_n dhp_p dhp_n dlp_p dlp_n dihp vbn vcc 0 iir_dfe",
+        "cdhp_p dhp_p 0 3f",
+        "cdhp_n dhp_n 0 3f",
+        "cdlp_p dlp_p 0 5f",
+        "cdlp_n dlp_n 0 5f",
+        "rdihp dihp 0 1meg",
+    ])
+
+
+def decision_run(header, netlist, workdir, units):
+    """The monitor clock's delay at SCAN_CODES, and the decided one with mux21's output around it.
+
+    The data path's samplers and mux21 and the scan path's monitor slicer and mon_capture load the
+    clocks; the monitor's h1 pair hears the odd master latch, as in the lane.
+    """
+    vdd = spice.corner_values(header)["vdd"]
+    first_step = lane.CLOCK_START + INJECTION_LEAD + 1e-9
+    ones = (FIRST_ONE, FIRST_ONE + ONE_SPACING)
+    pwl_p, pwl_n = data_pwl(ones)
+    stop = max(first_step + (len(SCAN_CODES) - 1) * SCAN_HOLD, ones[-1] + 2 * UI + RESPONSE_SPAN) + 1e-12
     body = "\n".join([
-        front_end(units, ioff_code, codes["hp"], codes["lp"],
-                  iir_input="* iir_dfe driven by mux21 below"),
+        "xbias iref vbn vgn vcas vcc vdd 0 bias",
+        lane.supplies(),
         decision_path("dd_p", "dd_n"),
-        # the monitor's h1 pair on the odd master latch, as in the lane, with its clock static
-        monitor_load("f", "dd_p dd_n", "lck_p lck_n", "lato_p lato_n"),
         f"vdp dsrc_p dcm pwl({pwl_p})",
         f"vdn dsrc_n dcm pwl({pwl_n})",
         f"vdcm dcm 0 {lane.ramped('{vcc-0.5}')}",
@@ -303,30 +397,71 @@ def injection_response(header, netlist, workdir, units, ioff_code, path, instant
         f"xdac_h1e {lane.code_pins('h1')} ih1e vgn vcas vdd 0 idac6 unit={units['h1']}",
         f"xdac_h1o {lane.code_pins('h1')} ih1o vgn vcas vdd 0 idac6 unit={units['h1']}",
         lane.bit_sources("h1", 0, 6),
+        iir_load(),
+        scan_path(vdd, first_step),
+    ])
+    saves = ["v(ckd_p)", "v(ckd_n)", "v(cks_p)", "v(cks_n)", "v(mx_p)", "v(mx_n)",
+             "v(xmux.ckl_p)", "v(xmux.ckl_n)", "v(xse.ckl_p)", "v(xse.ckl_n)"]
+    text = lane.deck("decisions and scan phase", header, netlist, body)
+    waves = lane.run_transient("decision", text, workdir / "decision", saves, stop, lane.CLOCK_START)
+    t = waves["time"]
+    instants = measure.crossings(t, lane.differential(waves, ("ckd_p", "ckd_n"))) + lane.APERTURE
+    running_clock(instants, ones[0], "decision run")
+    scan_delays = monitor_phase(waves, first_step)
+
+    # DECIDED ONE
+    centre = centred_one(ones, instants)
+    rises = measure.crossings(t, lane.differential(waves, ("mx_p", "mx_n")), direction=1)
+    rises = rises[(rises > centre) & (rises < centre + 4 * UI)]
+    if rises.size != 1:
+        raise BenchError(f"decision run: mux21 output rose {rises.size} times after the centred one, expected once")
+    deciding = instants[instants < rises[0]][-1]
+    if abs(deciding - centre) > UI / 2:
+        raise BenchError(f"decision run: the deciding instant lies {1e12 * (deciding - centre):.1f} ps "
+                         f"from the one's centre")
+
+    # MUX21 OUTPUT TO REPLAY
+    inside = (t >= deciding - REPLAY_LEAD) & (t <= deciding + RESPONSE_SPAN + UI)
+    replay = {}
+    for side in ("p", "n"):
+        tw, vw = t[inside], waves[f"v(mx_{side})"][inside]
+        keep = polyline(tw, vw, REPLAY_TOLERANCE)
+        replay[side] = (tw[keep], vw[keep])
+    skew = measure.skew(measure.crossings(t, lane.differential(waves, ("xse.ckl_p", "xse.ckl_n"))),
+                        measure.crossings(t, lane.differential(waves, ("xmux.ckl_p", "xmux.ckl_n"))))
+    return {"scan": scan_delays, "deciding": float(deciding), "replay": replay, "skew": skew,
+            "clock_instants": instants, "clock_delay": CLOCK_DELAY, "mux_delay": rises[0] - deciding,
+            "centring_ps": 1e12 * (deciding - centre)}
+
+
+def replay_source(side, times, values):
+    """mux21's recorded output as a PWL source: its first value from the power-up, its last after."""
+    points = [(0.0, 0.0), (lane.SUPPLY_RAMP, values[0])] + list(zip(times, values))
+    text = " ".join(f"{a:.6e} {b:.6g}" for a, b in points)
+    return f"vmx_{side} mx_{side} 0 pwl({text})"
+
+
+def injection_response(header, netlist, workdir, units, ioff_code, path, decided):
+    """The decided one's mux21 output replayed into iir_dfe; response at the sampler input per code."""
+    codes = {"hp": 0, "lp": 0, path: lane.CHARACTERISE_CODE}
+    deciding = decided["deciding"]
+    sources = "\n".join(replay_source(side, *decided["replay"][side]) for side in ("p", "n"))
+    body = "\n".join([
+        front_end(units, ioff_code, codes["hp"], codes["lp"], iir_input=sources),
         f"ipd 0 pd {lane.ramped(f'{lane.I_MEAN:.4e}')}",
         "cpd pd 0 {c_pd}",
     ])
-    stop = start + len(bits) * UI
-    saves = ["v(sin_p)", "v(sin_n)", "v(ckd_p)", "v(ckd_n)", "v(mx_p)", "v(mx_n)",
-             "v(xmux.ckl_p)", "v(xmux.ckl_n)", "v(xse.ckl_p)", "v(xse.ckl_n)"]
+    stop = deciding + RESPONSE_SPAN + UI
     text = lane.deck(f"{path} injection", header, netlist, body)
-    waves = lane.run_transient(path, text, workdir / path, saves, stop, lane.CLOCK_START)
+    waves = lane.run_transient(path, text, workdir / path, ["v(sin_p)", "v(sin_n)"], stop,
+                               deciding - REPLAY_LEAD, clocked=False)
     t = waves["time"]
     v = lane.differential(waves, ("sin_p", "sin_n"))
-    clock = lane.differential(waves, ("ckd_p", "ckd_n"))
-    instants = measure.crossings(t, clock) + lane.APERTURE
-    mux = lane.differential(waves, ("mx_p", "mx_n"))
-    rise = measure.crossings(t, mux, direction=1)
-    if rise.size != 1:
-        raise BenchError(f"{path} injection: mux21 output rose {rise.size} times, expected once")
-    deciding = instants[instants < rise[0]][-1]
     baseline = measure.sample(t, v, [deciding - 0.1e-9])[0]
-    offsets = np.arange(0, 14 * UI, 1e-12)
+    offsets = np.arange(0, RESPONSE_SPAN, 1e-12)
     response = -(measure.sample(t, v, deciding + offsets) - baseline) / 2 / lane.CHARACTERISE_CODE
-    skew = measure.skew(measure.crossings(t, lane.differential(waves, ("xse.ckl_p", "xse.ckl_n"))),
-                        measure.crossings(t, lane.differential(waves, ("xmux.ckl_p", "xmux.ckl_n"))))
-    return {"offsets": offsets, "response": response, "skew": skew,
-            "clock_instants": instants, "clock_delay": CLOCK_DELAY, "mux_delay": rise[0] - deciding}
+    found = {key: decided[key] for key in ("skew", "clock_instants", "clock_delay", "mux_delay", "centring_ps")}
+    return {"offsets": offsets, "response": response, **found}
 
 
 # H1 STEP
@@ -353,7 +488,7 @@ def h1_step(header, netlist, workdir, units):
     stop = lane.CLOCK_START + (len(cases) - 1) * HOLD + 1e-12
     text = lane.deck("h1 step", header, netlist, body)
     waves = lane.run_transient("h1", text, workdir / "h1", ["v(xs.sum_p)", "v(xs.sum_n)"], stop,
-                               lane.CLOCK_START - HOLD_READ - 1e-9, fine=None)
+                               save_from=lane.CLOCK_START - HOLD_READ - 1e-9, clocked=False)
     t = waves["time"]
     v = lane.differential(waves, ("xs.sum_p", "xs.sum_n"))
     found = {name: measure.average(t, v, t0, t1) for name, (t0, t1) in zip(cases, hold_windows(len(cases)))}
@@ -383,21 +518,30 @@ def best_phase(offsets, response, responses_for):
     return best
 
 
-def run_all(header, netlist, workdir):
-    units = dac_units()
-    codes_dc, dc, current = dc_balance(header, netlist, workdir, units)
+def run_all(header, netlist, workdir, units, pool):
+    """Every block run of the model but the monitor's and the noise; independent runs go to pool side by side."""
+    decision = pool.submit(decision_run, header, netlist, workdir, units)
+    dc_run = pool.submit(dc_balance, header, netlist, workdir, units)
+    h1_run = pool.submit(h1_step, header, netlist, workdir, units)
+
+    codes_dc, dc, current = dc_run.result()
     ioff_code = model.solve_ioff(codes_dc, dc)
     lsb = float((current[-1] - current[0]) / (codes_dc[-1] - codes_dc[0]))
     slope = float((dc[-1] - dc[0]) / (codes_dc[-1] - codes_dc[0]))
     z_dc = abs(slope / lsb) if lsb else float("nan")
     if ioff_code <= 0 or ioff_code >= 127:
         raise BenchError(f"ioff ended at a rail (code {ioff_code})")
-    offsets, response = pulse_response(header, netlist, workdir, units, ioff_code)
-    instants, scan_delays = sampling_instants(header, netlist, workdir)
+    pulse_job = pool.submit(pulse_response, header, netlist, workdir, units, ioff_code)
+    tail_job = pool.submit(heating_tail, header, netlist, workdir, units, ioff_code)
+    decided = decision.result()
+    hp_run = pool.submit(injection_response, header, netlist, workdir, units, ioff_code, "hp", decided)
+    lp_run = pool.submit(injection_response, header, netlist, workdir, units, ioff_code, "lp", decided)
+    offsets, response, drift = pulse_job.result()
+    tail_amplitude, tail_tau = tail_job.result()
+    hp, lp = hp_run.result(), lp_run.result()
+    scan_delays = decided["scan"]
     dly_step, dly_mid = monitor_delay_terms(scan_delays)
-    hp = injection_response(header, netlist, workdir, units, ioff_code, "hp", instants)
-    lp = injection_response(header, netlist, workdir, units, ioff_code, "lp", instants)
-    step, gain = h1_step(header, netlist, workdir, units)
+    step, gain = h1_run.result()
     count = PULSE_CURSORS
     q_hp = cursors_at(hp["offsets"], hp["response"], 0.0, count)
     q_lp = cursors_at(lp["offsets"], lp["response"], 0.0, count)
@@ -424,6 +568,9 @@ def run_all(header, netlist, workdir):
         "decision_to_mux_ps": 1e12 * hp["mux_delay"],
         "mon_dly_step_ps": 1e12 * dly_step,
         "mon_dly_mid": dly_mid,
+        "pulse_drift_uv_per_ui": 1e6 * drift,
+        "heating_tail_mv": 1e3 * tail_amplitude,
+        "heating_tail_ns": 1e9 * tail_tau,
     }
     return {"codes": codes, "responses": responses, "tau": tau, "figures": figures, "dc": (codes_dc, dc, current),
             "scan": {"step": dly_step, "mid": dly_mid, "delays": scan_delays},

@@ -32,6 +32,8 @@ DECKS = {
     "dac": ("step_max_mv", "range_min_mv"),
     "trim": ("offset_abs_mv",),
     "delay": ("step_max_ps", "range_ps", "reversals", "swing_min_mv"),
+    "capture": ("mid_code_skew_ps", "setup_code0_first_ps", "hold_code0_first_ps", "setup_code63_first_ps",
+                "hold_code63_first_ps"),
 }
 
 

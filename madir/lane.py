@@ -8,8 +8,8 @@ import numpy as np
 from madir import spice
 
 CELLS = ["input_esd", "summing_node", "postamp", "iir_dfe", "sampler", "mux21", "idac6", "bias",
-         "clock_rx", "data_delay", "divider", "retimer", "demux12", "cml2cmos", "tree", "tree_clock",
-         "monitor_slicer", "offset_dac", "scan_delay", "mon_capture"]
+         "clock_rx", "delay_stage", "phase_mixer", "data_delay", "divider", "retimer", "demux12", "cml2cmos",
+         "tree", "tree_clock", "monitor_slicer", "offset_dac", "scan_delay", "mon_capture"]
 LEVELS = ["demux", "lane"]
 
 BIT_RATE = 16e9
@@ -31,16 +31,34 @@ R_EXT = "w=1u l=78u"
 
 # POWER-UP
 # Every run starts from zero with the supplies ramped, so no deck asks Newton for the DC solution.
-# The bias settles within about 40 ns of the ramp at every corner; the clock starts after it.
+# The bias settles 13.7, 20.3 and 10.5 ns after the supply ramp at typical, slow and fast, vgn and
+# vcas ahead of vbn, each within about 1 % of the current it sets (benches/bias_powerup.sp). The
+# HBTs' own heating settles more slowly, with a time constant near 6 ns: with the clock started at
+# 30 ns the scan delay's readings still drifted by up to 0.6 ps over the first 10 ns of the clock,
+# and the steps of 0.1 to 4 ps that its rows judge moved with them. Every clocked run starts its
+# clock from this one time, and the wait before it costs only 50 ps steps.
 SUPPLY_RAMP = 5e-9
 CLOCK_START = 45e-9
 # The data clock's phase still moves by about 25 ps over the first 2.5 ns after its start at slow.
 CLOCK_SETTLED = 3.5e-9
-# At 10 ps the HBT self-heating limiter met NaN in the DAC cascodes and mon_capture's output latch.
-POWERUP_STEP = "5p"
-POWERUP_STEP_MONITOR = POWERUP_STEP
-GRID_STEP = 2e-12
+# The step guard covers the supply ramp, while the devices turn on. A run with a clock path keeps
+# it longer: with the guard to 6 ns a 50 ps step met NaN in the HBT self-heating limiter of a
+# demux tail at 8.2 ns at fast. Behind it the bias guard's 25 ps steps follow, and the lane's
+# power-up passed at every corner with the guard to 6 or 8 ns (200 to 230 CPU s to 31 ns, 305 to
+# 315 with it to 12 ns).
+RAMP_GUARD = 6e-9
+CLOCKED_RAMP_GUARD = 8e-9
+# Every run takes this step from the ramp guard's end to fine_from. The clock receiver's idle
+# offset holds the clock path and the dividers static before the clock starts (circuits/clock_rx.sp).
+HELD_STEP = "50p"
 GUARD_FREQUENCY = 100e9
+# vbn is held low until vgn is up and then rises over 2 to 8 ns, turning every tail on. At 50 ps
+# steps a clocked lane run stopped there at typical ("Timestep too small" in the bias block's vcas
+# diode at 13.5 ns), so in a clocked run a slower guard holds the step near 25 ps from the ramp
+# guard's end until the bias has settled at every corner. The runs without a clock path passed at
+# 50 ps at every corner, where the slower guard doubled their cost.
+BIAS_GUARD_FREQUENCY = 10e9
+BIAS_SETTLED = 26e-9
 
 # CODES
 CODE_BITS = {"h1": 6, "hp": 6, "lp": 6, "ioff": 7}
@@ -59,7 +77,9 @@ LATCH_CLOCK = ("xse.ckl_p", "xse.ckl_n")
 APERTURE = -7e-12
 
 # LANE RUN
-PREAMBLE_BITS = 64
+# The light starts on a settled data clock, so the preamble only fills the IIR loop's history. The
+# demux lines trail the light by about 27 bits at slow, well inside the tail.
+PREAMBLE_BITS = 32
 COMPARED_BITS = 2 * 127
 TAIL_BITS = 56
 LINE_ORDER = list(range(16))
@@ -149,57 +169,48 @@ def deck(title, header, netlist, body, levels=()):
 
 # RAW FILES
 
-def time_grid(start, stop):
-    """A source whose PWL corners set a breakpoint every GRID_STEP from start to stop.
+def step_guard(start, ramp_end=0.0, bias=True):
+    """A 100 GHz sine pair in quadrature on its own RC node, before ramp_end and from start on, and
+    with bias a 10 GHz pair from ramp_end until the bias has settled.
 
-    The power-up runs at POWERUP_STEP; from start on, the corners hold the step near GRID_STEP,
-    as a small maximum step over the whole run would, at a fraction of the cost.
-    """
-    count = int((stop - start) / GRID_STEP) + 1
-    corners = " ".join(f"{start + k * GRID_STEP:.5e} {k % 2}" for k in range(count))
-    return f"vgrid grid 0 pwl(0 0 {corners})\nrgrid grid 0 1k"
-
-
-def step_guard(start, ramp_end=0.0):
-    """A 100 GHz sine pair in quadrature on its own RC node, before ramp_end and from start on.
-
-    Its truncation error holds the step near 2.5 ps without breakpoints, which cost the grid
-    about five steps each. Both window edges fall on whole guard periods, where both sines are
-    zero, so no source jumps.
+    Their truncation error holds the step near 2.5 and 25 ps without breakpoints, which would cost
+    about five steps each. Every window edge falls on a whole period of its pair, where both sines
+    are zero, so no source jumps.
     """
     edges = [np.ceil(edge * GUARD_FREQUENCY - 1e-6) / GUARD_FREQUENCY for edge in (start, ramp_end)]
-    window = f"(time < {edges[1]:.6e} || time > {edges[0]:.6e})"
-    phase = f"2*pi*{GUARD_FREQUENCY:.4e}*time"
-    return "\n".join([
-        f"bguard_s guard_s 0 v = {window} ? sin({phase}) : 0",
-        f"bguard_c guard_c 0 v = {window} ? cos({phase}) - 1 : 0",
-        "rguard_s guard_s guard_s_rc 1k",
-        "rguard_c guard_c guard_c_rc 1k",
-        "cguard_s guard_s_rc 0 10f",
-        "cguard_c guard_c_rc 0 10f",
-    ])
+    settle = [np.ceil(edge * BIAS_GUARD_FREQUENCY - 1e-6) / BIAS_GUARD_FREQUENCY for edge in (ramp_end, BIAS_SETTLED)]
+    pairs = [("guard", f"(time < {edges[1]:.6e} || time > {edges[0]:.6e})", GUARD_FREQUENCY),
+             ("bias_guard", f"(time > {settle[0]:.6e} && time < {settle[1]:.6e})", BIAS_GUARD_FREQUENCY)]
+    if not bias:
+        pairs.pop()
+    lines = []
+    for name, window, frequency in pairs:
+        phase = f"2*pi*{frequency:.4e}*time"
+        lines += [
+            f"b{name}_s {name}_s 0 v = {window} ? sin({phase}) : 0",
+            f"b{name}_c {name}_c 0 v = {window} ? cos({phase}) - 1 : 0",
+            f"r{name}_s {name}_s {name}_s_rc 1k",
+            f"r{name}_c {name}_c {name}_c_rc 1k",
+            f"c{name}_s {name}_s_rc 0 10f",
+            f"c{name}_c {name}_c_rc 0 10f",
+        ]
+    return "\n".join(lines)
 
 
-def run_transient(name, text, workdir, saves, stop, fine_from, fine="grid", save_from=None,
-                  powerup_step=POWERUP_STEP):
-    """A power-up transient from zero (uic), saving the named vectors from fine_from on.
+def run_transient(name, text, workdir, saves, stop, fine_from=None, clocked=True, save_from=None):
+    """A power-up transient from zero (uic), saving the named vectors from save_from (or fine_from) on.
 
-    From fine_from the step is held near 2 ps by the grid, or near 2.5 ps by the guard, or left
-    to the power-up limit when fine is None (levels held for nanoseconds). save_from moves the
-    start of the saved record.
+    The guard holds the step near 2.5 ps over the supply ramp (longer in a clocked run) and from
+    fine_from on, near 25 ps while the bias comes up in a clocked run, and at most HELD_STEP otherwise.
     """
+    if clocked and fine_from is None:
+        raise ValueError("run_transient: a clocked run needs fine_from")
     save_from = fine_from if save_from is None else save_from
-    if fine == "grid":
-        step_source = time_grid(fine_from, stop)
-    elif fine == "guard":
-        step_source = step_guard(fine_from)
-    elif fine is None:
-        step_source = ""
-    else:
-        raise ValueError(f"run_transient: unknown fine step {fine!r}")
+    fine = stop + 1e-9 if fine_from is None else fine_from
+    guard = step_guard(fine, CLOCKED_RAMP_GUARD if clocked else RAMP_GUARD, bias=clocked)
     control = "\n".join([
-        step_source,
-        f".tran 1p {stop:.5e} {save_from:.5e} {powerup_step} uic",
+        guard,
+        f".tran 1p {stop:.5e} {save_from:.5e} {HELD_STEP} uic",
         ".save " + " ".join(saves),
         ".control",
         "set num_threads=1",
@@ -207,7 +218,8 @@ def run_transient(name, text, workdir, saves, stop, fine_from, fine="grid", save
         f"write {name}.raw",
         ".endc",
     ])
-    spice.run(text.replace("\n.end\n", "\n" + control + "\n.end\n"), workdir, name=name)
+    spice.run(text.replace("\n.end\n", "\n" + control + "\n.end\n"), workdir, name=name,
+              solver="klu")
     return spice.read_raw(Path(workdir) / f"{name}.raw")
 
 

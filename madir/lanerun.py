@@ -1,5 +1,7 @@
 """The transistor lane at the corner: PRBS7 light in, 16 demux lines out, eye, ISI, energy."""
 
+from concurrent.futures import ThreadPoolExecutor
+
 import numpy as np
 
 from madir import lane, measure, model, netlist as netlist_tools, spice, tree_bench
@@ -15,7 +17,10 @@ SUPPLY_GROUPS = {
     "front": "vcc", "decide": "vcc", "clock": "vcc", "demux": "vcc", "level": "vcc", "bias": "vcc", "monitor": "vcc",
     "dac": "vdd", "divider": "vdd", "cmos": "vdd",
 }
-BIAS_BAND = 0.01
+# Settling bands in current terms: 1.5 mV on vbn and 1 mV on vgn move a tail or a DAC unit by
+# about 1 % (benches/bias_powerup.sp reads the unit's gm/Id), and vcas, a cascode base, takes 1 %.
+BIAS_BANDS_V = {"vbn": 1.5e-3, "vgn": 1.0e-3}
+VCAS_BAND = 0.01
 # Two whole ck125 periods of the tree bench give its power; its own bench compares the bits.
 TREE_STOP = 36e-9
 TREE_POWER_WINDOW = (20e-9, 36e-9)
@@ -80,7 +85,7 @@ def build_deck(header, netlist, codes, sent, start, clock_delay):
     return lane.deck("MADIR lane", header, netlist, body, levels=lane.LEVELS)
 
 
-def run(header, netlist, workdir, found, codes, params):
+def run(header, netlist, workdir, found, codes, params, with_tree=True):
     missing = [name for name in CODE_ORDER if name not in codes]
     if missing:
         raise BenchError(f"the lane has no code for {', '.join(missing)}")
@@ -103,18 +108,31 @@ def run(header, netlist, workdir, found, codes, params):
     probes += [f"xlane.{node}" for node in BIAS_NETS]
     saves = [f"v({node})" for node in sorted(set(probes) | set(lv_saves))] + ["i(vvcc)", "i(vvdd)"]
     saves += [f"i(v.xlane.vsense_{group})" for group in SUPPLY_GROUPS]
-    before = spice.children_cpu()
-    waves = lane.run_transient("lane", text, workdir / "lane", saves, stop, lane.CLOCK_START, fine="guard",
-                               save_from=0.0, powerup_step=lane.POWERUP_STEP_MONITOR)
-    lane_cpu = spice.children_cpu() - before
+    # The tree's own run needs nothing from the lane's, so it goes beside it. Only the energy needs
+    # it, and the energy is judged at typical alone, so with_tree leaves it out elsewhere.
+    with ThreadPoolExecutor(1) as pool:
+        tree_run = None
+        if with_tree:
+            tree_run = pool.submit(tree_bench.run, header, netlist, workdir / "tree", stop=TREE_STOP,
+                                   power_window=TREE_POWER_WINDOW)
+        before = spice.children_cpu()
+        waves = lane.run_transient("lane", text, workdir / "lane", saves, stop, lane.CLOCK_START,
+                                   save_from=0.0)
+        tree = tree_run.result() if tree_run else None
+    lane_cpu = spice.children_cpu() - before - (tree["cpu_s"] if tree else 0.0)
 
     # BIAS START-UP
     t_all = waves["time"]
     settle = 0.0
+    overshoot = 0.0
+    # Judged up to the clock start: once the clock runs, the tails' base charge ripples vbn by a few mV.
     for net in BIAS_NETS:
         wave = waves[f"v(xlane.{net})"]
-        final = measure.sample(t_all, wave, [start])[0]
-        settle = max(settle, measure.settle_time(t_all, wave, final, BIAS_BAND, start))
+        final = measure.sample(t_all, wave, [lane.CLOCK_START])[0]
+        if net == "vbn":
+            overshoot = max(0.0, float(np.max(wave[t_all < lane.CLOCK_START])) - final)
+        band = BIAS_BANDS_V[net] / abs(final) if net in BIAS_BANDS_V else VCAS_BAND
+        settle = max(settle, measure.settle_time(t_all, wave, final, band, lane.CLOCK_START))
     bias_settle = settle - lane.SUPPLY_RAMP
 
     # DATA WINDOW
@@ -184,11 +202,13 @@ def run(header, netlist, workdir, found, codes, params):
     if t1 > t[-1]:
         raise BenchError("run too short for the energy window")
     powers = measure.supply_power(t, {"vcc": (vcc, -waves["i(vvcc)"]), "vdd": (vdd, -waves["i(vvdd)"])}, t0, t1)
-    tree = tree_bench.run(header, netlist, workdir / "tree", stop=TREE_STOP, power_window=TREE_POWER_WINDOW)
-    if tree["bit_errors"] != 0:
-        raise BenchError(f"the tree bench at this corner had {tree['bit_errors']} errors")
-    powers["tree"] = 1e-3 * tree["vdd_power_mw"]
-    energy = measure.energy_per_bit(powers, lane.BIT_RATE)
+    energy = {}
+    if tree:
+        if tree["bit_errors"] != 0:
+            raise BenchError(f"the tree bench at this corner had {tree['bit_errors']} errors")
+        energy["power_tree_mw"] = tree["vdd_power_mw"]
+        energy["energy_pj_per_bit"] = 1e12 * measure.energy_per_bit(
+            {**powers, "tree": 1e-3 * tree["vdd_power_mw"]}, lane.BIT_RATE)
     levels = {"vcc": vcc, "vdd": vdd}
     groups = measure.supply_power(
         t, {group: (levels[supply], waves[f"i(v.xlane.vsense_{group})"]) for group, supply in SUPPLY_GROUPS.items()},
@@ -210,10 +230,9 @@ def run(header, netlist, workdir, found, codes, params):
         "eye_height_mv": 1e3 * eye_height,
         "eye_width_ui": eye_width,
         "residual_isi_pct": residual,
-        "energy_pj_per_bit": 1e12 * energy,
+        **energy,
         "power_vcc_mw": 1e3 * powers["vcc"],
         "power_vdd_mw": 1e3 * powers["vdd"],
-        "power_tree_mw": 1e3 * powers["tree"],
         **{f"power_{group}_{SUPPLY_GROUPS[group]}_mw": 1e3 * value for group, value in groups.items()},
         "lv_vmax_v": lv_max,
         "eye_centre_mv": abs(1e3 * centre),
@@ -221,5 +240,6 @@ def run(header, netlist, workdir, found, codes, params):
         "model_eye_error_pct": model_error,
         "model_eye_same_bits_mv": 1e3 * model_eye,
         "bias_settle_ns": 1e9 * bias_settle,
+        "vbn_overshoot_mv": 1e3 * overshoot,
         "lane_cpu_s": lane_cpu,
     }

@@ -11,7 +11,7 @@ import sys
 import time
 from pathlib import Path
 
-from madir import model, training
+from madir import model, spice, training
 
 ROOT = training.ROOT
 CASE = ROOT / "tests" / "cases" / "model_typical.json"
@@ -72,6 +72,7 @@ def main(argv):
     if argv:
         print(__doc__)
         return 2
+    os.nice(spice.BACKGROUND_NICENESS)
     started = time.process_time()
     workdir = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "logic-work")
     try:

@@ -213,6 +213,63 @@ def settle_time(t, v, reference, band, before):
     return float(t[outside[-1]]) if outside.size else float(t[0])
 
 
+# PULSE AND TAIL
+
+def pulse_difference(t_one, v_one, t_zero, v_zero, edge, offsets):
+    """Response to a unit symbol from two runs alike but for one bit: half their difference
+    at edge + offsets, so a baseline that drifts alike in both drops out."""
+    t_one, v_one = _wave(t_one, v_one, "pulse_difference")
+    t_zero, v_zero = _wave(t_zero, v_zero, "pulse_difference")
+    times = edge + np.asarray(offsets, dtype=float)
+    for t in (t_one, t_zero):
+        if times[0] < t[0] or times[-1] > t[-1]:
+            raise MeasurementError("pulse_difference: window outside a waveform")
+    return (sample(t_one, v_one, times) - sample(t_zero, v_zero, times)) / 2
+
+
+def drift(t, v, start, stop):
+    """Slope of the least-squares line through v over start to stop, in units of v per s."""
+    t, v = _wave(t, v, "drift")
+    inside = (t >= start) & (t <= stop)
+    if not t[0] <= start < stop <= t[-1] or np.count_nonzero(inside) < 3:
+        raise MeasurementError("drift: window outside the waveform or too few points")
+    return float(np.polyfit(t[inside] - start, v[inside], 1)[0])
+
+
+def exponential_tail(t, v, start, shortest, longest):
+    """final, amplitude and tau of v = final + amplitude exp(-(t - start) / tau) fitted from start on.
+
+    tau is searched between shortest and longest. A fit that ends on either bound found no tail
+    there and fails.
+    """
+    t, v = _wave(t, v, "exponential_tail")
+    inside = t >= start
+    if np.count_nonzero(inside) < 10 or not 0 < shortest < longest:
+        raise MeasurementError("exponential_tail: too few points after start or a bad tau range")
+    x, y = t[inside] - start, v[inside]
+
+    def fit(tau):
+        basis = np.column_stack([np.ones_like(x), np.exp(-x / tau)])
+        coefficients, *_ = np.linalg.lstsq(basis, y, rcond=None)
+        return float(np.sum((basis @ coefficients - y) ** 2)), coefficients
+
+    taus = np.geomspace(shortest, longest, 200)
+    errors = [fit(tau)[0] for tau in taus]
+    best = int(np.argmin(errors))
+    if best in (0, taus.size - 1):
+        raise MeasurementError("exponential_tail: no tail between the bounds of tau")
+    low, high = taus[best - 1], taus[best + 1]
+    for _ in range(40):
+        middle_low, middle_high = low + (high - low) / 3, high - (high - low) / 3
+        if fit(middle_low)[0] < fit(middle_high)[0]:
+            high = middle_high
+        else:
+            low = middle_low
+    tau = (low + high) / 2
+    final, amplitude = fit(tau)[1]
+    return float(final), float(amplitude), float(tau)
+
+
 # SUPPLIES
 
 def average(t, v, start, stop):

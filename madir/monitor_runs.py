@@ -63,7 +63,7 @@ def held_levels(header, netlist, workdir, units, name="monitor"):
     stop = lane.CLOCK_START + (len(CASES) - 1) * characterise.HOLD + 1e-12
     text = lane.deck("monitor terms", header, netlist, body)
     waves = lane.run_transient(name, text, workdir / name, ["v(xmon.sum_p)", "v(xmon.sum_n)"], stop,
-                               lane.CLOCK_START - characterise.HOLD_READ - 1e-9, fine=None)
+                               save_from=lane.CLOCK_START - characterise.HOLD_READ - 1e-9, clocked=False)
     t = waves["time"]
     v = lane.differential(waves, ("xmon.sum_p", "xmon.sum_n"))
     windows = characterise.hold_windows(len(CASES))

@@ -46,7 +46,8 @@ def settled_state(header, netlist, workdir, units, codes):
     body = characterise.front_end(units, codes["ioff"], codes["hp"], codes["lp"])
     body += f"\nipd 0 pd {lane.ramped(f'{lane.I_MEAN:.4e}')}\ncpd pd 0 {{c_pd}}"
     text = lane.deck("front-end power-up", header, netlist, body)
-    waves = lane.run_transient("settle", text, workdir, ["all"], SETTLE, SETTLE - 1e-9, fine=None)
+    waves = lane.run_transient("settle", text, workdir, ["all"], SETTLE, save_from=SETTLE - 1e-9,
+                               clocked=False)
     return {name[2:-1]: float(wave[-1]) for name, wave in waves.items()
             if name.startswith("v(") and "#" not in name}
 

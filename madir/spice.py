@@ -24,6 +24,12 @@ CORNERS = {
 }
 
 
+# The lane bench's chain of block runs, training and transient is the longest of a CI run. The model
+# and logic benches, whose limits leave them the most room, run at this niceness and yield the
+# cores to it.
+BACKGROUND_NICENESS = 5
+
+
 class SimulationError(RuntimeError):
     pass
 
@@ -104,18 +110,35 @@ osdi '{osdi}/mosvar.osdi'
 """
 
 
-def run(deck, workdir, name="run"):
+# KLU factors the lane's matrix in about a third of Sparse's time, with the same time points
+# (a 10 ns lane power-up at fast: 134 against 187 CPU s); the device models take the rest. Only
+# the power-ups from zero (uic) take it: in an operating point KLU cannot place a .nodeset on a
+# node without a matrix entry of its own, and it found the tree deck's matrix singular at a PSP
+# noise node, where Sparse solves both.
+SOLVERS = ("klu", "sparse")
+
+
+def run(deck, workdir, name="run", solver="sparse"):
     """Run one batch deck in its own folder. Returns the log text; raises on any error."""
+    if solver not in SOLVERS:
+        raise ValueError(f"spice.run: solver {solver!r} is not one of {SOLVERS}")
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     (workdir / ".spiceinit").write_text(SPICEINIT.format(osdi=OSDI))
+    title, _, rest = deck.partition("\n")
     deck_path = workdir / f"{name}.sp"
-    deck_path.write_text(deck)
+    deck_path.write_text(f"{title}\n.options {solver}\n{rest}")
     env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(PDK_ROOT), OMP_NUM_THREADS="1")
-    proc = subprocess.run(["ngspice", "-b", deck_path.name], cwd=workdir, env=env,
-                          capture_output=True, text=True)
-    log = proc.stdout + proc.stderr
-    (workdir / f"{name}.log").write_text(log)
+    log_path = workdir / f"{name}.log"
+    # wait4 gives this run's own CPU time, which the children's total cannot while runs go side by side.
+    with open(log_path, "w") as output:
+        proc = subprocess.Popen(["ngspice", "-b", deck_path.name], cwd=workdir, env=env,
+                                stdout=output, stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(proc.pid, 0)
+    proc.returncode = os.waitstatus_to_exitcode(status)
+    cpu = usage.ru_utime + usage.ru_stime
+    print(f"ngspice {workdir.name}/{name}: {cpu:.1f} CPU s", file=sys.stderr, flush=True)
+    log = log_path.read_text(errors="replace")
     fatal = re.search(r"^(Error|ERROR|.*fatal error|.*Timestep too small|.*singular matrix|"
                       r".*could not find a valid modelname|.*unknown subckt|.*Unknown model).*$", log, re.M)
     if proc.returncode != 0 or fatal:

@@ -60,8 +60,10 @@ def deck(header, netlist, sent, vdd, stop=STOP):
     saved += [f"v(q{i}_{b})" for i in range(LINES) for b in range(4)]
     saved += [f"v(xtree0.{n})" for n in ("sn", "e500", "p0", "p1", "e250a")]
     lines.append(".save " + " ".join(saved))
-    # The print step also caps ngspice's internal step: 10 ps nearly doubled the CPU time.
-    lines.append(f".tran 50p {stop * 1e9:g}n")
+    # The print step also caps ngspice's internal step: 10 ps nearly doubled the CPU time. From
+    # zero (uic) with KLU the run costs 455 CPU s at typical against 530 from the operating point
+    # with Sparse; the captures before SETTLE hold the start-up state either way.
+    lines.append(f".tran 50p {stop * 1e9:g}n uic")
     lines.append(".control")
     lines.append("set num_threads=1")
     lines.append("set filetype=binary")
@@ -102,7 +104,7 @@ def run(header, netlist, workdir, stop=STOP, power_window=POWER_WINDOW):
     sent = [prbs7(bits, phase=8 * i) for i in range(LINES)]
 
     before = spice.children_cpu()
-    spice.run(deck(header, netlist, sent, vdd, stop), workdir, name="tree")
+    spice.run(deck(header, netlist, sent, vdd, stop), workdir, name="tree", solver="klu")
     cpu = spice.children_cpu() - before
 
     wave = spice.read_raw(workdir / "tree.raw")

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from madir import measure
+from madir import characterise, measure
 from madir.measure import MeasurementError
 from madir.prbs import prbs7
 
@@ -220,3 +220,67 @@ def test_settle_time_rejects_garbled_input():
         measure.settle_time(t, np.full(11, np.nan), 1.0, 0.01, 1e-9)
     with pytest.raises(MeasurementError):
         measure.settle_time(t, np.ones(11), 0.0, 0.01, 1e-9)
+
+
+# CENTRED ONE
+
+def test_centred_one_picks_the_one_nearest_an_instant():
+    ui = characterise.UI
+    ones = (1e-9, 1e-9 + 40.5 * ui)
+    on_first = 1e-9 + ui / 2 + np.arange(-20, 200) * 2 * ui
+    assert characterise.centred_one(ones, on_first) == pytest.approx(ones[0] + ui / 2)
+    on_second = on_first + ui / 2
+    assert characterise.centred_one(ones, on_second) == pytest.approx(ones[1] + ui / 2)
+    assert characterise.centred_one(ones[::-1], on_second) == pytest.approx(ones[1] + ui / 2)
+
+
+def test_centred_one_without_instants_fails():
+    with pytest.raises(characterise.BenchError):
+        characterise.centred_one((1e-9,), [])
+
+
+# PULSE AND TAIL
+
+def test_pulse_difference_removes_a_drifting_baseline():
+    t = np.linspace(0, 2e-9, 4001)
+    baseline = 5e-3 - 0.4e-3 * t / 62.5e-12
+    pulse = 60e-3 * np.exp(-((t - 1.1e-9) / 40e-12) ** 2)
+    offsets = np.arange(0, 0.5e-9, 1e-12)
+    found = measure.pulse_difference(t, baseline + 2 * pulse, t, baseline, 1.0e-9, offsets)
+    assert np.allclose(found, np.interp(1.0e-9 + offsets, t, pulse), atol=1e-6)
+    naive = (np.interp(1.0e-9 + offsets, t, baseline + 2 * pulse) - baseline[2000]) / 2
+    assert np.max(np.abs(naive - found)) > 1e-3
+
+
+def test_pulse_difference_rejects_a_short_run():
+    t = np.linspace(0, 1e-9, 100)
+    with pytest.raises(measure.MeasurementError):
+        measure.pulse_difference(t, t, t, t, 0.9e-9, np.arange(0, 0.3e-9, 1e-12))
+    with pytest.raises(measure.MeasurementError):
+        measure.pulse_difference(t, t[:-1], t, t, 0.1e-9, [0.0])
+
+
+def test_drift_slope_and_sign():
+    t = np.linspace(0, 1e-9, 101)
+    assert measure.drift(t, 3e-3 - 2e6 * t, 0.2e-9, 0.8e-9) == pytest.approx(-2e6)
+    assert measure.drift(t, 3e-3 + 4e6 * t, 0.2e-9, 0.8e-9) == pytest.approx(4e6)
+    with pytest.raises(measure.MeasurementError):
+        measure.drift(t, t, 0.8e-9, 1.2e-9)
+
+
+@pytest.mark.parametrize("amplitude", [-0.6e-3, 1.2e-3])
+def test_exponential_tail_known_answer(amplitude):
+    t = np.linspace(0, 40e-9, 801)
+    v = 0.25 + amplitude * np.exp(-t / 6e-9)
+    final, found, tau = measure.exponential_tail(t, v, 2e-9, 0.5e-9, 100e-9)
+    assert tau == pytest.approx(6e-9, rel=1e-3)
+    assert found == pytest.approx(amplitude * np.exp(-2e-9 / 6e-9), rel=1e-3)
+    assert final == pytest.approx(0.25, abs=1e-6)
+
+
+def test_exponential_tail_fails_without_a_tail():
+    t = np.linspace(0, 40e-9, 801)
+    with pytest.raises(measure.MeasurementError):
+        measure.exponential_tail(t, 0.25 + 1e-3 * t / 40e-9, 2e-9, 0.5e-9, 10e-9)
+    with pytest.raises(measure.MeasurementError):
+        measure.exponential_tail(t[:5], t[:5], 0.0, 0.5e-9, 10e-9)

@@ -1,0 +1,243 @@
+"""Scan delay over all 64 codes, as segments of benches/delay.sp run side by side."""
+
+import math
+import os
+import re
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from madir import lane, spice
+
+CELLS = ["bias", "clock_rx", "delay_stage", "phase_mixer", "scan_delay", "monitor_slicer", "mon_capture",
+         "cml2cmos"]
+DECK = spice.ROOT / "benches" / "delay.sp"
+
+# CODE SWEEP
+# A segment applies its lead code from the power-up and then steps through first to last. The
+# lead code is read only to join the segment to the one before, so every code of the sweep is
+# read after a change of one step, code 0 after a step down from code 1.
+CODES = 64
+BITS = 6
+SEGMENTS = ((1, 0, 15), (15, 16, 31), (31, 32, 47), (47, 48, 63))
+PERIOD_PS = 125.0              # 8 GHz clock, the modulus of every reading
+EDGE = "50p"
+
+# HOLDS
+# A change that toggles more bits swaps more mixer units, and its weight lines settle longer. At
+# slow, 1.9 ns after the change, code 8 still reads 1.31 ps high and code 12 0.55 ps, but a change
+# of one bit reads within 0.02 ps. So each further toggled bit adds CARRY_NS to the hold, which
+# leaves every code within 0.06 ps of its reading 8 ns after the change.
+HOLD_NS = 2.3
+CARRY_NS = 1.0
+
+
+class DelayError(ValueError):
+    pass
+
+
+# SEGMENT DECKS
+
+def holds(lead, first, last):
+    """Hold of each code first to last, in ns."""
+    out = []
+    before = lead
+    for code in range(first, last + 1):
+        out.append(HOLD_NS + CARRY_NS * (bin(before ^ code).count("1") - 1))
+        before = code
+    return out
+
+
+def ends(lead, first, last):
+    """End of the lead code and of each code's hold, in ns after the first change."""
+    out = [0.0]
+    for hold in holds(lead, first, last):
+        out.append(out[-1] + hold)
+    return out
+
+
+def code_points(bit, lead, first, last):
+    """PWL points of one code bit as deck expressions: the lead code from the power-up, then first to last."""
+    level = (lead >> bit) & 1
+    points = [("0", level)]
+    for code, start in zip(range(first, last + 1), ends(lead, first, last)):
+        new = (code >> bit) & 1
+        if new != level:
+            change = f"sweep + {start:.3f}n" if start else "sweep"
+            points += [(f"{{{change}}}", level), (f"{{{change} + {EDGE}}}", new)]
+            level = new
+    return points
+
+
+def code_source(bit, lead, first, last):
+    words = [f"{time} {'{vdd}' if level else '0'}" for time, level in code_points(bit, lead, first, last)]
+    lines = [f"vcode{bit} code{bit}_src 0 pwl("]
+    line = "+"
+    for word in words:
+        if len(line) + len(word) > 98:
+            lines.append(line)
+            line = "+"
+        line += " " + word
+    lines.append(line + ")")
+    return "\n".join(lines)
+
+
+def substitute(text, pattern, new):
+    text, count = re.subn(pattern, new.replace("\\", r"\\"), text, flags=re.M)
+    if count != 1:
+        raise DelayError(f"{DECK.name}: no single line for {new.split(chr(10))[0]}")
+    return text
+
+
+def segment_deck(text, header, netlist, lead, first, last, clock_start=None):
+    """The bench deck over one segment, with the corner header and cells after its title."""
+    start = lane.CLOCK_START if clock_start is None else clock_start
+    times = ends(lead, first, last)
+    text = substitute(text, r"^\.param clock_start=\S+$", f".param clock_start={start * 1e9:.6g}n")
+    text = substitute(text, r"^\.param lead_code=\d+ first_code=\d+ last_code=\d+ span=\S+$",
+                      f".param lead_code={lead} first_code={first} last_code={last} span={times[-1]:.3f}n")
+    text = substitute(text, r"^compose ends values .*$", ends_line(lead, first, last))
+    for bit in range(BITS):
+        text = substitute(text, rf"^vcode{bit} [^)]*\)", code_source(bit, lead, first, last))
+    title, body = text.split("\n", 1)
+    return title + "\n" + header + netlist + body
+
+
+def ends_line(lead, first, last):
+    return "compose ends values " + " ".join(f"{end:.3f}" for end in ends(lead, first, last))
+
+
+# READINGS
+
+def readings(log):
+    """Delay (ps) and latch clock swing (mV) of every code that a segment's log reports, and its lead reading."""
+    found = {}
+    for match in re.finditer(r"^scan code (\S+) delay_ps (\S+) swing_mv (\S+)", log, re.M):
+        try:
+            code, delay, swing = (float(word) for word in match.groups())
+        except ValueError:
+            raise DelayError(f"unreadable line: {match.group(0)}") from None
+        found[int(code)] = (delay, swing)
+    match = re.search(r"^lead code (\S+) delay_ps (\S+)", log, re.M)
+    if not match:
+        raise DelayError("no lead code reading")
+    try:
+        lead = (int(float(match.group(1))), float(match.group(2)))
+    except ValueError:
+        raise DelayError(f"unreadable line: {match.group(0)}") from None
+    return found, lead
+
+
+def unwrap(pairs, period=PERIOD_PS):
+    """Readings of adjacent codes, each moved by whole periods next to the one before."""
+    out = []
+    for code, delay in pairs:
+        if out:
+            before_code, before = out[-1]
+            if abs(code - before_code) != 1:
+                raise DelayError(f"codes {before_code} and {code} are not adjacent")
+            delay += period * math.floor((before - delay) / period + 0.5)
+        out.append((code, delay))
+    return out
+
+
+def join(segments, period=PERIOD_PS):
+    """One delay per code from segments of (lead code, its reading, {code: delay_ps}).
+
+    Each segment is unwrapped from its lead code on and moved by whole periods so that its lead
+    reading meets the earlier segments' reading of that code, which was taken after a change.
+    """
+    joined = {}
+    for lead, lead_delay, delays in segments:
+        if not delays:
+            raise DelayError(f"segment after lead code {lead} has no reading")
+        pairs = unwrap([(lead, lead_delay)] + sorted(delays.items()))
+        shift = 0.0
+        if joined:
+            if lead not in joined:
+                raise DelayError(f"lead code {lead} is not read by an earlier segment")
+            shift = period * math.floor((joined[lead] - pairs[0][1]) / period + 0.5)
+        for code, delay in pairs[1:]:
+            joined.setdefault(code, delay + shift)
+    return joined
+
+
+def figures(delays, swings, codes=CODES):
+    """Steps, range and reversals over codes 0 to codes - 1, and the smallest latch clock swing."""
+    missing = [code for code in range(codes) if code not in delays]
+    if missing:
+        raise DelayError(f"no reading at code {', '.join(str(code) for code in missing)}")
+    ordered = [delays[code] for code in range(codes)]
+    if not all(math.isfinite(value) for value in ordered + list(swings)):
+        raise DelayError("a delay or swing reading is not finite")
+    steps = [after - before for before, after in zip(ordered, ordered[1:])]
+    return {
+        "step_max_ps": max(steps),
+        "step_min_ps": min(steps),
+        "range_ps": ordered[-1] - ordered[0],
+        "reversals": sum(step <= 0 for step in steps),
+        "swing_min_mv": min(swings),
+    }
+
+
+# RUNS
+
+def run_segment(text, header, netlist, segment, workdir):
+    log = spice.run(segment_deck(text, header, netlist, *segment), workdir, name="delay", solver="klu")
+    found, lead = readings(log)
+    lead_code, first, last = segment
+    if lead[0] != lead_code:
+        raise DelayError(f"segment {first}-{last} read lead code {lead[0]}, not {lead_code}")
+    missing = [code for code in range(first, last + 1) if code not in found]
+    if missing:
+        raise DelayError(f"segment {first}-{last} has no reading at code {missing[0]}")
+    power = spice.measures(log).get("scan_power_mw", math.nan)
+    return found, lead[1], power
+
+
+def run(header, netlist, workdir, segments=SEGMENTS):
+    """All segments side by side, one ngspice thread each: figures by name, in print order."""
+    if "scan_delay" not in spice.subckt_names(netlist):
+        raise spice.SimulationError("cell netlist has no scan_delay")
+    text = DECK.read_text()
+    workdir = Path(workdir)
+
+    before = spice.children_cpu()
+    with ThreadPoolExecutor(max_workers=len(segments)) as pool:
+        futures = [pool.submit(run_segment, text, header, netlist, segment, workdir / f"segment{index}")
+                   for index, segment in enumerate(segments)]
+        results = [future.result() for future in futures]
+    cpu = spice.children_cpu() - before
+
+    delays = join([(segment[0], lead, {code: delay for code, (delay, _) in found.items()})
+                   for segment, (found, lead, _) in zip(segments, results)])
+    swings = [swing for found, _, _ in results for _, swing in found.values()]
+    result = figures(delays, swings)
+    powers = [power for _, _, power in results]
+    if not all(math.isfinite(power) for power in powers):
+        raise DelayError("a segment has no finite scan_power_mw")
+    result["scan_power_mw"] = sum(powers) / len(powers)
+    result["delay_cpu_s"] = cpu
+
+    with open(workdir / "delays.txt", "w") as table:
+        table.write("code delay_ps\n")
+        for code in range(CODES):
+            table.write(f"{code} {delays[code]:.4f}\n")
+    return result
+
+
+def main():
+    corner = os.environ.get("SIGNOFF_CORNER", "typical")
+    workdir = Path(os.environ.get("SIGNOFF_DIR") or spice.ROOT / "build" / "bench" / f"delay.{corner}")
+    try:
+        result = run(spice.header_from_env(), spice.netlist_from_env(CELLS), workdir)
+    except (spice.SimulationError, DelayError) as error:
+        print(f"delay_bench: {error}", file=sys.stderr)
+        return 1
+    for key, value in result.items():
+        print(f"{key} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

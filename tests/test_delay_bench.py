@@ -1,0 +1,204 @@
+import math
+import re
+
+import numpy as np
+import pytest
+
+from madir import delay_bench
+from madir.delay_bench import DelayError, PERIOD_PS, SEGMENTS
+
+BASE = 40.0
+STEP = 1.5
+# a code read from the power-up reads a little off its reading after a change
+POWER_UP = 0.8
+
+
+def staircase(step=STEP):
+    return {code: BASE + step * code for code in range(64)}
+
+
+def split(delays, offsets=(0, -1, 2, 1)):
+    """The delays cut into the bench's segments, each moved by whole periods as a fresh run reads it."""
+    return [(lead, delays[lead] + POWER_UP + offset * PERIOD_PS,
+             {code: delays[code] + offset * PERIOD_PS for code in range(first, last + 1)})
+            for (lead, first, last), offset in zip(SEGMENTS, offsets)]
+
+
+# JOIN AND FIGURES
+
+def test_segments_read_every_code_once_after_a_step():
+    read = [code for _, first, last in SEGMENTS for code in range(first, last + 1)]
+    assert sorted(read) == list(range(64))
+    assert all(abs(lead - first) == 1 for lead, first, _ in SEGMENTS)
+
+
+def test_join_recovers_a_known_staircase():
+    joined = delay_bench.join(split(staircase()))
+    result = delay_bench.figures(joined, [120.0])
+    assert [joined[code] for code in range(64)] == pytest.approx(list(staircase().values()))
+    assert result["step_max_ps"] == pytest.approx(STEP)
+    assert result["step_min_ps"] == pytest.approx(STEP)
+    assert result["range_ps"] == pytest.approx(63 * STEP)
+    assert result["reversals"] == 0
+
+
+def test_join_unwraps_a_segment_that_crosses_a_period():
+    delays = {code: 100.0 + 1.5 * code for code in range(64)}
+    folded = [(lead, lead_delay % PERIOD_PS, {code: delay % PERIOD_PS for code, delay in codes.items()})
+              for lead, lead_delay, codes in split(delays)]
+    joined = delay_bench.join(folded)
+    assert [joined[code] - joined[0] for code in range(64)] == pytest.approx([1.5 * code for code in range(64)])
+
+
+def test_join_keeps_no_power_up_reading():
+    joined = delay_bench.join(split(staircase()))
+    for lead, _, _ in SEGMENTS:
+        assert joined[lead] == pytest.approx(BASE + lead * STEP)
+
+
+@pytest.mark.parametrize("code, extra", [(10, 2.0), (50, -0.7)])
+def test_figures_pick_the_worst_step_either_way(code, extra):
+    delays = staircase()
+    for later in range(code, 64):
+        delays[later] += extra
+    result = delay_bench.figures(delay_bench.join(split(delays)), [150.0, 90.0, 130.0])
+    assert result["step_max_ps"] == pytest.approx(STEP + max(extra, 0))
+    assert result["step_min_ps"] == pytest.approx(STEP + min(extra, 0))
+    assert result["swing_min_mv"] == 90.0
+
+
+def test_figures_count_a_reversal():
+    delays = staircase()
+    delays[33] = delays[32] - 0.1
+    result = delay_bench.figures(delay_bench.join(split(delays)), [100.0])
+    assert result["reversals"] == 1
+    assert result["step_min_ps"] == pytest.approx(-0.1)
+
+
+def test_figures_refuse_a_missing_code():
+    delays = staircase()
+    del delays[40]
+    with pytest.raises(DelayError, match="40"):
+        delay_bench.figures(delays, [100.0])
+
+
+@pytest.mark.parametrize("value", [math.nan, math.inf])
+def test_figures_refuse_a_reading_that_is_not_finite(value):
+    delays = staircase()
+    delays[12] = value
+    with pytest.raises(DelayError):
+        delay_bench.figures(delays, [100.0])
+    with pytest.raises(DelayError):
+        delay_bench.figures(staircase(), [100.0, value])
+
+
+def test_join_refuses_a_lead_code_that_no_earlier_segment_read():
+    segments = split(staircase())
+    lead = SEGMENTS[1][0]
+    del segments[0][2][lead]
+    with pytest.raises(DelayError, match=f"lead code {lead}"):
+        delay_bench.join(segments)
+
+
+def test_join_refuses_codes_that_are_not_adjacent():
+    segments = split(staircase())
+    _, first, last = SEGMENTS[2]
+    del segments[2][2][(first + last) // 2]
+    with pytest.raises(DelayError, match="adjacent"):
+        delay_bench.join(segments)
+
+
+# LOGS
+
+LOG = """lead code 15 delay_ps 44.8
+scan code 16 delay_ps 45.25 swing_mv 140.5
+scan code 17 delay_ps nan swing_mv 139
+"""
+
+
+def test_readings_take_the_lead_and_nan_from_the_log():
+    found, lead = delay_bench.readings(LOG)
+    assert lead == (15, 44.8)
+    assert found[16] == (45.25, 140.5)
+    assert math.isnan(found[17][0])
+
+
+@pytest.mark.parametrize("log", [LOG.replace("45.25", "45.2.5"), LOG.replace("lead code 15 delay_ps 44.8\n", "")])
+def test_readings_refuse_a_garbled_log(log):
+    with pytest.raises(DelayError):
+        delay_bench.readings(log)
+
+
+# HOLDS
+
+def test_each_further_toggled_bit_lengthens_the_hold():
+    holds = delay_bench.holds(1, 0, 15)
+    base, carry = delay_bench.HOLD_NS, delay_bench.CARRY_NS
+    assert holds[0] == pytest.approx(base)                  # 1 to 0
+    assert holds[8] == pytest.approx(base + 3 * carry)      # 7 to 8
+    assert holds[12] == pytest.approx(base + 2 * carry)     # 11 to 12
+    assert delay_bench.holds(31, 32, 32) == [pytest.approx(base + 5 * carry)]
+    assert delay_bench.ends(1, 0, 15)[1:] == pytest.approx(list(np.cumsum(holds)))
+
+
+# DECK
+
+def times_of(text, bit, sweep):
+    """(time in ns, level) of one code source, its expressions evaluated."""
+    body = re.search(rf"^vcode{bit} \S+ 0 pwl\((.*?)\)\s*$", text, re.M | re.S).group(1)
+    words = re.findall(r"\{[^}]*\}|\S+", body.replace("\n+", " "))
+    points = []
+    for time, level in zip(words[0::2], words[1::2]):
+        if time == "0":
+            at = 0.0
+        else:
+            match = re.fullmatch(r"\{sweep(?: \+ ([\d.]+)n)?( \+ 50p)?\}", time)
+            at = sweep + float(match.group(1) or 0) + (0.05 if match.group(2) else 0)
+        points.append((at, int(level != "0")))
+    return points
+
+
+def test_full_sweep_sources_and_read_windows_match_the_deck():
+    text = delay_bench.DECK.read_text()
+    span = delay_bench.ends(1, 0, 63)[-1]
+    assert re.search(rf"^\.param lead_code=1 first_code=0 last_code=63 span={span:.3f}n$", text, re.M)
+    assert re.search(r"^compose ends values .*$", text, re.M).group(0) == delay_bench.ends_line(1, 0, 63)
+    for bit in range(delay_bench.BITS):
+        source = re.search(rf"^vcode{bit} .*?\)\s*$", text, re.M | re.S).group(0).strip()
+        assert source == delay_bench.code_source(bit, 1, 0, 63)
+
+
+def test_code_sources_step_one_code_a_hold():
+    deck = delay_bench.segment_deck(delay_bench.DECK.read_text(), "", "", 20, 21, 42)
+    starts = delay_bench.ends(20, 21, 42)
+    codes = {}
+    for bit in range(delay_bench.BITS):
+        points = times_of(deck, bit, sweep=10.0)
+        for index, start in enumerate([-1.0] + starts[:-1]):
+            at = 10.0 + start + 0.5
+            level = [value for time, value in points if time <= at][-1]
+            codes[index] = codes.get(index, 0) | (level << bit)
+    assert codes == {index: 20 + index for index in range(23)}
+
+
+def test_segment_deck_sets_the_codes_the_clock_start_and_keeps_the_title():
+    text = delay_bench.DECK.read_text()
+    deck = delay_bench.segment_deck(text, "* HEADER\n", "* CELLS\n", 20, 21, 42, clock_start=20e-9)
+    assert deck.splitlines()[:3] == [text.splitlines()[0], "* HEADER", "* CELLS"]
+    assert re.search(r"^\.param lead_code=20 first_code=21 last_code=42 span=\S+n$", deck, re.M)
+    assert re.search(r"^\.param clock_start=20n$", deck, re.M)
+    assert delay_bench.ends_line(20, 21, 42) in deck
+    # code 20 is 010100, applied from the start
+    for bit in range(delay_bench.BITS):
+        first = re.search(rf"^vcode{bit} \S+ 0 pwl\(\n\+ 0 (\S+)", deck, re.M).group(1)
+        assert first == ("{vdd}" if (20 >> bit) & 1 else "0")
+
+
+def test_no_time_after_the_supply_ramp_is_written_out():
+    """Every time from the ramp guard's end on follows clock_start, so only that line names one."""
+    for line in delay_bench.DECK.read_text().splitlines():
+        if line.startswith(("*", ".param clock_start=", ".param lead_code=", "compose ends")):
+            continue
+        line = re.sub(r"\{(clock_start|sweep)[^}]*\}", "", line)
+        for value in re.findall(r"(?<![\w.])(\d+(?:\.\d+)?)n\b", line):
+            assert float(value) <= 12, line
