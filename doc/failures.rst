@@ -486,6 +486,26 @@ Lane
   (the noise run's operating point aborted) and it found the tree deck's operating point singular
   at a PSP noise node. Fix: KLU only in the power-ups from zero (uic); every deck with an operating
   point keeps Sparse.
+- **A fault patch that no longer applied.** The first clean-clone CI on the short clock path ended
+  SIGNOFF FAIL only because the h1-sign test bug (``tests/faults/logic_h1_sign.patch``) was written
+  against the LMS before its hp and lp regressors became weighted sums, and its hunk no longer
+  matched ``rtl/lms.sv``. Fix: the patch rewritten on the present source; the logic bench on a
+  patched copy reads 3 failures, so the fault is caught.
+- **The delay bench past half its time in CI.** In the same CI the four delay segments ran beside
+  the three lane transients and the model benches, and took 845 s at fast and 710 s at slow against
+  half of 20 minutes (2284 and 1766 CPU s). Fix: seven segments of nine or ten codes, joined at
+  codes 9, 18, 27, 36, 45 and 54, where the steps are mid-range at slow and fast. By ``signoff sim``
+  beside two lane runs: 2353 CPU s and about 6.6 minutes at fast (step 3.31 ps, range 77.5 ps, no
+  reversal), 1944 CPU s and about 5.5 minutes at slow (2.05 ps, 86.6 ps, none). Single codes read up
+  to 0.75 ps apart from the four-segment run, so a code's reading carries a few tenths of a
+  picosecond of the run's history, which the rows' margins hold.
+- **The lane bench past half its time at fast.** The same CI took 33 minutes for the lane bench at
+  fast (block runs and training 6.8 minutes, the transient 1298 CPU s at 83 % of a core), 30 at
+  typical and slow. On a copy of the fast lane deck a 50 GHz guard pair after the clock start cut
+  the steps from 13804 to 11612 and the CPU by 7.5 %, with the sampler input at the sampling instants
+  within 0.58 mV, the data clock within 1.05 ps and every demux bit the same; a current tolerance of
+  100 pA in place of 1 pA changed neither the steps (13807) nor the figures. Fix: the lane transient
+  takes the 50 GHz pair; the block runs keep 100 GHz.
 
 
 Behavioural lane and block swaps

@@ -19,7 +19,10 @@ DECK = spice.ROOT / "benches" / "delay.sp"
 # read after a change of one step, code 0 after a step down from code 1.
 CODES = 64
 BITS = 6
-SEGMENTS = ((1, 0, 15), (15, 16, 31), (31, 32, 47), (47, 48, 63))
+# Seven segments of nine or ten codes keep the bench inside half its time under a full CI. Each
+# join compares readings of two runs, so the joins sit where the steps are mid-range at slow and
+# fast, away from the large fast steps of codes 39 to 43 and the small slow steps of 46 to 48.
+SEGMENTS = ((1, 0, 8), (8, 9, 17), (17, 18, 26), (26, 27, 35), (35, 36, 44), (44, 45, 53), (53, 54, 63))
 PERIOD_PS = 125.0              # 8 GHz clock, the modulus of every reading
 EDGE = "50p"
 

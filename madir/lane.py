@@ -52,6 +52,11 @@ CLOCKED_RAMP_GUARD = 8e-9
 # offset holds the clock path and the dividers static before the clock starts (circuits/clock_rx.sp).
 HELD_STEP = "50p"
 GUARD_FREQUENCY = 100e9
+# The lane transient takes a 50 GHz pair once the clock runs. On a copy of the fast lane deck it
+# cut the steps from 13804 to 11612 and the CPU by 7.5 %, with the sampler input at the sampling
+# instants within 0.58 mV, the data clock within 1.05 ps and every demux bit the same. The block
+# runs keep 100 GHz, because their figures are the model's terms.
+LANE_GUARD_FREQUENCY = 50e9
 # vbn is held low until vgn is up and then rises over 2 to 8 ns, turning every tail on. At 50 ps
 # steps a clocked lane run stopped there at typical ("Timestep too small" in the bias block's vcas
 # diode at 13.5 ns), so in a clocked run a slower guard holds the step near 25 ps from the ramp
@@ -169,20 +174,25 @@ def deck(title, header, netlist, body, levels=()):
 
 # RAW FILES
 
-def step_guard(start, ramp_end=0.0, bias=True):
+def step_guard(start, ramp_end=0.0, bias=True, fine_frequency=GUARD_FREQUENCY):
     """A 100 GHz sine pair in quadrature on its own RC node, before ramp_end and from start on, and
     with bias a 10 GHz pair from ramp_end until the bias has settled.
 
     Their truncation error holds the step near 2.5 and 25 ps without breakpoints, which would cost
     about five steps each. Every window edge falls on a whole period of its pair, where both sines
-    are zero, so no source jumps.
+    are zero, so no source jumps. fine_frequency sets the pair from start on, where it differs.
     """
-    edges = [np.ceil(edge * GUARD_FREQUENCY - 1e-6) / GUARD_FREQUENCY for edge in (start, ramp_end)]
     settle = [np.ceil(edge * BIAS_GUARD_FREQUENCY - 1e-6) / BIAS_GUARD_FREQUENCY for edge in (ramp_end, BIAS_SETTLED)]
-    pairs = [("guard", f"(time < {edges[1]:.6e} || time > {edges[0]:.6e})", GUARD_FREQUENCY),
-             ("bias_guard", f"(time > {settle[0]:.6e} && time < {settle[1]:.6e})", BIAS_GUARD_FREQUENCY)]
-    if not bias:
-        pairs.pop()
+    if fine_frequency == GUARD_FREQUENCY:
+        edges = [np.ceil(edge * GUARD_FREQUENCY - 1e-6) / GUARD_FREQUENCY for edge in (start, ramp_end)]
+        pairs = [("guard", f"(time < {edges[1]:.6e} || time > {edges[0]:.6e})", GUARD_FREQUENCY)]
+    else:
+        ramp = np.ceil(ramp_end * GUARD_FREQUENCY - 1e-6) / GUARD_FREQUENCY
+        fine = np.ceil(start * fine_frequency - 1e-6) / fine_frequency
+        pairs = [("guard", f"(time < {ramp:.6e})", GUARD_FREQUENCY),
+                 ("fine_guard", f"(time > {fine:.6e})", fine_frequency)]
+    if bias:
+        pairs.append(("bias_guard", f"(time > {settle[0]:.6e} && time < {settle[1]:.6e})", BIAS_GUARD_FREQUENCY))
     lines = []
     for name, window, frequency in pairs:
         phase = f"2*pi*{frequency:.4e}*time"
@@ -197,7 +207,8 @@ def step_guard(start, ramp_end=0.0, bias=True):
     return "\n".join(lines)
 
 
-def run_transient(name, text, workdir, saves, stop, fine_from=None, clocked=True, save_from=None):
+def run_transient(name, text, workdir, saves, stop, fine_from=None, clocked=True, save_from=None,
+                  fine_frequency=GUARD_FREQUENCY):
     """A power-up transient from zero (uic), saving the named vectors from save_from (or fine_from) on.
 
     The guard holds the step near 2.5 ps over the supply ramp (longer in a clocked run) and from
@@ -207,7 +218,8 @@ def run_transient(name, text, workdir, saves, stop, fine_from=None, clocked=True
         raise ValueError("run_transient: a clocked run needs fine_from")
     save_from = fine_from if save_from is None else save_from
     fine = stop + 1e-9 if fine_from is None else fine_from
-    guard = step_guard(fine, CLOCKED_RAMP_GUARD if clocked else RAMP_GUARD, bias=clocked)
+    guard = step_guard(fine, CLOCKED_RAMP_GUARD if clocked else RAMP_GUARD, bias=clocked,
+                       fine_frequency=fine_frequency)
     control = "\n".join([
         guard,
         f".tran 1p {stop:.5e} {save_from:.5e} {HELD_STEP} uic",

@@ -117,7 +117,7 @@ def run(header, netlist, workdir, found, codes, params, with_tree=True):
                                    power_window=TREE_POWER_WINDOW)
         before = spice.children_cpu()
         waves = lane.run_transient("lane", text, workdir / "lane", saves, stop, lane.CLOCK_START,
-                                   save_from=0.0)
+                                   save_from=0.0, fine_frequency=lane.LANE_GUARD_FREQUENCY)
         tree = tree_run.result() if tree_run else None
     lane_cpu = spice.children_cpu() - before - (tree["cpu_s"] if tree else 0.0)
 

@@ -17,7 +17,7 @@ def staircase(step=STEP):
     return {code: BASE + step * code for code in range(64)}
 
 
-def split(delays, offsets=(0, -1, 2, 1)):
+def split(delays, offsets=(0, -1, 2, 1, 0, -2, 1)):
     """The delays cut into the bench's segments, each moved by whole periods as a fresh run reads it."""
     return [(lead, delays[lead] + POWER_UP + offset * PERIOD_PS,
              {code: delays[code] + offset * PERIOD_PS for code in range(first, last + 1)})
