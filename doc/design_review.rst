@@ -228,7 +228,8 @@ Faults of the third review
        and the runs were made cheaper: levels held at a 50 ps step after a guarded supply ramp, the
        step guard in place of a breakpoint grid, one clocked decision run whose mux21 output the
        injection runs replay into a front end with no clock path, and the lane bench's independent
-       runs two at a time. CI stays over its CPU budget (open).
+       runs two at a time. The clean-clone CI on f5ccf88 took 46.5 minutes and 291 CPU minutes
+       against 45 and 200, so its time stays open.
      - each bench's log prints its own block-run CPU; nothing is written under ``build/`` outside a
        bench's own run folder
    * - R22
@@ -261,11 +262,14 @@ Faults of the fourth review
        settled. Clocked runs use the step guard and KLU. The bias brings vgn and vcas up before vbn
        and holds vbn low until then. Every clocked run starts its clock from one constant
        (``lane.CLOCK_START``), which stays at 45 ns because the HBTs' own heating settles with a
-       time constant near 6 ns, and the wait costs only 50 ps steps. The scan delay is read at the two codes the model needs. A
-       bench's block runs go two at a time, the lane bench comes first in the configuration, and
-       every other command bench runs niced. The tree's power run goes with the lane at typical
-       only, where the energy row stands. The bias still settles in 17 ns at typical in the lane,
-       against an aim of 10 ns (open).
+       time constant near 6 ns, and the wait costs only 50 ps steps. The scan delay is read at the
+       two codes the model needs. A bench's block runs go two at a time, the model and logic
+       benches run niced, the jitter runs are queued before the small decks, the delay bench runs
+       seven segments side by side, and the lane transient takes a 50 GHz guard. The tree's power
+       run goes with the lane at typical only, where the energy row stands. In the CI on f5ccf88
+       the lane bench took 29.3, 29.0 and 32.0 minutes and the delay bench 10.3 and 11.7, so the
+       lane at fast and the delay bench still pass half their limits (open), and the bias settles
+       in 16.6 ns at typical, against an aim of 10 ns (open).
      - ``.ci/run`` prints its wall and CPU time; each bench's log prints every run's CPU; the lane
        bench prints ``bias_settle_ns`` and ``vbn_overshoot_mv``
    * - R25
@@ -282,8 +286,9 @@ Faults of the fourth review
      - Without shared results and with a fault on a model row, one CI run makes the block runs nine
        times, and the model-row fault's three model benches run after every other check.
      - medium
-     - The model bench's chain (its longest block run and training) stays near 7 minutes, so the
-       fault's model benches add about that much at the end. The fault names ``adaptation_settle``
-       only, never a lane row.
+     - The model bench's chain (its decision run, an injection run, the noise runs and training)
+       stays near 6.5 minutes. In the CI on f5ccf88 the fault's three model benches ran in two
+       waves and added 12.7 minutes at the end, and caught the fault at every corner. The fault
+       names ``adaptation_settle`` only, never a lane row.
      - ``.ci/run`` prints its CPU; the CI table of the README lists each bench's CPU at each corner
        and the faults'

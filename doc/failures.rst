@@ -498,14 +498,26 @@ Lane
   beside two lane runs: 2353 CPU s and about 6.6 minutes at fast (step 3.31 ps, range 77.5 ps, no
   reversal), 1944 CPU s and about 5.5 minutes at slow (2.05 ps, 86.6 ps, none). Single codes read up
   to 0.75 ps apart from the four-segment run, so a code's reading carries a few tenths of a
-  picosecond of the run's history, which the rows' margins hold.
+  picosecond of the run's history, which the rows' margins hold. In the next clean-clone CI (on
+  f5ccf88) the seven segments ran beside the three lane transients and the model benches, fourteen
+  ngspice runs at once, and still took 11.7 minutes at fast and 10.3 at slow (2295 and 1817 CPU s):
+  open (``ci_time``).
+- **Shorter holds in the delay bench.** To cut the delay bench's CPU, each code was also read 1.3 to
+  1.7 ns after its change, beside the reading 1.9 to 2.3 ns after it, in the same run (a copy of the
+  bench deck, seven segments, slow). A change of one bit read 0.03 to 0.07 ps apart, and the carries
+  read up to 4.8 ps apart (code 8) even with their longer holds, because the early window sits at a
+  fixed 1.3 ns. One-bit errors of 0.07 ps are a quarter of the smallest step at slow (0.29 ps), so
+  the holds stay.
 - **The lane bench past half its time at fast.** The same CI took 33 minutes for the lane bench at
   fast (block runs and training 6.8 minutes, the transient 1298 CPU s at 83 % of a core), 30 at
   typical and slow. On a copy of the fast lane deck a 50 GHz guard pair after the clock start cut
   the steps from 13804 to 11612 and the CPU by 7.5 %, with the sampler input at the sampling instants
   within 0.58 mV, the data clock within 1.05 ps and every demux bit the same; a current tolerance of
   100 pA in place of 1 pA changed neither the steps (13807) nor the figures. Fix: the lane transient
-  takes the 50 GHz pair; the block runs keep 100 GHz.
+  takes the 50 GHz pair; the block runs keep 100 GHz. Alone (``signoff sim``) the fast lane bench
+  then took 17.6 minutes, its transient 825 CPU s; in the next clean-clone CI (on f5ccf88) it took
+  32.0 minutes, its transient 1161 CPU s at 77 % of a core, because with every core busy each run
+  costs about 1.4 times its CPU alone. Open (``ci_time``).
 
 
 Behavioural lane and block swaps

@@ -27,71 +27,75 @@ Every figure below names the run that made it and whether it comes from the sche
 transistor netlists of `circuits/` with estimated wire loads) or the model. Nothing is extracted yet.
 The runs:
 
-- "CI run": a clean clone's `.ci/run` on 786a03b, one ngspice thread a run, in which every bench
-  finished but the lane bench, which passed its 60 minutes at every corner, and the dac bench at
-  fast and 85 °C, which met NaN in its power-up and has been mended since (see CI below);
-- "lane run": `python3 -m madir.bench lane` by hand at typical on 1081bec, before the decision run
-  and the bias start-up follower;
-- "earlier lane runs": the same bench at slow and fast on the commit that added the monitor's load
-  to the injection runs.
+- "CI run": a clean clone's `.ci/run` on f5ccf88 with an empty HOME, 8 cores, one ngspice thread a
+  run, ending SIGNOFF OPEN (every failed item stands in `signoff/pending`); the plots in
+  `doc/plots/` are drawn from its lane bench at typical;
+- "lane run at fast alone": `signoff sim signoff/madir.toml lane --corner fast` on the same circuits,
+  with nothing else running.
 
 | figure | typical | slow | fast | source | run |
 |---|---|---|---|---|---|
-| PRBS7 errors at the 16 demux lines | 0 in 254 bits | 0 in 254 bits | 0 in 254 bits | schematic lane | lane run; earlier lane runs |
-| eye at the data sampler input, h1 term removed | 104.0 mV, 0.94 UI | 80.6 mV, 0.88 UI | 101.4 mV, 0.84 UI | schematic lane | lane run; earlier lane runs |
-| residual postcursors 2 to 8, trained codes | 1.8 % of h0 | 7.4 % | 4.6 % | schematic lane | lane run; earlier lane runs |
-| model eye against the transistor eye, same bits and codes | 105.4 against 104.0 mV (1.3 %) | 88.6 against 80.6 mV (9.9 %) | 104.1 against 101.4 mV (2.6 %) | model and schematic lane | lane run; earlier lane runs |
-| energy per bit | 7.82 pJ/b (vcc 117.3 mW, vdd 6.7 mW, tree 1.1 mW) | | | schematic lane and tree | lane run |
-| worst voltage across an lv device, data window | 1.200 V | 1.150 V | 1.271 V | schematic lane | lane run; earlier lane runs |
-| bias within 1 % after the supply ramp | 26.6 ns | 41 ns | 20 ns | schematic lane | lane run; earlier lane runs |
-| lane transient, CPU | 2785 s on a loaded machine (778 s alone in an earlier run) | 902 s | 918 s | schematic lane | lane run; earlier lane runs |
-| trained codes h1, hp, lp, ioff | 35, 35, 37, 58 | 49, 42, 56, 79 | 13, 58, 39, 42 | RTL on the model | CI run |
-| adaptation settle, word clocks | 4867 | 6403 | 14595 | RTL on the model | CI run |
-| main cursor h0, 1 UI light pulse | 65.8 mV | 59.1 mV | 65.1 mV | schematic | CI run |
-| monitor h1 step against the sampler's | 0.34 % apart | 2.7 % | 2.2 % | schematic | CI run |
-| scan delay per mon_dly code, code meeting the data phase | 1.51 ps, 34.6 | 1.43 ps, 33.8 | 1.41 ps, 35.3 | schematic | CI run |
-| statistical eye at 1e-12 (4.9 mV rms noise, 1 ps rms jitter assumed) | 39.3 mV, 0.41 UI | 26.7 mV, 0.38 UI | 36.8 mV, 0.34 UI | model | CI run |
-| BER estimate at 30 µApp (same noise and jitter) | 3.3e-13 | 9.0e-11 | 5.0e-14 | model | CI run |
-| block runs of one corner, CPU | 828 s | 824 s | 896 s | schematic | CI run (model bench) |
-| TIA bandwidth, h0 | 2.73 GHz | 2.60 GHz | 2.80 GHz, 64.1 mV | schematic | `benches/frontend.sp` (fast on the present bench) |
-| LP feedback, 100 MHz transfer with its sign turned | 0.123 | 0.082 | 0.169 | schematic | `benches/frontend_ac.sp` |
-| monitor offset after trim, 20 mismatch samples | 4.1 mV worst | | | schematic | trim bench |
-| offset DAC step and range at 0 and 85 °C | 3.52 to 3.63 mV, ±109 mV or more | | | schematic | dac bench |
-| scan delay step, range, reversals | | 3.00 ps, 86.8 ps, 0 | 3.26 ps, 88.6 ps, 0 | schematic | CI run (four segments) |
-| sampler decisions, stressed 44-bit pattern, centre phase | 0 errors | 0 errors | 0 errors | schematic | `benches/sampler.sp` |
-| demux: 16 lines, PRBS7 | 0 errors in 256 bits, 19.4 mW | 0 errors | 0 errors | schematic | `benches/demux.sp` |
+| PRBS7 errors at the 16 demux lines | 0 in 254 bits | 0 in 254 bits | 0 in 254 bits | schematic lane | CI run |
+| eye at the data sampler input, h1 term removed | 108.1 mV, 0.95 UI | 88.2 mV, 0.91 UI | 115.0 mV, 0.96 UI | schematic lane | CI run |
+| residual postcursors 2 to 8, trained codes | 4.9 % of h0 | 10.2 % | 2.7 % | schematic lane | CI run |
+| model eye against the transistor eye, same bits and codes | 113.0 against 108.1 mV (4.5 %) | 93.8 against 88.2 mV (6.3 %) | 114.9 against 115.0 mV (0.05 %) | model and schematic lane | CI run |
+| energy per bit | 7.44 pJ/b (vcc 110.9 mW, vdd 7.1 mW, tree 1.0 mW) | | | schematic lane and tree | CI run |
+| worst voltage across an lv device, data window | 1.200 V | 1.140 V | 1.260 V | schematic lane | CI run |
+| bias settled after the supply ramp (vbn 1.5 mV, vgn 1 mV, vcas 1 %) | 16.6 ns | 19.7 ns | 12.9 ns | schematic lane | CI run |
+| vbn above its settled value during the start-up | 13.4 mV | 14.7 mV | 20.6 mV | schematic lane | CI run |
+| trained codes h1, hp, lp, ioff (mon_off, mon_dly 32) | 36, 24, 33, 59 | 47, 29, 52, 79 | 27, 19, 25, 42 | RTL on the model | CI run |
+| adaptation settle, word clocks | 3331 | 5379 | 2819 | RTL on the model | CI run |
+| main cursor h0, 1 UI light pulse | 65.5 mV | 59.5 mV | 65.0 mV | schematic | CI run |
+| baseline drift in the pulse window; heating tail after a light step | −44 µV/UI; 5.2 mV, 6.0 ns | −38 µV/UI; 4.3 mV, 5.9 ns | −48 µV/UI; 5.7 mV, 6.0 ns | schematic | CI run |
+| monitor h1 step against the sampler's | 0.45 % apart | 2.8 % | 2.2 % | schematic | CI run |
+| scan delay per mon_dly code near the mid code, code meeting the data phase | 1.25 ps, 31.3 | 0.82 ps, 31.0 | 1.68 ps, 31.4 | schematic | CI run |
+| statistical eye at 1e-12 (4.9 mV rms noise, 1 ps rms jitter assumed) | 47.0 mV, 0.45 UI | 28.0 mV, 0.34 UI | 50.0 mV, 0.49 UI | model | CI run |
+| BER estimate at 30 µApp (same noise and jitter) | 1.4e-13 | 7.3e-11 | 2.4e-14 | model | CI run |
+| scan delay over 64 codes: largest and smallest step, range, reversals | | 2.05 and 0.29 ps, 86.6 ps, 0 | 3.31 and 0.23 ps, 77.5 ps, 0 | schematic | CI run (seven segments) |
+| clock-path jitter gain to the data clock and the scan clock, worst of 0.25 to 1 ps; lost edges | 0.99, 0.99; 0 | 1.16, 1.09; 0 | 0.92, 0.93; 0 | schematic | CI run |
 | CMOS tree: PRBS7 on 16 lines | 0 errors in 2176 bits | 0 errors in 2176 bits | 0 errors in 2176 bits | schematic | CI run |
-| logic bench | 0 failures; dark input flagged; no unknown output after reset | | | RTL on the model | logic bench |
+| logic bench | 0 failures; dark input flagged; no unknown output after reset | | | RTL on the model | CI run |
+| lane bench at fast alone: block runs, training, lane transient | | | 348, 27 and 825 CPU s; 17.6 minutes | schematic | lane run at fast alone |
+| TIA bandwidth, h0 (`benches/frontend.sp`) | 2.74 GHz, 65.6 mV | 2.61 GHz, 61.5 mV | 2.81 GHz, 64.3 mV | schematic | CI run |
+| LP feedback, 100 MHz transfer with its sign turned (`benches/frontend_ac.sp`) | 0.124 | 0.082 | 0.169 | schematic | CI run |
+| monitor offset after trim, 20 mismatch samples | 4.1 mV worst | | | schematic | CI run (trim bench) |
+| offset DAC worst step and smaller range, 0 and 85 °C | 3.73 and 3.58 mV; 111.7 and 110.3 mV | 3.79 and 3.60 mV; 110.4 and 109.1 mV | 3.70 and 3.54 mV; 112.7 and 109.9 mV | schematic | CI run (dac bench) |
+| sampler decisions, stressed 44-bit pattern, centre phase | 0 errors | 0 errors | 0 errors | schematic | `benches/sampler.sp` (earlier hand runs) |
+| demux: 16 lines, PRBS7 | 0 errors in 256 bits, 19.4 mW | 0 errors | 0 errors | schematic | `benches/demux.sp` (earlier hand runs) |
 
 The PRBS row compares 2 x 127 bits after a settling preamble. That is a functional check of the
 lane and says nothing about its error rate, which the model estimates.
 
-The crossed LP resistors (`tests/faults/iir_lp_crossed.patch`) leave the model bench at typical
-unsettled: the logic ends in FAIL from ADAPT, and settle_word_clocks reads the run's bound of 37760
-(model bench by hand on the patched copy).
+The crossed LP resistors (`tests/faults/iir_lp_crossed.patch`) leave the model bench unsettled at
+every corner: the logic ends in FAIL from ADAPT after about 26000 word clocks, and
+settle_word_clocks reads the run's bound of 37760 (faults of the CI run).
 
 ## CI
 
-CI runs three lane and three model benches, each with its own block runs, and then the model bench
-three more times for the crossed-LP fault. One clocked decision run per corner gives the scan delays
-and mux21's output around an isolated decided one, and the HP and LP injection runs replay that
-output into a front end with no clock path, so a corner's block runs cost about 830 to 900 CPU s
-(1420 before). The latest clean-clone CI (CI run) took 93 minutes and 292 CPU minutes and failed. Its spec
-check ended after 60 minutes with 16 of 34 items passed: the lane benches passed their 60 minutes at
-every corner, their transients at about 2070 CPU s each when stopped, and the dac bench met NaN at
-fast and 85 °C. The faults took 32 minutes: the crossed-LP patch failed `adaptation_settle` and
-`lp_feedback_sign` at every corner and the h1 sign patch failed the logic bench, while the offset DAC
-patch could catch nothing, as the clean dac bench had failed too. signoff gives each fault a quarter
-of the cores, so the crossed-LP model benches ran in two waves. The model benches, the
-delay benches (1908 and 2433 CPU s, 17 minutes each in four segments) and the tree benches (563 to
-638 CPU s) finished. A lane transient costs about 35 CPU minutes on its own: about 9000 steps of
-power-up at 5 ps (every longer step tried met NaN) and 10000 steps at the 2.5 ps guard. The lane
-bench now runs two block runs at a time, and at fast it still passed its 60 minutes alone (`signoff sim`, block runs 11 minutes, the lane transient past 2574 CPU s). Since then the clock
-receiver's idle offset lets the clocked power-ups take 50 ps steps, and the power-ups from zero use
-KLU: by `signoff sim`, the lane bench at typical took 1709 CPU s (block runs 370, the lane transient
-beside its tree run 1080) and the delay bench at fast 1826 CPU s. No whole CI has run on this state
-yet, so its time against the aim of 30 minutes and 160 CPU minutes is open (`ci_time` in
-`signoff/pending`).
+`.ci/run` installs what is missing, runs pytest and then `signoff run signoff/madir.toml`, and
+prints its wall and CPU time. The CI run took 46.5 minutes wall and 291 CPU minutes, against an
+aim of 30 and 160 (45 and 200 at most), so `ci_time` stays in `signoff/pending`. No bench shares
+results with another: the lane and model benches each make their own block runs at each corner.
+
+| bench | typical | slow | fast | limit |
+|---|---|---|---|---|
+| lane (block runs, training, transient) | 29.3 min, 1701 CPU s (560, 58, 971) | 29.0 min, 1575 CPU s (603, 49, 922) | 32.0 min, 1748 CPU s (547, 39, 1161) | 60 min |
+| model | 23.2 min, 614 CPU s | 23.6 min, 647 CPU s | 22.9 min, 608 CPU s | 60 min |
+| delay (seven segments side by side) | | 10.3 min, 1817 CPU s | 11.7 min, 2295 CPU s | 20 min |
+| jitter | 4.6 min, 274 CPU s | 4.6 min, 276 CPU s | 4.9 min, 291 CPU s | 10 min |
+| tree | 8.2 min, 468 CPU s | 6.8 min, 408 CPU s | 8.7 min, 522 CPU s | 20 min |
+| logic | 3.0 min, 180 CPU s | | | 20 min |
+| divider, front end, front end AC | 1.2, 1.3, 0.4 min | 1.2, 1.3, 0.5 min | 1.4, 1.3, 0.3 min | 20, 10, 5 min |
+| trim (20 samples, two at a time), dac (6 runs) | 0.7 to 1.2 min a sample; 0.4 to 0.5 min a run | | | 10 min |
+
+The faults ran after every other check: the crossed-LP patch on `adaptation_settle` reran the model
+bench at three corners in two waves (6.3 to 6.5 minutes and 542 to 580 CPU s each, 12.7 minutes in
+all), the h1-sign patch the logic bench (5.5 minutes), the crossed-LP patch on `lp_feedback_sign`
+the AC front end (0.9 minutes) and the offset DAC patch the dac bench (1.4 minutes); each was caught.
+
+With every core busy each ngspice run costs about 1.4 times its CPU alone (the fast lane transient
+1161 against 825 CPU s), and the lane bench at fast and the delay bench at both corners still take
+more than half their minutes. The figures behind each cut are in `doc/failures.rst` (Lane).
 
 ## Operating point
 
@@ -101,15 +105,16 @@ light sits at its mean, and the 8 GHz clock rests at zero differential until 45 
 (`lane.CLOCK_START`, the one start time of every clocked run), when the HBTs' own heating, with a
 time constant near 6 ns, has settled as well as the bias. The bias brings vgn and vcas up first
 and holds vbn low until vgn is up, so no HBT tail runs above its current while vdd lags. In the lane
-the three nets are within about 1 % of the current they set 17.4, 19.8 and 12.9 ns after the supply
-ramp at typical, slow and fast, with vbn at most 13 to 20 mV above its value on the way (lane
-runs by hand with the clock at 30 ns). A 1.25 mV idle offset in the clock receiver holds the clock path and the dividers
-static until the clock starts.
+the three nets are within about 1 % of the current they set 16.6, 19.7 and 12.9 ns after the supply
+ramp at typical, slow and fast, with vbn at most 13 to 21 mV above its value on the way (CI run),
+against an aim of about 10 ns (`bias_settle` in `signoff/pending`). A 1.25 mV idle offset in the
+clock receiver holds the clock path and the dividers static until the clock starts.
 
 The time step follows the circuit's state. A run with a clock path has a 100 GHz sine pair on its
 own RC node over the first 8 ns, which holds the step near 2.5 ps while the devices turn on, a
 10 GHz pair (about 25 ps) while vbn rises and turns the tails on, up to 26 ns, a 50 ps step up to
-the clock start, and the 100 GHz pair again from then on. Runs with no clock path (the DC balance,
+the clock start, and the 100 GHz pair again from then on; the lane transient takes a 50 GHz pair
+there, which moved its sampler input by at most 0.58 mV. Runs with no clock path (the DC balance,
 the h1 step, the monitor terms, the front-end pulse, the heating tail and the noise run's power-up)
 take the 100 GHz pair over the supply ramp and a 50 ps step after it, and the pulse runs take the
 pair again over their read window. Clocked runs and power-ups use KLU, the `.noise` run Sparse.
