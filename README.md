@@ -95,7 +95,12 @@ the AC front end (0.9 minutes) and the offset DAC patch the dac bench (1.4 minut
 
 With every core busy each ngspice run costs about 1.4 times its CPU alone (the fast lane transient
 1161 against 825 CPU s), and the lane bench at fast and the delay bench at both corners still take
-more than half their minutes. The figures behind each cut are in `doc/failures.rst` (Lane).
+more than half their minutes. A second clean-clone CI of the same circuits and benches (on
+db65517, whose changes after f5ccf88 are text and plots) printed the same figures but took 59.0
+minutes and 373 CPU minutes, with every run about a quarter slower on the same machine: the lane
+bench 37.0, 36.7 and 40.9 minutes, the model bench 29.4 to 29.8, the delay bench 12.6 and 14.7, the
+jitter bench 5.8 to 6.3 and the tree bench up to 11.0, so the CI has no margin left for the
+machine's own spread. The figures behind each cut are in `doc/failures.rst` (Lane).
 
 ## Operating point
 
