@@ -5,8 +5,8 @@ scan delay over all 64 codes at the monitor's clock input
 * changes and the read windows follow it. The first change comes at sweep, and each code is read
 * over the last 0.4 ns of its hold, which madir.delay_bench sets by the bits its change toggles.
 .param clock_start=45n
-.param lead=1n read=0.4n
-.param sweep={clock_start + lead}
+.param wait=1n read=0.4n
+.param sweep={clock_start + wait}
 
 * SUPPLIES AND BIAS
 vvcc vcc 0 pwl(0 0 5n {vcc})
@@ -34,13 +34,13 @@ cdd_p ckr_p 0 5f
 cdd_n ckr_n 0 5f
 
 * SCAN CODES
-* Register outputs through 1 kohm. lead_code is applied from the power-up, first_code from sweep
+* Register outputs through 1 kohm. entry_code is applied from the power-up, first_code from sweep
 * and each later code after the hold of the one before, all over span. The sources below run the
 * whole sweep, so a run over fewer codes must rewrite them along with the codes, span and the read
 * windows' ends (madir.delay_bench does).
-.param lead_code=1 first_code=0 last_code=63 span=204.200n
+.param entry_code=1 first_code=0 last_code=63 span=204.200n
 .param tstop={sweep + span}
-.csparam lead_code={lead_code}
+.csparam entry_code={entry_code}
 .csparam first_code={first_code}
 .csparam last_code={last_code}
 .csparam tstop={tstop}
@@ -191,8 +191,8 @@ let period = 125p
 * Each code is read over the last 0.4 ns of its hold, on two rising and two falling edges, as the
 * time from the clock_rx output to the scan output. Each reading is known modulo one clock period,
 * so the edges are folded next to the first, and each code is unwrapped against the one before,
-* starting from the lead code. Steps are well under half a period, so this never slips.
-* ends of the lead code's hold and of each code's, in ns after sweep
+* starting from the entry code. Steps are well under half a period, so this never slips.
+* ends of the entry code's hold and of each code's, in ns after sweep
 compose ends values 0.000 2.300 4.600 7.900 10.200 14.500 16.800 20.100 22.400 27.700 30.000 33.300 35.600 39.900 42.200 45.500 47.800 54.100 56.400 59.700 62.000 66.300 68.600 71.900 74.200 79.500 81.800 85.100 87.400 91.700 94.000 97.300 99.600 106.900 109.200 112.500 114.800 119.100 121.400 124.700 127.000 132.300 134.600 137.900 140.200 144.500 146.800 150.100 152.400 158.700 161.000 164.300 166.600 170.900 173.200 176.500 178.800 184.100 186.400 189.700 192.000 196.300 198.600 201.900 204.200
 let count = last_code - first_code + 1
 let index = 0
@@ -228,7 +228,7 @@ while index <= count
   end
   let delay_ps = delay * 1e12
   if index < 1
-    echo "lead code $&lead_code delay_ps $&delay_ps"
+    echo "entry code $&entry_code delay_ps $&delay_ps"
   else
     let code = first_code + index - 1
     if index > 1

@@ -1,7 +1,6 @@
 """Scan delay over all 64 codes, as segments of benches/delay.sp run side by side."""
 
 import math
-import os
 import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -14,8 +13,8 @@ CELLS = ["bias", "clock_rx", "delay_stage", "phase_mixer", "scan_delay", "monito
 DECK = spice.ROOT / "benches" / "delay.sp"
 
 # CODE SWEEP
-# A segment applies its lead code from the power-up and then steps through first to last. The
-# lead code is read only to join the segment to the one before, so every code of the sweep is
+# A segment applies its entry code from the power-up and then steps through first to last. The
+# entry code is read only to join the segment to the one before, so every code of the sweep is
 # read after a change of one step, code 0 after a step down from code 1.
 CODES = 64
 BITS = 6
@@ -41,29 +40,29 @@ class DelayError(ValueError):
 
 # SEGMENT DECKS
 
-def holds(lead, first, last):
+def holds(entry, first, last):
     """Hold of each code first to last, in ns."""
     out = []
-    before = lead
+    before = entry
     for code in range(first, last + 1):
         out.append(HOLD_NS + CARRY_NS * (bin(before ^ code).count("1") - 1))
         before = code
     return out
 
 
-def ends(lead, first, last):
-    """End of the lead code and of each code's hold, in ns after the first change."""
+def ends(entry, first, last):
+    """End of the entry code and of each code's hold, in ns after the first change."""
     out = [0.0]
-    for hold in holds(lead, first, last):
+    for hold in holds(entry, first, last):
         out.append(out[-1] + hold)
     return out
 
 
-def code_points(bit, lead, first, last):
-    """PWL points of one code bit as deck expressions: the lead code from the power-up, then first to last."""
-    level = (lead >> bit) & 1
+def code_points(bit, entry, first, last):
+    """PWL points of one code bit as deck expressions: the entry code from the power-up, then first to last."""
+    level = (entry >> bit) & 1
     points = [("0", level)]
-    for code, start in zip(range(first, last + 1), ends(lead, first, last)):
+    for code, start in zip(range(first, last + 1), ends(entry, first, last)):
         new = (code >> bit) & 1
         if new != level:
             change = f"sweep + {start:.3f}n" if start else "sweep"
@@ -72,8 +71,8 @@ def code_points(bit, lead, first, last):
     return points
 
 
-def code_source(bit, lead, first, last):
-    words = [f"{time} {'{vdd}' if level else '0'}" for time, level in code_points(bit, lead, first, last)]
+def code_source(bit, entry, first, last):
+    words = [f"{time} {'{vdd}' if level else '0'}" for time, level in code_points(bit, entry, first, last)]
     lines = [f"vcode{bit} code{bit}_src 0 pwl("]
     line = "+"
     for word in words:
@@ -92,28 +91,28 @@ def substitute(text, pattern, new):
     return text
 
 
-def segment_deck(text, header, netlist, lead, first, last, clock_start=None):
+def segment_deck(text, header, netlist, entry, first, last, clock_start=None):
     """The bench deck over one segment, with the corner header and cells after its title."""
     start = lane.CLOCK_START if clock_start is None else clock_start
-    times = ends(lead, first, last)
+    times = ends(entry, first, last)
     text = substitute(text, r"^\.param clock_start=\S+$", f".param clock_start={start * 1e9:.6g}n")
-    text = substitute(text, r"^\.param lead_code=\d+ first_code=\d+ last_code=\d+ span=\S+$",
-                      f".param lead_code={lead} first_code={first} last_code={last} span={times[-1]:.3f}n")
-    text = substitute(text, r"^compose ends values .*$", ends_line(lead, first, last))
+    text = substitute(text, r"^\.param entry_code=\d+ first_code=\d+ last_code=\d+ span=\S+$",
+                      f".param entry_code={entry} first_code={first} last_code={last} span={times[-1]:.3f}n")
+    text = substitute(text, r"^compose ends values .*$", ends_line(entry, first, last))
     for bit in range(BITS):
-        text = substitute(text, rf"^vcode{bit} [^)]*\)", code_source(bit, lead, first, last))
+        text = substitute(text, rf"^vcode{bit} [^)]*\)", code_source(bit, entry, first, last))
     title, body = text.split("\n", 1)
     return title + "\n" + header + netlist + body
 
 
-def ends_line(lead, first, last):
-    return "compose ends values " + " ".join(f"{end:.3f}" for end in ends(lead, first, last))
+def ends_line(entry, first, last):
+    return "compose ends values " + " ".join(f"{end:.3f}" for end in ends(entry, first, last))
 
 
 # READINGS
 
 def readings(log):
-    """Delay (ps) and latch clock swing (mV) of every code that a segment's log reports, and its lead reading."""
+    """Delay (ps) and latch clock swing (mV) of every code that a segment's log reports, and its entry reading."""
     found = {}
     for match in re.finditer(r"^scan code (\S+) delay_ps (\S+) swing_mv (\S+)", log, re.M):
         try:
@@ -121,14 +120,14 @@ def readings(log):
         except ValueError:
             raise DelayError(f"unreadable line: {match.group(0)}") from None
         found[int(code)] = (delay, swing)
-    match = re.search(r"^lead code (\S+) delay_ps (\S+)", log, re.M)
+    match = re.search(r"^entry code (\S+) delay_ps (\S+)", log, re.M)
     if not match:
-        raise DelayError("no lead code reading")
+        raise DelayError("no entry code reading")
     try:
-        lead = (int(float(match.group(1))), float(match.group(2)))
+        entry = (int(float(match.group(1))), float(match.group(2)))
     except ValueError:
         raise DelayError(f"unreadable line: {match.group(0)}") from None
-    return found, lead
+    return found, entry
 
 
 def unwrap(pairs, period=PERIOD_PS):
@@ -145,21 +144,21 @@ def unwrap(pairs, period=PERIOD_PS):
 
 
 def join(segments, period=PERIOD_PS):
-    """One delay per code from segments of (lead code, its reading, {code: delay_ps}).
+    """One delay per code from segments of (entry code, its reading, {code: delay_ps}).
 
-    Each segment is unwrapped from its lead code on and moved by whole periods so that its lead
+    Each segment is unwrapped from its entry code on and moved by whole periods so that its entry
     reading meets the earlier segments' reading of that code, which was taken after a change.
     """
     joined = {}
-    for lead, lead_delay, delays in segments:
+    for entry, entry_delay, delays in segments:
         if not delays:
-            raise DelayError(f"segment after lead code {lead} has no reading")
-        pairs = unwrap([(lead, lead_delay)] + sorted(delays.items()))
+            raise DelayError(f"segment after entry code {entry} has no reading")
+        pairs = unwrap([(entry, entry_delay)] + sorted(delays.items()))
         shift = 0.0
         if joined:
-            if lead not in joined:
-                raise DelayError(f"lead code {lead} is not read by an earlier segment")
-            shift = period * math.floor((joined[lead] - pairs[0][1]) / period + 0.5)
+            if entry not in joined:
+                raise DelayError(f"entry code {entry} is not read by an earlier segment")
+            shift = period * math.floor((joined[entry] - pairs[0][1]) / period + 0.5)
         for code, delay in pairs[1:]:
             joined.setdefault(code, delay + shift)
     return joined
@@ -187,15 +186,15 @@ def figures(delays, swings, codes=CODES):
 
 def run_segment(text, header, netlist, segment, workdir):
     log = spice.run(segment_deck(text, header, netlist, *segment), workdir, name="delay", solver="klu")
-    found, lead = readings(log)
-    lead_code, first, last = segment
-    if lead[0] != lead_code:
-        raise DelayError(f"segment {first}-{last} read lead code {lead[0]}, not {lead_code}")
+    found, entry = readings(log)
+    entry_code, first, last = segment
+    if entry[0] != entry_code:
+        raise DelayError(f"segment {first}-{last} read entry code {entry[0]}, not {entry_code}")
     missing = [code for code in range(first, last + 1) if code not in found]
     if missing:
         raise DelayError(f"segment {first}-{last} has no reading at code {missing[0]}")
     power = spice.measures(log).get("scan_power_mw", math.nan)
-    return found, lead[1], power
+    return found, entry[1], power
 
 
 def run(header, netlist, workdir, segments=SEGMENTS):
@@ -212,8 +211,8 @@ def run(header, netlist, workdir, segments=SEGMENTS):
         results = [future.result() for future in futures]
     cpu = spice.children_cpu() - before
 
-    delays = join([(segment[0], lead, {code: delay for code, (delay, _) in found.items()})
-                   for segment, (found, lead, _) in zip(segments, results)])
+    delays = join([(segment[0], entry, {code: delay for code, (delay, _) in found.items()})
+                   for segment, (found, entry, _) in zip(segments, results)])
     swings = [swing for found, _, _ in results for _, swing in found.values()]
     result = figures(delays, swings)
     powers = [power for _, _, power in results]
@@ -230,16 +229,7 @@ def run(header, netlist, workdir, segments=SEGMENTS):
 
 
 def main():
-    corner = os.environ.get("SIGNOFF_CORNER", "typical")
-    workdir = Path(os.environ.get("SIGNOFF_DIR") or spice.ROOT / "build" / "bench" / f"delay.{corner}")
-    try:
-        result = run(spice.header_from_env(), spice.netlist_from_env(CELLS), workdir)
-    except (spice.SimulationError, DelayError) as error:
-        print(f"delay_bench: {error}", file=sys.stderr)
-        return 1
-    for key, value in result.items():
-        print(f"{key} = {value:.6g}")
-    return 0
+    return spice.bench_main("delay", run, CELLS, (DelayError,))
 
 
 if __name__ == "__main__":

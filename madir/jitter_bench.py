@@ -1,7 +1,6 @@
 """Clock-path jitter: a seeded jittered clock at the pins against the data clock and the scan clock."""
 
 import math
-import os
 import sys
 from pathlib import Path
 
@@ -352,16 +351,7 @@ def run(header, netlist, workdir):
 
 
 def main():
-    corner = os.environ.get("SIGNOFF_CORNER", "typical")
-    workdir = Path(os.environ.get("SIGNOFF_DIR") or spice.ROOT / "build" / "bench" / f"jitter.{corner}")
-    try:
-        result = run(spice.header_from_env(), spice.netlist_from_env(CELLS), workdir)
-    except (spice.SimulationError, JitterError, IndexError, ValueError) as error:
-        print(f"jitter_bench: {error}", file=sys.stderr)
-        return 1
-    for key, value in result.items():
-        print(f"{key} = {value:.6g}")
-    return 0
+    return spice.bench_main("jitter", run, CELLS, (JitterError, IndexError, ValueError))
 
 
 if __name__ == "__main__":

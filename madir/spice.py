@@ -197,6 +197,23 @@ def read_raw(path):
     return {name: values[:, i] for i, name in enumerate(names)}
 
 
+def bench_main(name, run, cells, errors=()):
+    """A signoff command bench: run(header, netlist, workdir) at $SIGNOFF_CORNER, its figures printed.
+
+    Exits 1 with the message on a simulation error or one of errors.
+    """
+    corner = os.environ.get("SIGNOFF_CORNER", "typical")
+    workdir = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "bench" / f"{name}.{corner}")
+    try:
+        result = run(header_from_env(), netlist_from_env(cells), workdir)
+    except (SimulationError, *errors) as error:
+        print(f"{name}_bench: {error}", file=sys.stderr)
+        return 1
+    for key, value in result.items():
+        print(f"{key} = {value:.6g}")
+    return 0
+
+
 def main(argv):
     """python3 -m madir.spice DECK CORNER CELL [CELL ...]: run a block bench by hand."""
     if len(argv) < 2:

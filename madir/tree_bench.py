@@ -1,8 +1,6 @@
 """PRBS7 testbench of the CMOS 1:4 tree: sixteen lines and their clock divider at one corner."""
 
-import os
 import sys
-from pathlib import Path
 
 import numpy as np
 
@@ -176,12 +174,7 @@ def run(header, netlist, workdir, stop=STOP, power_window=POWER_WINDOW):
 
 
 def main():
-    corner = os.environ.get("SIGNOFF_CORNER", "typical")
-    workdir = Path(os.environ.get("SIGNOFF_DIR") or spice.ROOT / "build" / "bench" / f"tree.{corner}")
-    figures = run(spice.header_from_env(), spice.netlist_from_env(["tree", "tree_clock"]), workdir)
-    for key, value in figures.items():
-        print(f"{key} = {value:.6g}")
-    return 0
+    return spice.bench_main("tree", run, ["tree", "tree_clock"])
 
 
 if __name__ == "__main__":

@@ -19,9 +19,9 @@ def staircase(step=STEP):
 
 def split(delays, offsets=(0, -1, 2, 1, 0, -2, 1)):
     """The delays cut into the bench's segments, each moved by whole periods as a fresh run reads it."""
-    return [(lead, delays[lead] + POWER_UP + offset * PERIOD_PS,
+    return [(entry, delays[entry] + POWER_UP + offset * PERIOD_PS,
              {code: delays[code] + offset * PERIOD_PS for code in range(first, last + 1)})
-            for (lead, first, last), offset in zip(SEGMENTS, offsets)]
+            for (entry, first, last), offset in zip(SEGMENTS, offsets)]
 
 
 # JOIN AND FIGURES
@@ -29,7 +29,7 @@ def split(delays, offsets=(0, -1, 2, 1, 0, -2, 1)):
 def test_segments_read_every_code_once_after_a_step():
     read = [code for _, first, last in SEGMENTS for code in range(first, last + 1)]
     assert sorted(read) == list(range(64))
-    assert all(abs(lead - first) == 1 for lead, first, _ in SEGMENTS)
+    assert all(abs(entry - first) == 1 for entry, first, _ in SEGMENTS)
 
 
 def test_join_recovers_a_known_staircase():
@@ -44,16 +44,16 @@ def test_join_recovers_a_known_staircase():
 
 def test_join_unwraps_a_segment_that_crosses_a_period():
     delays = {code: 100.0 + 1.5 * code for code in range(64)}
-    folded = [(lead, lead_delay % PERIOD_PS, {code: delay % PERIOD_PS for code, delay in codes.items()})
-              for lead, lead_delay, codes in split(delays)]
+    folded = [(entry, entry_delay % PERIOD_PS, {code: delay % PERIOD_PS for code, delay in codes.items()})
+              for entry, entry_delay, codes in split(delays)]
     joined = delay_bench.join(folded)
     assert [joined[code] - joined[0] for code in range(64)] == pytest.approx([1.5 * code for code in range(64)])
 
 
 def test_join_keeps_no_power_up_reading():
     joined = delay_bench.join(split(staircase()))
-    for lead, _, _ in SEGMENTS:
-        assert joined[lead] == pytest.approx(BASE + lead * STEP)
+    for entry, _, _ in SEGMENTS:
+        assert joined[entry] == pytest.approx(BASE + entry * STEP)
 
 
 @pytest.mark.parametrize("code, extra", [(10, 2.0), (50, -0.7)])
@@ -92,11 +92,11 @@ def test_figures_refuse_a_reading_that_is_not_finite(value):
         delay_bench.figures(staircase(), [100.0, value])
 
 
-def test_join_refuses_a_lead_code_that_no_earlier_segment_read():
+def test_join_refuses_an_entry_code_that_no_earlier_segment_read():
     segments = split(staircase())
-    lead = SEGMENTS[1][0]
-    del segments[0][2][lead]
-    with pytest.raises(DelayError, match=f"lead code {lead}"):
+    entry = SEGMENTS[1][0]
+    del segments[0][2][entry]
+    with pytest.raises(DelayError, match=f"entry code {entry}"):
         delay_bench.join(segments)
 
 
@@ -110,20 +110,20 @@ def test_join_refuses_codes_that_are_not_adjacent():
 
 # LOGS
 
-LOG = """lead code 15 delay_ps 44.8
+LOG = """entry code 15 delay_ps 44.8
 scan code 16 delay_ps 45.25 swing_mv 140.5
 scan code 17 delay_ps nan swing_mv 139
 """
 
 
-def test_readings_take_the_lead_and_nan_from_the_log():
-    found, lead = delay_bench.readings(LOG)
-    assert lead == (15, 44.8)
+def test_readings_take_the_entry_and_nan_from_the_log():
+    found, entry = delay_bench.readings(LOG)
+    assert entry == (15, 44.8)
     assert found[16] == (45.25, 140.5)
     assert math.isnan(found[17][0])
 
 
-@pytest.mark.parametrize("log", [LOG.replace("45.25", "45.2.5"), LOG.replace("lead code 15 delay_ps 44.8\n", "")])
+@pytest.mark.parametrize("log", [LOG.replace("45.25", "45.2.5"), LOG.replace("entry code 15 delay_ps 44.8\n", "")])
 def test_readings_refuse_a_garbled_log(log):
     with pytest.raises(DelayError):
         delay_bench.readings(log)
@@ -161,7 +161,7 @@ def times_of(text, bit, sweep):
 def test_full_sweep_sources_and_read_windows_match_the_deck():
     text = delay_bench.DECK.read_text()
     span = delay_bench.ends(1, 0, 63)[-1]
-    assert re.search(rf"^\.param lead_code=1 first_code=0 last_code=63 span={span:.3f}n$", text, re.M)
+    assert re.search(rf"^\.param entry_code=1 first_code=0 last_code=63 span={span:.3f}n$", text, re.M)
     assert re.search(r"^compose ends values .*$", text, re.M).group(0) == delay_bench.ends_line(1, 0, 63)
     for bit in range(delay_bench.BITS):
         source = re.search(rf"^vcode{bit} .*?\)\s*$", text, re.M | re.S).group(0).strip()
@@ -185,7 +185,7 @@ def test_segment_deck_sets_the_codes_the_clock_start_and_keeps_the_title():
     text = delay_bench.DECK.read_text()
     deck = delay_bench.segment_deck(text, "* HEADER\n", "* CELLS\n", 20, 21, 42, clock_start=20e-9)
     assert deck.splitlines()[:3] == [text.splitlines()[0], "* HEADER", "* CELLS"]
-    assert re.search(r"^\.param lead_code=20 first_code=21 last_code=42 span=\S+n$", deck, re.M)
+    assert re.search(r"^\.param entry_code=20 first_code=21 last_code=42 span=\S+n$", deck, re.M)
     assert re.search(r"^\.param clock_start=20n$", deck, re.M)
     assert delay_bench.ends_line(20, 21, 42) in deck
     # code 20 is 010100, applied from the start
@@ -197,7 +197,7 @@ def test_segment_deck_sets_the_codes_the_clock_start_and_keeps_the_title():
 def test_no_time_after_the_supply_ramp_is_written_out():
     """Every time from the ramp guard's end on follows clock_start, so only that line names one."""
     for line in delay_bench.DECK.read_text().splitlines():
-        if line.startswith(("*", ".param clock_start=", ".param lead_code=", "compose ends")):
+        if line.startswith(("*", ".param clock_start=", ".param entry_code=", "compose ends")):
             continue
         line = re.sub(r"\{(clock_start|sweep)[^}]*\}", "", line)
         for value in re.findall(r"(?<![\w.])(\d+(?:\.\d+)?)n\b", line):
