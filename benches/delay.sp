@@ -155,11 +155,13 @@ vck1_n ck1_n 0 pwl(0 0 5n {vcc-0.3})
 xmon2cmos mon_p mon_n mon vbn vcc vdd 0 cml2cmos
 
 * STEP GUARD
-* A 10 GHz sine pair on bare capacitors holds the step near 12 ps while the devices turn on. The
-* clock receiver's idle offset keeps the clock path static until the clock starts, so the
-* power-up then takes steps of up to 30 ps.
-bramp_s ramp_s 0 v = time < 12n ? sin(2*pi*1e10*time) : 0
-bramp_c ramp_c 0 v = time < 12n ? cos(2*pi*1e10*time) - 1 : 0
+* A 5 GHz sine pair on bare capacitors holds the step near 28 ps while the devices turn on and the
+* bias settles, as in the lane's runs. The clock receiver's idle offset keeps the clock path static
+* until the clock starts, so the power-up then takes steps of up to 50 ps. In place of a 10 GHz
+* pair to 12 ns and 30 ps steps, on copies of two segments at slow and at fast, this cut the
+* steps by about 5 % and moved no reading by more than 0.02 ps.
+bramp_s ramp_s 0 v = time < 26n ? sin(2*pi*5e9*time) : 0
+bramp_c ramp_c 0 v = time < 26n ? cos(2*pi*5e9*time) - 1 : 0
 cramp_s ramp_s 0 10f
 cramp_c ramp_c 0 10f
 * Once the clock runs, its edges hold the step near 2.4 ps, but a 100 GHz pair on an RC node
@@ -176,7 +178,7 @@ cguard_c guard_c_rc 0 10f
 * The default 1 pA current tolerance nearly doubles the Newton iterations of the power-up and moves
 * no reading by more than 0.003 ps.
 .options abstol=1e-10
-.tran 1p {tstop} {clock_start} 30p uic
+.tran 1p {tstop} {clock_start} 50p uic
 .save v(ckr_p) v(ckr_n) v(cks_p) v(cks_n) v(xmon.ckl_p) v(xmon.ckl_n) i(vsense_scan) v(vcc)
 
 .control

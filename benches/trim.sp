@@ -58,7 +58,9 @@ cq_n q_n 0 20f
 * STEP GUARD
 * A 100 GHz sine pair on its own RC node holds the time step near 2.5 ps once the clock runs. The
 * latches hang on the clock followers, and at 5 ps the HBT temperature limiter met NaN at the
-* offset DAC's cascode in 4 of 20 mismatch samples. Both switch on at a zero.
+* offset DAC's cascode in 4 of 20 mismatch samples. Both switch on at a zero. The lane's 50 GHz
+* pair cut a sample's CPU by about a quarter with the same figures, but met NaN in the temperature
+* limiter in sample 13 of four tried, so the pair stays at 100 GHz.
 bguard_s guard_s 0 v = time > 44.9n ? sin(2*pi*100e9*time) : 0
 bguard_c guard_c 0 v = time > 44.9n ? cos(2*pi*100e9*time) - 1 : 0
 rguard_s guard_s guard_s_rc 1k

@@ -294,9 +294,8 @@ def figures(waves, times, starts):
 # After each long half period that step met latches still moving, and at fast a Newton iteration
 # sent the self-heating of mon_capture's output latch tail to NaN. So a 50 GHz pair on bare
 # capacitors holds the step near 2.7 ps from the clock start until the 8 GHz clock has run for half
-# a nanosecond. The power-up takes a 10 GHz pair and a 30 ps limit, as in benches/delay.sp. A
-# 0.1 nA current tolerance saves about a sixth of the CPU and moves no gain by more than 1.1 %.
-RAMP_GUARD_FREQUENCY = 10e9
+# a nanosecond. The power-up takes the lane's guard and a 30 ps limit. A 0.1 nA current tolerance
+# saves about a sixth of the CPU and moves no gain by more than 1.1 %.
 START_GUARD_FREQUENCY = 50e9
 START_GUARD_AFTER = 0.5e-9
 HELD_STEP = "30p"
@@ -318,7 +317,6 @@ def pair(name, frequency, start, stop):
 def transient(text, workdir, saves, stop, fine_from):
     first = lane.CLOCK_START + 2 * LONG_HALF
     control = "\n".join([
-        pair("ramp", RAMP_GUARD_FREQUENCY, 0.0, lane.CLOCKED_RAMP_GUARD),
         pair("start", START_GUARD_FREQUENCY, fine_from, first + START_GUARD_AFTER),
         lane.step_guard(fine_from),
         ".options abstol=1e-10",

@@ -41,13 +41,20 @@ SUPPLY_RAMP = 5e-9
 CLOCK_START = 45e-9
 # The data clock's phase still moves by about 25 ps over the first 2.5 ns after its start at slow.
 CLOCK_SETTLED = 3.5e-9
-# The step guard covers the supply ramp, while the devices turn on. A run with a clock path keeps
-# it longer: with the guard to 6 ns a 50 ps step met NaN in the HBT self-heating limiter of a
-# demux tail at 8.2 ns at fast. Behind it the bias guard's 25 ps steps follow, and the lane's
-# power-up passed at every corner with the guard to 6 or 8 ns (200 to 230 CPU s to 31 ns, 305 to
-# 315 with it to 12 ns).
+# The step guard covers the supply ramp, while the devices turn on, with a 5 GHz pair that holds the
+# step near 28 ps. A run with a clock path keeps it until the bias has settled: vbn is held low until
+# vgn is up and then rises over 2 to 8 ns, turning every tail on, and at 50 ps steps a clocked lane
+# run stopped there at typical ("Timestep too small" in the bias block's vcas diode at 13.5 ns), and
+# at fast a 50 ps step met NaN in the HBT self-heating limiter of a demux tail at 8.2 ns. The pair
+# took the place of a 100 GHz pair to 6 or 8 ns and a 10 GHz one from there to BIAS_SETTLED. On
+# copies of the lane deck's power-up to the clock start at the three corners it cut the steps from
+# 3059 to 1344 and the CPU from about 267 to 115 s, and left vbn at the clock start within 2 uV and
+# every bias settling time within 0.2 ns. On a copy of the typical decision run it cut the CPU from
+# 185 to 141 s with every data and scan clock crossing within 0.07 ps; on the fast HP and DC runs,
+# which have no clock path, the CPU fell by a third to a half with their outputs within 1 uV.
 RAMP_GUARD = 6e-9
-CLOCKED_RAMP_GUARD = 8e-9
+RAMP_GUARD_FREQUENCY = 5e9
+BIAS_SETTLED = 26e-9
 # Every run takes this step from the ramp guard's end to fine_from. The clock receiver's idle
 # offset holds the clock path and the dividers static before the clock starts (circuits/clock_rx.sp).
 HELD_STEP = "50p"
@@ -55,15 +62,9 @@ GUARD_FREQUENCY = 100e9
 # The lane transient takes a 50 GHz pair once the clock runs. On a copy of the fast lane deck it
 # cut the steps from 13804 to 11612 and the CPU by 7.5 %, with the sampler input at the sampling
 # instants within 0.58 mV, the data clock within 1.05 ps and every demux bit the same. The block
-# runs keep 100 GHz, because their figures are the model's terms.
+# runs keep 100 GHz, because their figures are the model's terms: on the decision run a 50 GHz pair
+# moved the data and scan clock crossings by up to 0.79 ps.
 LANE_GUARD_FREQUENCY = 50e9
-# vbn is held low until vgn is up and then rises over 2 to 8 ns, turning every tail on. At 50 ps
-# steps a clocked lane run stopped there at typical ("Timestep too small" in the bias block's vcas
-# diode at 13.5 ns), so in a clocked run a slower guard holds the step near 25 ps from the ramp
-# guard's end until the bias has settled at every corner. The runs without a clock path passed at
-# 50 ps at every corner, where the slower guard doubled their cost.
-BIAS_GUARD_FREQUENCY = 10e9
-BIAS_SETTLED = 26e-9
 
 # CODES
 CODE_BITS = {"h1": 6, "hp": 6, "lp": 6, "ioff": 7}
@@ -174,25 +175,18 @@ def deck(title, header, netlist, body, levels=()):
 
 # RAW FILES
 
-def step_guard(start, ramp_end=0.0, bias=True, fine_frequency=GUARD_FREQUENCY):
-    """A 100 GHz sine pair in quadrature on its own RC node, before ramp_end and from start on, and
-    with bias a 10 GHz pair from ramp_end until the bias has settled.
+def step_guard(start, ramp_end=BIAS_SETTLED, fine_frequency=GUARD_FREQUENCY):
+    """A sine pair in quadrature on its own RC node at RAMP_GUARD_FREQUENCY before ramp_end, and
+    one at fine_frequency from start on.
 
-    Their truncation error holds the step near 2.5 and 25 ps without breakpoints, which would cost
-    about five steps each. Every window edge falls on a whole period of its pair, where both sines
-    are zero, so no source jumps. fine_frequency sets the pair from start on, where it differs.
+    Their truncation error holds the step near 28 and 2.5 ps (at 100 GHz) without breakpoints,
+    which would cost about five steps each. Every window edge falls on a whole period of its pair,
+    where both sines are zero, so no source jumps.
     """
-    settle = [np.ceil(edge * BIAS_GUARD_FREQUENCY - 1e-6) / BIAS_GUARD_FREQUENCY for edge in (ramp_end, BIAS_SETTLED)]
-    if fine_frequency == GUARD_FREQUENCY:
-        edges = [np.ceil(edge * GUARD_FREQUENCY - 1e-6) / GUARD_FREQUENCY for edge in (start, ramp_end)]
-        pairs = [("guard", f"(time < {edges[1]:.6e} || time > {edges[0]:.6e})", GUARD_FREQUENCY)]
-    else:
-        ramp = np.ceil(ramp_end * GUARD_FREQUENCY - 1e-6) / GUARD_FREQUENCY
-        fine = np.ceil(start * fine_frequency - 1e-6) / fine_frequency
-        pairs = [("guard", f"(time < {ramp:.6e})", GUARD_FREQUENCY),
-                 ("fine_guard", f"(time > {fine:.6e})", fine_frequency)]
-    if bias:
-        pairs.append(("bias_guard", f"(time > {settle[0]:.6e} && time < {settle[1]:.6e})", BIAS_GUARD_FREQUENCY))
+    ramp = np.ceil(ramp_end * RAMP_GUARD_FREQUENCY - 1e-6) / RAMP_GUARD_FREQUENCY
+    fine = np.ceil(start * fine_frequency - 1e-6) / fine_frequency
+    pairs = [("ramp_guard", f"(time < {ramp:.6e})", RAMP_GUARD_FREQUENCY),
+             ("guard", f"(time > {fine:.6e})", fine_frequency)]
     lines = []
     for name, window, frequency in pairs:
         phase = f"2*pi*{frequency:.4e}*time"
@@ -211,15 +205,14 @@ def run_transient(name, text, workdir, saves, stop, fine_from=None, clocked=True
                   fine_frequency=GUARD_FREQUENCY):
     """A power-up transient from zero (uic), saving the named vectors from save_from (or fine_from) on.
 
-    The guard holds the step near 2.5 ps over the supply ramp (longer in a clocked run) and from
-    fine_from on, near 25 ps while the bias comes up in a clocked run, and at most HELD_STEP otherwise.
+    The guard holds the step near 28 ps over the supply ramp, in a clocked run until the bias has
+    settled, near 2.5 ps from fine_from on, and at most HELD_STEP between.
     """
     if clocked and fine_from is None:
         raise ValueError("run_transient: a clocked run needs fine_from")
     save_from = fine_from if save_from is None else save_from
     fine = stop + 1e-9 if fine_from is None else fine_from
-    guard = step_guard(fine, CLOCKED_RAMP_GUARD if clocked else RAMP_GUARD, bias=clocked,
-                       fine_frequency=fine_frequency)
+    guard = step_guard(fine, BIAS_SETTLED if clocked else RAMP_GUARD, fine_frequency=fine_frequency)
     control = "\n".join([
         guard,
         f".tran 1p {stop:.5e} {save_from:.5e} {HELD_STEP} uic",

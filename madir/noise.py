@@ -57,8 +57,13 @@ def deck(header, netlist, units, codes, state):
     body = dc_sources(body)
     body += f"\nipd 0 pd dc {lane.I_MEAN:.4e} ac 1\ncpd pd 0 {{c_pd}}"
     nodeset = ".nodeset\n" + "\n".join(f"+ v({node})={value:.6g}" for node, value in sorted(state.items()))
+    # From the nodeset a plain Newton solve fails and dynamic gmin stepping meets NaN in the HBT
+    # temperature limiter; true gmin stepping then converges. Going to gmin stepping at once gives
+    # the same operating point and noise at the three corners and cuts the CPU of the operating
+    # point, which the noise analysis computes again, from 34 to 20 s at slow.
     control = "\n".join([
         nodeset,
+        ".options noopiter",
         ".control",
         "set num_threads=1",
         "op",

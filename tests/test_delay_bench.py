@@ -201,4 +201,4 @@ def test_no_time_after_the_supply_ramp_is_written_out():
             continue
         line = re.sub(r"\{(clock_start|sweep)[^}]*\}", "", line)
         for value in re.findall(r"(?<![\w.])(\d+(?:\.\d+)?)n\b", line):
-            assert float(value) <= 12, line
+            assert float(value) <= 26, line
