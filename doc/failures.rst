@@ -518,6 +518,39 @@ Lane
   then took 17.6 minutes, its transient 825 CPU s; in the next clean-clone CI (on f5ccf88) it took
   32.0 minutes, its transient 1161 CPU s at 77 % of a core, because with every core busy each run
   costs about 1.4 times its CPU alone. Open (``ci_time``).
+- **The power-up paid a 2.5 ps step over the supply ramp.** In a clocked run the 100 GHz pair to
+  8 ns and the 10 GHz pair from 8 to 26 ns took 1412 and 1262 of the 3059 steps to the clock start
+  (copies of the lane deck, the same at every corner, 267 CPU s with eight runs at once). Fix: one
+  5 GHz pair from zero to 26 ns, 1344 steps and about 115 CPU s at each corner, vbn at the clock
+  start within 2 uV and every bias settling time within 0.2 ns. The whole fast lane transient then
+  took 9898 steps in place of 11612, with the sampler input at the sampling instants within
+  0.002 mV, the data clock within 0.003 ps and every demux bit the same; the typical decision run
+  141 CPU s in place of 185, with every data and scan clock crossing within 0.07 ps. The runs with
+  no clock path take the same pair to 6 ns: the fast HP and DC runs fell from 60 and 52 to 39 and
+  27 CPU s with their outputs within 1 uV; the offset DAC bench took it to 16 ns with every figure
+  within 0.01 % at its six corners and temperatures. Tried and kept out: a 25 GHz pair, or none,
+  after the clock start in the lane transient stopped at fast with "Timestep too small" in a demux
+  tail 0.5 and 1.0 ns after the clock start; the trim bench's 50 GHz pair met NaN in the HBT
+  temperature limiter in one of four mismatch samples; a 50 GHz pair on the decision run moved its
+  crossings by up to 0.79 ps, too much for the model's scan terms. In the next clean-clone CI (on
+  c1d3a41, with the noise fix below) the lane bench's block runs took 371 to 397 CPU s in place of
+  547 to 603 and its transients 785 to 999 in place of 922 to 1161; the run took 42.2 minutes and
+  260 CPU minutes in place of 46.5 and 291, the lane bench 26.1, 25.1 and 28.8 minutes.
+- **The noise run solved its operating point twice, the slow way.** From the nodeset a plain Newton
+  solve failed and dynamic gmin stepping met NaN in the HBT temperature limiter before true gmin
+  stepping converged, 34 CPU s at slow, and the noise analysis computes the operating point again.
+  Fix: gmin stepping at once (``noopiter``), 20 s each, with every checked node and both noise
+  totals the same at the three corners.
+- **The delay bench's holds are the circuit's settling.** The scan clock's delay, read every
+  0.25 ns through a segment at slow, still moved by 0.014 ps per 0.25 ns at the end of a one-bit
+  hold, and after the carries into codes 4 and 8 it fell by 0.11 ps over the last 1.8 ns and by
+  0.01 to 0.015 ps per 0.25 ns at 5.3 ns, a tail of several nanoseconds: the mixer units that switch
+  heat and cool with their own thermal time constant, so the weights settle after the weight lines
+  have. Shorter holds would read that tail into steps as small as 0.23 ps. The 100 GHz pair stays
+  too (Monitor, "The delay readings depended on the time step"). A 5 GHz pair and 50 ps steps over the
+  power-up cut about 5 % of the steps, with the readings of two segments at slow and at fast within
+  0.02 ps. The bench still needs about 30 CPU minutes alone a corner, more than a loaded 8-core
+  machine gives it in its 10-minute half: open (``ci_time``).
 
 
 Behavioural lane and block swaps

@@ -27,23 +27,24 @@ Every figure below names the run that made it and whether it comes from the sche
 transistor netlists of `circuits/` with estimated wire loads) or the model. Nothing is extracted yet.
 The runs:
 
-- "CI run": a clean clone's `.ci/run` on f5ccf88 with an empty HOME, 8 cores, one ngspice thread a
+- "CI run": a clean clone's `.ci/run` on c1d3a41 with an empty HOME, 8 cores, one ngspice thread a
   run, ending SIGNOFF OPEN (every failed item stands in `signoff/pending`); the plots in
   `doc/plots/` are drawn from its lane bench at typical;
-- "lane run at fast alone": `signoff sim signoff/madir.toml lane --corner fast` on the same circuits,
-  with nothing else running.
+- "lane run at slow": `signoff sim signoff/madir.toml lane --corner slow` on the same circuits and
+  guards, before the noise run's operating point went to gmin stepping at once, beside two to eight
+  short ngspice runs of copies of its decks.
 
 | figure | typical | slow | fast | source | run |
 |---|---|---|---|---|---|
 | PRBS7 errors at the 16 demux lines | 0 in 254 bits | 0 in 254 bits | 0 in 254 bits | schematic lane | CI run |
-| eye at the data sampler input, h1 term removed | 108.1 mV, 0.95 UI | 88.2 mV, 0.91 UI | 115.0 mV, 0.96 UI | schematic lane | CI run |
+| eye at the data sampler input, h1 term removed | 108.1 mV, 0.95 UI | 88.2 mV, 0.91 UI | 114.3 mV, 0.97 UI | schematic lane | CI run |
 | residual postcursors 2 to 8, trained codes | 4.9 % of h0 | 10.2 % | 2.7 % | schematic lane | CI run |
-| model eye against the transistor eye, same bits and codes | 113.0 against 108.1 mV (4.5 %) | 93.8 against 88.2 mV (6.3 %) | 114.9 against 115.0 mV (0.05 %) | model and schematic lane | CI run |
+| model eye against the transistor eye, same bits and codes | 112.9 against 108.1 mV (4.4 %) | 93.8 against 88.2 mV (6.3 %) | 115.0 against 114.3 mV (0.65 %) | model and schematic lane | CI run |
 | energy per bit | 7.44 pJ/b (vcc 110.9 mW, vdd 7.1 mW, tree 1.0 mW) | | | schematic lane and tree | CI run |
 | worst voltage across an lv device, data window | 1.200 V | 1.140 V | 1.260 V | schematic lane | CI run |
 | bias settled after the supply ramp (vbn 1.5 mV, vgn 1 mV, vcas 1 %) | 16.6 ns | 19.7 ns | 12.9 ns | schematic lane | CI run |
-| vbn above its settled value during the start-up | 13.4 mV | 14.7 mV | 20.6 mV | schematic lane | CI run |
-| trained codes h1, hp, lp, ioff (mon_off, mon_dly 32) | 36, 24, 33, 59 | 47, 29, 52, 79 | 27, 19, 25, 42 | RTL on the model | CI run |
+| vbn above its settled value during the start-up | 13.2 mV | 14.6 mV | 20.6 mV | schematic lane | CI run |
+| trained codes h1, hp, lp, ioff (mon_off, mon_dly) | 36, 24, 33, 59 (32, 32) | 47, 29, 52, 79 (32, 32) | 27, 19, 25, 43 (31, 32) | RTL on the model | CI run |
 | adaptation settle, word clocks | 3331 | 5379 | 2819 | RTL on the model | CI run |
 | main cursor h0, 1 UI light pulse | 65.5 mV | 59.5 mV | 65.0 mV | schematic | CI run |
 | baseline drift in the pulse window; heating tail after a light step | −44 µV/UI; 5.2 mV, 6.0 ns | −38 µV/UI; 4.3 mV, 5.9 ns | −48 µV/UI; 5.7 mV, 6.0 ns | schematic | CI run |
@@ -51,11 +52,11 @@ The runs:
 | scan delay per mon_dly code near the mid code, code meeting the data phase | 1.25 ps, 31.3 | 0.82 ps, 31.0 | 1.68 ps, 31.4 | schematic | CI run |
 | statistical eye at 1e-12 (4.9 mV rms noise, 1 ps rms jitter assumed) | 47.0 mV, 0.45 UI | 28.0 mV, 0.34 UI | 50.0 mV, 0.49 UI | model | CI run |
 | BER estimate at 30 µApp (same noise and jitter) | 1.4e-13 | 7.3e-11 | 2.4e-14 | model | CI run |
-| scan delay over 64 codes: largest and smallest step, range, reversals | | 2.05 and 0.29 ps, 86.6 ps, 0 | 3.31 and 0.23 ps, 77.5 ps, 0 | schematic | CI run (seven segments) |
+| scan delay over 64 codes: largest and smallest step, range, reversals | | 2.05 and 0.29 ps, 86.6 ps, 0 | 3.28 and 0.23 ps, 77.5 ps, 0 | schematic | CI run (seven segments) |
 | clock-path jitter gain to the data clock and the scan clock, worst of 0.25 to 1 ps; lost edges | 0.99, 0.99; 0 | 1.16, 1.09; 0 | 0.92, 0.93; 0 | schematic | CI run |
 | CMOS tree: PRBS7 on 16 lines | 0 errors in 2176 bits | 0 errors in 2176 bits | 0 errors in 2176 bits | schematic | CI run |
 | logic bench | 0 failures; dark input flagged; no unknown output after reset | | | RTL on the model | CI run |
-| lane bench at fast alone: block runs, training, lane transient | | | 348, 27 and 825 CPU s; 17.6 minutes | schematic | lane run at fast alone |
+| lane bench: block runs, training, lane transient | | 369, 65 and 669 CPU s; 16.3 minutes | | schematic | lane run at slow |
 | TIA bandwidth, h0 (`benches/frontend.sp`) | 2.74 GHz, 65.6 mV | 2.61 GHz, 61.5 mV | 2.81 GHz, 64.3 mV | schematic | CI run |
 | LP feedback, 100 MHz transfer with its sign turned (`benches/frontend_ac.sp`) | 0.124 | 0.082 | 0.169 | schematic | CI run |
 | monitor offset after trim, 20 mismatch samples | 4.1 mV worst | | | schematic | CI run (trim bench) |
@@ -73,38 +74,44 @@ settle_word_clocks reads the run's bound of 37760 (faults of the CI run).
 ## CI
 
 `.ci/run` installs what is missing, runs pytest and then `signoff run signoff/madir.toml`, and
-prints its wall and CPU time. The CI run took 46.5 minutes wall and 291 CPU minutes, against an
+prints its wall and CPU time. The CI run took 42.2 minutes wall and 260 CPU minutes, against an
 aim of 30 and 160 (45 and 200 at most), so `ci_time` stays in `signoff/pending`. No bench shares
 results with another: the lane and model benches each make their own block runs at each corner.
+Times are wall minutes from a bench's first run to its last log; half a bench's limit is its aim.
 
 | bench | typical | slow | fast | limit |
 |---|---|---|---|---|
-| lane (block runs, training, transient) | 29.3 min, 1701 CPU s (560, 58, 971) | 29.0 min, 1575 CPU s (603, 49, 922) | 32.0 min, 1748 CPU s (547, 39, 1161) | 60 min |
-| model | 23.2 min, 614 CPU s | 23.6 min, 647 CPU s | 22.9 min, 608 CPU s | 60 min |
-| delay (seven segments side by side) | | 10.3 min, 1817 CPU s | 11.7 min, 2295 CPU s | 20 min |
-| jitter | 4.6 min, 274 CPU s | 4.6 min, 276 CPU s | 4.9 min, 291 CPU s | 10 min |
-| tree | 8.2 min, 468 CPU s | 6.8 min, 408 CPU s | 8.7 min, 522 CPU s | 20 min |
-| logic | 3.0 min, 180 CPU s | | | 20 min |
-| divider, front end, front end AC | 1.2, 1.3, 0.4 min | 1.2, 1.3, 0.5 min | 1.4, 1.3, 0.3 min | 20, 10, 5 min |
-| trim (20 samples, two at a time), dac (6 runs) | 0.7 to 1.2 min a sample; 0.4 to 0.5 min a run | | | 10 min |
+| lane (block runs, training, transient) | 26.1 min, 1408 CPU s (371, 53, 854; tree 129) | 25.1 min, 1224 CPU s (379, 59, 785) | 28.8 min, 1443 CPU s (397, 46, 999) | 60 min |
+| model | 12.5 min, 453 CPU s | 12.9 min, 460 CPU s | 11.3 min, 442 CPU s | 60 min |
+| delay (seven segments side by side) | | 10.5 min, 1765 CPU s | 12.4 min, 2239 CPU s | 20 min |
+| jitter | 4.9 min, 295 CPU s | 3.8 min, 228 CPU s | 5.1 min, 302 CPU s | 10 min |
+| tree | 13.7 min, 478 CPU s | 12.6 min, 449 CPU s | 13.5 min, 525 CPU s | 20 min |
+| logic | 5.2 min, 215 CPU s | | | 20 min |
+| divider, front end, front end AC | 1.8, 1.5, 0.5 min | 1.5, 1.6, 0.6 min | 1.3, 1.5, 0.4 min | 20, 10, 5 min |
+| trim (20 samples, two at a time), dac (6 runs) | 0.7 to 1.4 min a sample; 0.2 to 0.4 min a run | | | 10 min |
 
-The faults ran after every other check: the crossed-LP patch on `adaptation_settle` reran the model
-bench at three corners in two waves (6.3 to 6.5 minutes and 542 to 580 CPU s each, 12.7 minutes in
-all), the h1-sign patch the logic bench (5.5 minutes), the crossed-LP patch on `lp_feedback_sign`
-the AC front end (0.9 minutes) and the offset DAC patch the dac bench (1.4 minutes); each was caught.
+The spec check ended after 30.2 minutes. The faults ran after every other check, 11.4 minutes in
+all: the crossed-LP patch on `adaptation_settle` reran the model bench at three corners in two
+waves (about 5.5 minutes and 432 to 464 CPU s each), the h1-sign patch the logic bench (5.2
+minutes), the crossed-LP patch on `lp_feedback_sign` the AC front end (0.8 minutes) and the offset
+DAC patch the dac bench (0.9 minutes); each was caught.
 
-With every core busy each ngspice run costs about 1.4 times its CPU alone (the fast lane transient
-1161 against 825 CPU s), and the lane bench at fast and the delay bench at both corners still take
-more than half their minutes. A second clean-clone CI of the same circuits and benches (on
-db65517, whose changes after f5ccf88 are text and plots) printed the same figures but took 59.0
-minutes and 373 CPU minutes, with every run about a quarter slower on the same machine: the lane
-bench 37.0, 36.7 and 40.9 minutes, the model bench 29.4 to 29.8, the delay bench 12.6 and 14.7, the
-jitter bench 5.8 to 6.3 and the tree bench up to 11.0, so the CI has no margin left for the
-machine's own spread. The figures behind each cut are in `doc/failures.rst` (Lane).
+Against the CI on f5ccf88 (46.5 minutes, 291 CPU minutes) one 5 GHz guard pair over every power-up
+and gmin stepping at once for the noise run's operating point cut the lane bench's block runs from
+547 to 603 CPU s to 371 to 397 and its transients by 12 to 15 %. Every row met before is still met; the trained ioff and
+mon_off codes at fast moved by one step and the fast eye by 0.7 mV (`doc/failures.rst`, Lane). The lane and model benches now finish inside half
+their minutes, but the delay bench does not (10.5 and 12.4 of 20 minutes) and, with its fourteen
+ngspice runs beside the three lane transients, it pushed the tree bench to 12.6 to 13.7 of its 20
+minutes and the jitter bench at fast to 5.1 of its 10, so `ci_time` stays open. The delay bench
+needs about 30 CPU minutes alone a corner: its holds are the mixer's own thermal settling, and its
+2.5 ps step is what its sub-picosecond steps need. With every core busy each ngspice run costs
+about 1.3 to 1.4 times its CPU alone, and two clean-clone runs of the same circuits have differed by a
+quarter in time (db65517 against f5ccf88: 59.0 against 46.5 minutes, the same figures).
 
 ## Operating point
 
-No bench asks ngspice for a DC operating point. Every block run and the lane run are power-up
+Only the noise run asks ngspice for a DC operating point, from a nodeset taken at the end of a
+power-up of the front end (gmin stepping at once). Every other block run and the lane run are power-up
 transients from zero (`uic`): the supplies, the bandgap and the code levels rise over 5 ns, the
 light sits at its mean, and the 8 GHz clock rests at zero differential until 45 ns
 (`lane.CLOCK_START`, the one start time of every clocked run), when the HBTs' own heating, with a
@@ -115,14 +122,14 @@ ramp at typical, slow and fast, with vbn at most 13 to 21 mV above its value on 
 against an aim of about 10 ns (`bias_settle` in `signoff/pending`). A 1.25 mV idle offset in the
 clock receiver holds the clock path and the dividers static until the clock starts.
 
-The time step follows the circuit's state. A run with a clock path has a 100 GHz sine pair on its
-own RC node over the first 8 ns, which holds the step near 2.5 ps while the devices turn on, a
-10 GHz pair (about 25 ps) while vbn rises and turns the tails on, up to 26 ns, a 50 ps step up to
-the clock start, and the 100 GHz pair again from then on; the lane transient takes a 50 GHz pair
-there, which moved its sampler input by at most 0.58 mV. Runs with no clock path (the DC balance,
-the h1 step, the monitor terms, the front-end pulse, the heating tail and the noise run's power-up)
-take the 100 GHz pair over the supply ramp and a 50 ps step after it, and the pulse runs take the
-pair again over their read window. Clocked runs and power-ups use KLU, the `.noise` run Sparse.
+The time step follows the circuit's state. A run with a clock path has a 5 GHz sine pair on its
+own RC node up to 26 ns, which holds the step near 28 ps while the devices turn on and vbn rises
+and turns the tails on, a 50 ps step up to the clock start, and a 100 GHz pair (about 2.5 ps) from
+then on; the lane transient takes a 50 GHz pair there, which moved its sampler input by at most
+0.58 mV. Runs with no clock path (the DC balance, the h1 step, the monitor terms, the front-end
+pulse, the heating tail and the noise run's power-up) take the 5 GHz pair over the first 6 ns and
+a 50 ps step after it, and the pulse runs take the 100 GHz pair again over their read window.
+Clocked runs and power-ups use KLU, the `.noise` run Sparse.
 The lane deck ends at the 16 cml2cmos outputs, each loaded by the input gates of a tree sampler,
 because the tree's latches hold dynamic nodes with no DC solution under a static clock. The same
 lane script runs the 16-line tree at the corner with PRBS data and adds its supply power to the
