@@ -2,7 +2,7 @@ CORNER ?= typical
 VENV := .venv
 PYTHON := $(VENV)/bin/python
 
-.PHONY: all setup lane check test signoff plots bist layout datasheet clean
+.PHONY: all setup lane phase check test signoff plots bist layout datasheet clean
 
 all: check
 
@@ -17,6 +17,11 @@ $(VENV)/.installed: requirements.txt
 lane: setup
 	signoff sim signoff/madir.toml lane --corner $(CORNER); status=$$?; \
 	$(PYTHON) -m madir.plots build/signoff/madir.sim.lane/spec/lane/$(CORNER) doc/plots && exit $$status
+
+# The lane at one end of temperature and supply with the phase and codes found at the other, at
+# slow and fast process, four runs side by side (about 25 minutes on 8 cores); outside CI.
+phase: setup
+	$(PYTHON) -m madir.phase
 
 test: setup
 	$(PYTHON) -m pytest -q tests

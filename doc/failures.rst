@@ -551,6 +551,12 @@ Lane
   power-up cut about 5 % of the steps, with the readings of two segments at slow and at fast within
   0.02 ps. The bench still needs about 30 CPU minutes alone a corner, more than a loaded 8-core
   machine gives it in its 10-minute half: open (``ci_time``).
+- **The lane's 50 GHz guard at fast process, hot and at low supply.** ``make phase`` ran the lane at
+  ff, 85 °C, vdd 1.14 V and vcc 2.375 V with the codes found at the locked fast corner. Twice the
+  transient stopped 0.46 ns after the clock start, with NaN in the HBT temperature limiter and
+  "Timestep too small" in a demux tail, as a 25 GHz guard had at the locked fast corner. On the
+  block runs' 100 GHz guard it ran (0 errors in 254 bits, ``doc/phase.rst``). The locked corners
+  pass on 50 GHz, so the lane bench keeps it; its margin there is thin.
 
 
 Behavioural lane and block swaps

@@ -85,7 +85,8 @@ def build_deck(header, netlist, codes, sent, start, clock_delay):
     return lane.deck("MADIR lane", header, netlist, body, levels=lane.LEVELS)
 
 
-def run(header, netlist, workdir, found, codes, params, with_tree=True):
+def run(header, netlist, workdir, found, codes, params, with_tree=True,
+        fine_frequency=lane.LANE_GUARD_FREQUENCY):
     missing = [name for name in CODE_ORDER if name not in codes]
     if missing:
         raise BenchError(f"the lane has no code for {', '.join(missing)}")
@@ -117,7 +118,7 @@ def run(header, netlist, workdir, found, codes, params, with_tree=True):
                                    power_window=TREE_POWER_WINDOW)
         before = spice.children_cpu()
         waves = lane.run_transient("lane", text, workdir / "lane", saves, stop, lane.CLOCK_START,
-                                   save_from=0.0, fine_frequency=lane.LANE_GUARD_FREQUENCY)
+                                   save_from=0.0, fine_frequency=fine_frequency)
         tree = tree_run.result() if tree_run else None
     lane_cpu = spice.children_cpu() - before - (tree["cpu_s"] if tree else 0.0)
 

@@ -54,6 +54,7 @@ The runs:
 | BER estimate at 30 µApp (same noise and jitter) | 1.4e-13 | 7.3e-11 | 2.4e-14 | model | CI run |
 | scan delay over 64 codes: largest and smallest step, range, reversals | | 2.05 and 0.29 ps, 86.6 ps, 0 | 3.28 and 0.23 ps, 77.5 ps, 0 | schematic | CI run (seven segments) |
 | clock-path jitter gain to the data clock and the scan clock, worst of 0.25 to 1 ps; lost edges | 0.99, 0.99; 0 | 1.16, 1.09; 0 | 0.92, 0.93; 0 | schematic | CI run |
+| lane with the phase and codes found at the other end of temperature and supply (`make phase`) | | 0 in 254 bits each way; 82.3 and 92.0 mV | 0 in 254 bits each way; 104.4 and 102.3 mV | schematic lane | `doc/phase.rst` |
 | CMOS tree: PRBS7 on 16 lines | 0 errors in 2176 bits | 0 errors in 2176 bits | 0 errors in 2176 bits | schematic | CI run |
 | logic bench | 0 failures; dark input flagged; no unknown output after reset | | | RTL on the model | CI run |
 | lane bench: block runs, training, lane transient | | 369, 65 and 669 CPU s; 16.3 minutes | | schematic | lane run at slow |
@@ -176,8 +177,12 @@ The project needs these on the machine:
 
 ```
 make lane CORNER=typical    # the lane bench at one corner, through signoff sim, with its plots
+make phase                  # the lane with its phase and codes held across temperature and supply
 make check                  # pytest, then signoff run signoff/madir.toml
 ```
+
+`make phase` runs outside CI, four lanes side by side in about half an hour on 8 cores;
+`doc/phase.rst` holds its last results.
 
 `make bist`, `make layout` and `make datasheet` are not built yet and fail with a message.
 
