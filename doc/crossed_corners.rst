@@ -203,33 +203,53 @@ moved 150 mV lower by a diagnostic source, so the forward-biased junction loads 
 the small-signal run. The row is met in the frontend bench, but the two benches differ there by
 0.7 GHz, which no crossing above shows.
 
-Clock path and monitor capture
-------------------------------
+Clock path, scan delay and monitor capture
+------------------------------------------
 
-The clock bench (clock receiver, data delay, both samplers, mux21 and the divider as loads) and the
-capture bench (data and scan delays, divider, monitor slicer and mon_capture), schematic, one
-ngspice thread each, four runs of each side by side. The capture windows are setup and hold of the
-word capture about the held monitor decision, at mon_dly 0 and 63.
+Run on the short clock path (one delay stage and a phase mixer in each delay line), schematic, one
+ngspice thread a run, with ``python3 -m madir.crossed --bench clock,capture,delay``. The clock
+bench holds the clock receiver, the data delay, both samplers, mux21 and the divider as loads; the
+capture bench the data and scan delays, the divider, the monitor slicer and mon_capture; the delay
+bench is ``benches/delay.sp``, the whole 64-code sweep in one run with the holds of the CI's
+segmented bench. At typical the clock bench gives 90.37 ps (15.38 ps in the receiver, 74.99 ps in
+the data delay), a duty error of 0.34 % and 0.775 Vppd at the latch clock.
 
-======================  =============  =================  ==================  ==================
-figure                  slow_cold      fast_hot_low       slow_bcs_passives   fast_wcs_passives
-======================  =============  =================  ==================  ==================
-clock path delay        372.8 ps       not finished       339.1 ps            335.4 ps
-data delay alone        354.0 ps       not finished       322.2 ps            320.5 ps
-latch clock swing       0.550 Vppd     not finished       0.555 Vppd          0.621 Vppd
-clock period, min/max   124.2/125 ps   not finished       125/125 ps          125/125 ps
-duty error              0.08 %         not finished       0.02 %              0.02 %
-mid-code skew           −4.09 ps       −5.65 ps           −4.79 ps            −4.84 ps
-capture, code 0         150.6, 99.4    92.9, 157.1        224.2, 25.8         137.8, 112.2
-capture, code 63        64.5, 192.4    248.2, **2.35**    161.8, 90.5         15.2, 235.2
-======================  =============  =================  ==================  ==================
+======================  =============  =============  =================  =================
+figure                  slow_cold      fast_hot_low   slow_bcs_passives  fast_wcs_passives
+======================  =============  =============  =================  =================
+clock path delay        108.5 ps       79.75 ps       99.57 ps           86.69 ps
+clock receiver alone    19.07 ps       13.45 ps       16.92 ps           15.04 ps
+data delay alone        89.44 ps       66.30 ps       82.65 ps           71.65 ps
+latch clock swing       0.704 Vppd     0.714 Vppd     0.698 Vppd         0.792 Vppd
+duty error              0.48 %         0.31 %         0.43 %             0.33 %
+clock bench CPU         203 to 233 s
+mid-code skew           −1.22 ps       −1.44 ps       −1.76 ps           −0.82 ps
+capture, code 0         147.6, 100.4   76.99, 173.0   228.4, 21.45       113.7, 136.4
+capture, code 63        195.1, 55.42   122.8, 127.3   18.63, 231.4       157.5, 91.22
+capture bench CPU       658 to 705 s
+scan delay, worst step  3.6 ps         2.4 ps         1.74 ps            2.9 ps
+scan delay range        84.75 ps       78.92 ps       83.55 ps           79.98 ps
+reversals               **3**          0              0                  0
+smallest latch swing    488.7 mV       568.5 mV       588.9 mV           506.6 mV
+======================  =============  =============  =================  =================
 
-The clock bench at fast_hot_low had not finished after 50 CPU minutes (about 5 at the other three
-crossings) and was stopped, so its figures are missing. The capture bench at the same corner holds
-the same clock path and ran to its end. The capture rows give setup and hold in picoseconds. Every
-window stays open, but the hold at code 63 shrinks to 2.35 ps at fast_hot_low, where the 1 GHz
-capture edge nearly meets the next load edge of the held decision. Both stay listed in
-``signoff/pending`` under ``crossed_corners``.
+Clock periods lie within 124.6 to 125.3 ps at all four crossings. The capture rows give setup and
+hold of the word capture about the held monitor decision in picoseconds, at mon_dly 0 and 63. The
+delay run at slow_cold took 855 CPU s alone; the other three, run side by side, 1835 to 2144 CPU s
+each.
 
-The delay bench has not been run at the crossed corners: one run costs about 25 CPU minutes, and the
-delay lines are to be shortened next. It stands in ``signoff/pending`` as ``crossed_corners``.
+Against the long clock path that stood here before, the clock bench now finishes at fast_hot_low
+(it had not finished in 50 CPU minutes), the path is 80 to 109 ps long where it was 335 to 373 ps,
+and the capture's tightest window is 18.6 ps (slow_bcs_passives, setup at code 63) where the hold
+at code 63 was 2.35 ps at fast_hot_low. Every window stays open.
+
+What misses
+~~~~~~~~~~~
+
+- **Scan delay at slow_cold, three reversals.** Code 29 reads 0.55 ps under code 28, code 34
+  0.225 ps under code 33 and code 45 0.15 ps under code 44; the steps elsewhere run to 3.6 ps
+  (under the 4 ps of the locked row). The locked corners keep the scan delay monotonic (slow and
+  fast in CI), and so do the other three crossings. At 0 °C with slow devices the phase mixer's
+  unit currents are smallest and its HBTs' Vbe largest; which of its weight lines loses the step
+  there has not been separated, and the mixer is not mended. It stays in ``signoff/pending``
+  under ``crossed_corners``.
