@@ -1,10 +1,14 @@
 """ngspice runs on the SG13G2 kit: corner headers, cell netlists, batch runs and raw files."""
 
+import fcntl
 import os
 import re
 import resource
 import subprocess
 import sys
+import tempfile
+import time
+from contextlib import contextmanager
 from pathlib import Path
 
 import numpy as np
@@ -118,6 +122,44 @@ osdi '{osdi}/mosvar.osdi'
 SOLVERS = ("klu", "sparse")
 
 
+# CORE SLOTS
+# signoff starts as many benches as there are cores and counts one core a bench, but the lane,
+# model and delay benches start several ngspice runs side by side. With more runs than cores each
+# run's own CPU grows: the tree run at typical costs 213 CPU s alone and 217 to 225 s each with
+# eight copies at once on eight cores, but 449 to 525 s in a CI run that had about thirty runs on
+# eight cores. So every run first takes one of as many slots as the machine has cores, each a
+# file lock that the kernel frees when its holder exits. A run whose process is niced (the model
+# and logic benches) looks for a free slot ten times less often, so the lane bench's chain, waiting
+# beside it, mostly gets the slot first.
+SLOTS = len(os.sched_getaffinity(0))
+SLOT_DIR = Path(tempfile.gettempdir()) / f"madir-ngspice-slots-{os.getuid()}"
+SLOT_POLL_S = 0.05
+BACKGROUND_SLOT_POLL_S = 0.5
+
+
+@contextmanager
+def core_slot(slots=None, folder=None):
+    """Hold one of the machine's ngspice slots for the body of the with statement; yields its index."""
+    slots = SLOTS if slots is None else slots
+    folder = Path(SLOT_DIR if folder is None else folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    poll = BACKGROUND_SLOT_POLL_S if os.getpriority(os.PRIO_PROCESS, 0) > 0 else SLOT_POLL_S
+    while True:
+        for index in range(slots):
+            handle = os.open(folder / f"slot{index}", os.O_CREAT | os.O_RDWR, 0o600)
+            try:
+                fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+            except BlockingIOError:
+                os.close(handle)
+                continue
+            try:
+                yield index
+            finally:
+                os.close(handle)
+            return
+        time.sleep(poll)
+
+
 def run(deck, workdir, name="run", solver="sparse"):
     """Run one batch deck in its own folder. Returns the log text; raises on any error."""
     if solver not in SOLVERS:
@@ -131,7 +173,7 @@ def run(deck, workdir, name="run", solver="sparse"):
     env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(PDK_ROOT), OMP_NUM_THREADS="1")
     log_path = workdir / f"{name}.log"
     # wait4 gives this run's own CPU time, which the children's total cannot while runs go side by side.
-    with open(log_path, "w") as output:
+    with core_slot(), open(log_path, "w") as output:
         proc = subprocess.Popen(["ngspice", "-b", deck_path.name], cwd=workdir, env=env,
                                 stdout=output, stderr=subprocess.STDOUT)
         _, status, usage = os.wait4(proc.pid, 0)
