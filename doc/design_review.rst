@@ -228,8 +228,9 @@ Faults of the third review
        and the runs were made cheaper: levels held at a 50 ps step after a guarded supply ramp, the
        step guard in place of a breakpoint grid, one clocked decision run whose mux21 output the
        injection runs replay into a front end with no clock path, and the lane bench's independent
-       runs two at a time, over power-ups guarded at about 28 ps. The clean-clone CI on c1d3a41
-       took 42.2 minutes and 260 CPU minutes against 45 and 200, so its CPU stays open.
+       runs two at a time, over power-ups guarded at about 28 ps, each run holding one of as many
+       machine-wide slots as there are cores. The clean-clone CI on 7157adb took 18.9 minutes and
+       113 CPU minutes, against an aim of 30 and 160.
      - each bench's log prints its own block-run CPU; nothing is written under ``build/`` outside a
        bench's own run folder
    * - R22
@@ -268,11 +269,12 @@ Faults of the fourth review
        seven segments side by side, and the lane transient takes a 50 GHz guard. Every power-up
        takes one 5 GHz guard pair (about 28 ps) in place of a 2.5 ps one over the supply ramp, and
        the noise run's operating point goes to gmin stepping at once. The tree's power run goes
-       with the lane at typical only, where the energy row stands. In the CI on c1d3a41 the lane
-       bench took 26.1, 25.1 and 28.8 minutes and the model bench 11.3 to 12.9, inside half their
-       limits, but the delay bench 10.5 and 12.4, the tree bench up to 13.7 and the jitter bench at
-       fast 5.1 still pass half theirs (open: the delay bench's holds are the mixer's own thermal
-       settling), and the bias settles in 16.6 ns at typical, against an aim of 10 ns (open).
+       with the lane at typical only, where the energy row stands. Every ngspice run takes one of as
+       many machine-wide slots as there are cores, so a CI never holds more runs than cores: with
+       about thirty runs on eight cores each run's CPU had grown about 2.2 times. In the CI on
+       7157adb the lane bench took 8.6 to 10.1 minutes, the model bench 3.4 to 10.9, the delay bench
+       6.3 and 8.0, the tree bench 4.5 to 7.2 and the jitter bench 1.9 to 2.3, each inside half its
+       limit. The bias settles in 16.6 ns at typical, against an aim of 10 ns (open).
      - ``.ci/run`` prints its wall and CPU time; each bench's log prints every run's CPU; the lane
        bench prints ``bias_settle_ns`` and ``vbn_overshoot_mv``
    * - R25
@@ -290,8 +292,8 @@ Faults of the fourth review
        times, and the model-row fault's three model benches run after every other check.
      - medium
      - The model bench's chain (its decision run, an injection run, the noise runs and training)
-       stays near 5.5 minutes. In the CI on c1d3a41 the fault's three model benches ran in two
-       waves, and the faults added 11.4 minutes at the end and were each caught, the model-row fault
-       at every corner. The fault names ``adaptation_settle`` only, never a lane row.
+       stays near 5.5 minutes. In the CI on 7157adb the fault's three model benches took 5.3
+       minutes, and the faults added 5.4 minutes at the end and were each caught, the model-row
+       fault at every corner. The fault names ``adaptation_settle`` only, never a lane row.
      - ``.ci/run`` prints its CPU; the CI table of the README lists each bench's CPU at each corner
        and the faults'

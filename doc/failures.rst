@@ -549,8 +549,27 @@ Lane
   have. Shorter holds would read that tail into steps as small as 0.23 ps. The 100 GHz pair stays
   too (Monitor, "The delay readings depended on the time step"). A 5 GHz pair and 50 ps steps over the
   power-up cut about 5 % of the steps, with the readings of two segments at slow and at fast within
-  0.02 ps. The bench still needs about 30 CPU minutes alone a corner, more than a loaded 8-core
-  machine gives it in its 10-minute half: open (``ci_time``).
+  0.02 ps. In a loaded CI the bench took about 30 CPU minutes a corner, more than the 8-core
+  machine gave it in its 10-minute half; the next note has the cause, which was the load.
+- **Every run slowed by the runs beyond the cores.** In the CI on c1d3a41 the delay, tree and
+  jitter benches still passed half their minutes, and the tree bench took 13.7 minutes for a single
+  run. Copies of its deck at typical, outside CI: 213 CPU s alone, the same with a 100 or 200 ps
+  print step in place of 50 ps, and 217 to 225 s each with eight copies at once on the eight cores;
+  in that CI it had cost 478 s. One segment of the delay bench at fast cost 123 CPU s alone against
+  about 320 s a segment there, and the whole sweep at slow_cold 855 s alone. signoff starts one
+  bench a core, but the lane, model and delay benches start several ngspice runs each, so that CI
+  held about thirty runs on eight cores, and each run's CPU grew about 2.2 times on the shared
+  caches, a larger share than the 1.3 to 1.4 seen before with fewer runs. Fix: every ngspice run
+  first takes one of as many machine-wide slots as there are cores, a file lock that the kernel
+  frees when its holder exits; niced runs look for a free slot ten times less often. The next
+  clean-clone CI (7157adb) took 18.9 minutes and 113 CPU minutes against 42.2 and 260, with every
+  bench inside half its minutes and the same figures. A run started by hand beside CI takes a slot
+  from it.
+- **The delay bench's 100 GHz pair only around its read windows.** Tried on one segment at fast
+  before the slots: with the pair switched on 0.3 ns before each read window and off 0.35 ns after
+  it, the run stopped after 30 CPU s with a singular matrix in a code decoder's gate and "Timestep
+  too small" in the bias, 7 ns into the sweep. Not kept; with the slots the bench is inside half its
+  time on the pair it has.
 - **The lane's 50 GHz guard at fast process, hot and at low supply.** ``make phase`` ran the lane at
   ff, 85 °C, vdd 1.14 V and vcc 2.375 V with the codes found at the locked fast corner. Twice the
   transient stopped 0.46 ns after the clock start, with NaN in the HBT temperature limiter and

@@ -27,12 +27,10 @@ Every figure below names the run that made it and whether it comes from the sche
 transistor netlists of `circuits/` with estimated wire loads) or the model. Nothing is extracted yet.
 The runs:
 
-- "CI run": a clean clone's `.ci/run` on c1d3a41 with an empty HOME, 8 cores, one ngspice thread a
+- "CI run": a clean clone's `.ci/run` on 7157adb with an empty HOME, 8 cores, one ngspice thread a
   run, ending SIGNOFF OPEN (every failed item stands in `signoff/pending`); the plots in
-  `doc/plots/` are drawn from its lane bench at typical;
-- "lane run at slow": `signoff sim signoff/madir.toml lane --corner slow` on the same circuits and
-  guards, before the noise run's operating point went to gmin stepping at once, beside two to eight
-  short ngspice runs of copies of its decks.
+  `doc/plots/` are drawn from its lane bench at typical. Its figures equal those of the CI on
+  c1d3a41, which ran the same circuits and decks.
 
 | figure | typical | slow | fast | source | run |
 |---|---|---|---|---|---|
@@ -57,7 +55,7 @@ The runs:
 | lane with the phase and codes found at the other end of temperature and supply (`make phase`) | | 0 in 254 bits each way; 82.3 and 92.0 mV | 0 in 254 bits each way; 104.4 and 102.3 mV | schematic lane | `doc/phase.rst` |
 | CMOS tree: PRBS7 on 16 lines | 0 errors in 2176 bits | 0 errors in 2176 bits | 0 errors in 2176 bits | schematic | CI run |
 | logic bench | 0 failures; dark input flagged; no unknown output after reset | | | RTL on the model | CI run |
-| lane bench: block runs, training, lane transient | | 369, 65 and 669 CPU s; 16.3 minutes | | schematic | lane run at slow |
+| lane bench: block runs, training, lane transient (CPU s), wall | 154, 22, 389; 9.8 min | 156, 22, 374; 8.6 min | 154, 18, 482; 10.1 min | schematic | CI run |
 | TIA bandwidth, h0 (`benches/frontend.sp`) | 2.74 GHz, 65.6 mV | 2.61 GHz, 61.5 mV | 2.81 GHz, 64.3 mV | schematic | CI run |
 | LP feedback, 100 MHz transfer with its sign turned (`benches/frontend_ac.sp`) | 0.124 | 0.082 | 0.169 | schematic | CI run |
 | monitor offset after trim, 20 mismatch samples | 4.1 mV worst | | | schematic | CI run (trim bench) |
@@ -75,39 +73,36 @@ settle_word_clocks reads the run's bound of 37760 (faults of the CI run).
 ## CI
 
 `.ci/run` installs what is missing, runs pytest and then `signoff run signoff/madir.toml`, and
-prints its wall and CPU time. The CI run took 42.2 minutes wall and 260 CPU minutes, against an
-aim of 30 and 160 (45 and 200 at most), so `ci_time` stays in `signoff/pending`. No bench shares
+prints its wall and CPU time. The CI run took 18.9 minutes wall and 113 CPU minutes, inside the aim
+of 30 and 160 (45 and 200 at most), with every bench inside half its minutes. No bench shares
 results with another: the lane and model benches each make their own block runs at each corner.
-Times are wall minutes from a bench's first run to its last log; half a bench's limit is its aim.
+Times are wall minutes from a bench's first file to its last log; half a bench's limit is its aim.
 
 | bench | typical | slow | fast | limit |
 |---|---|---|---|---|
-| lane (block runs, training, transient) | 26.1 min, 1408 CPU s (371, 53, 854; tree 129) | 25.1 min, 1224 CPU s (379, 59, 785) | 28.8 min, 1443 CPU s (397, 46, 999) | 60 min |
-| model | 12.5 min, 453 CPU s | 12.9 min, 460 CPU s | 11.3 min, 442 CPU s | 60 min |
-| delay (seven segments side by side) | | 10.5 min, 1765 CPU s | 12.4 min, 2239 CPU s | 20 min |
-| jitter | 4.9 min, 295 CPU s | 3.8 min, 228 CPU s | 5.1 min, 302 CPU s | 10 min |
-| tree | 13.7 min, 478 CPU s | 12.6 min, 449 CPU s | 13.5 min, 525 CPU s | 20 min |
-| logic | 5.2 min, 215 CPU s | | | 20 min |
-| divider, front end, front end AC | 1.8, 1.5, 0.5 min | 1.5, 1.6, 0.6 min | 1.3, 1.5, 0.4 min | 20, 10, 5 min |
-| trim (20 samples, two at a time), dac (6 runs) | 0.7 to 1.4 min a sample; 0.2 to 0.4 min a run | | | 10 min |
+| lane (block runs, training, transient) | 9.8 min, 625 CPU s (154, 22, 389; tree 61) | 8.6 min, 552 CPU s (156, 22, 374) | 10.1 min, 654 CPU s (154, 18, 482) | 60 min |
+| model | 3.4 min, 186 CPU s | 3.8 min, 197 CPU s | 10.9 min, 197 CPU s | 60 min |
+| delay (seven segments side by side) | | 6.3 min, 699 CPU s | 8.0 min, 898 CPU s | 20 min |
+| jitter | 2.1 min, 115 CPU s | 1.9 min, 105 CPU s | 2.3 min, 134 CPU s | 10 min |
+| tree | 7.2 min, 230 CPU s | 5.0 min, 204 CPU s | 4.5 min, 256 CPU s | 20 min |
+| logic | 2.5 min, 81 CPU s in the simulator | | | 20 min |
+| divider, front end, front end AC | 0.6, 0.6, 0.2 min | 0.6, 0.5, 0.2 min | 0.6, 0.5, 0.1 min | 20, 10, 5 min |
+| trim (20 samples), dac (6 runs) | 0.3 to 0.4 min a sample; 0.1 min a run | | | 10 min |
 
-The spec check ended after 30.2 minutes. The faults ran after every other check, 11.4 minutes in
-all: the crossed-LP patch on `adaptation_settle` reran the model bench at three corners in two
-waves (about 5.5 minutes and 432 to 464 CPU s each), the h1-sign patch the logic bench (5.2
-minutes), the crossed-LP patch on `lp_feedback_sign` the AC front end (0.8 minutes) and the offset
-DAC patch the dac bench (0.9 minutes); each was caught.
+The spec check ended after 13.1 minutes. The faults ran after every other check, 5.4 minutes in
+all: the crossed-LP patch on `adaptation_settle` reran the model bench at three corners (5.3
+minutes), the h1-sign patch the logic bench (2.6 minutes), the crossed-LP patch on
+`lp_feedback_sign` the AC front end (0.3 minutes) and the offset DAC patch the dac bench (0.4
+minutes); each was caught. The model bench at fast waited longest for its slots, as it runs niced.
 
-Against the CI on f5ccf88 (46.5 minutes, 291 CPU minutes) one 5 GHz guard pair over every power-up
-and gmin stepping at once for the noise run's operating point cut the lane bench's block runs from
-547 to 603 CPU s to 371 to 397 and its transients by 12 to 15 %. Every row met before is still met; the trained ioff and
-mon_off codes at fast moved by one step and the fast eye by 0.7 mV (`doc/failures.rst`, Lane). The lane and model benches now finish inside half
-their minutes, but the delay bench does not (10.5 and 12.4 of 20 minutes) and, with its fourteen
-ngspice runs beside the three lane transients, it pushed the tree bench to 12.6 to 13.7 of its 20
-minutes and the jitter bench at fast to 5.1 of its 10, so `ci_time` stays open. The delay bench
-needs about 30 CPU minutes alone a corner: its holds are the mixer's own thermal settling, and its
-2.5 ps step is what its sub-picosecond steps need. With every core busy each ngspice run costs
-about 1.3 to 1.4 times its CPU alone, and two clean-clone runs of the same circuits have differed by a
-quarter in time (db65517 against f5ccf88: 59.0 against 46.5 minutes, the same figures).
+Against the CI on c1d3a41 (42.2 minutes, 260 CPU minutes, the same figures) one change was made:
+every ngspice run first takes one of as many machine-wide slots as there are cores
+(`madir/spice.py`, "Core slots"). signoff starts one bench a core, but the lane, model and delay
+benches start several runs side by side, so that CI had held about thirty runs on eight cores, and
+each run's own CPU had grown about 2.2 times on the shared caches: the tree run at typical costs
+213 CPU s alone, 217 to 225 s each with eight copies at once, and had cost 478 s in that CI. With
+the slots the same benches cost 230 s (tree), 699 and 898 s (delay, against 1765 and 2239) and 552
+to 654 s (lane, against 1224 to 1443).
 
 ## Operating point
 
@@ -185,6 +180,10 @@ make check                  # pytest, then signoff run signoff/madir.toml
 `doc/phase.rst` holds its last results.
 
 `make bist`, `make layout` and `make datasheet` are not built yet and fail with a message.
+
+Every ngspice run that the project's Python starts waits for one of as many slots as the machine has
+cores (file locks under the system's temporary folder, shared by every checkout of one user), so
+runs started by hand beside a CI run share its cores rather than slow every run.
 
 Block benches run by hand on one corner:
 
