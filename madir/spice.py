@@ -129,8 +129,8 @@ SOLVERS = ("klu", "sparse")
 # eight copies at once on eight cores, but 449 to 525 s in a CI run that had about thirty runs on
 # eight cores. So every run first takes one of as many slots as the machine has cores, each a
 # file lock that the kernel frees when its holder exits. A run whose process is niced (the model
-# and logic benches) looks for a free slot ten times less often, so the lane bench's chain, waiting
-# beside it, mostly gets the slot first.
+# bench's) looks for a free slot ten times less often, so the lane bench's chain, waiting beside it,
+# mostly gets the slot first.
 SLOTS = len(os.sched_getaffinity(0))
 SLOT_DIR = Path(tempfile.gettempdir()) / f"madir-ngspice-slots-{os.getuid()}"
 SLOT_POLL_S = 0.05

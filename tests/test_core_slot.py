@@ -23,7 +23,12 @@ def test_third_run_waits_for_a_free_slot(tmp_path):
     assert sorted(held) == [0, 1]
 
     got = []
-    waiter = threading.Thread(target=lambda: got.append(spice.core_slot(slots=2, folder=tmp_path).__enter__()))
+
+    def waiter_body():
+        with spice.core_slot(slots=2, folder=tmp_path) as index:
+            got.append(index)
+
+    waiter = threading.Thread(target=waiter_body)
     waiter.start()
     time.sleep(0.3)
     assert got == []
