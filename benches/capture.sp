@@ -22,7 +22,7 @@ rckn ckn_src ck8_n 50
 xckrx ck8_p ck8_n ckr_p ckr_n vbn vcc 0 clock_rx
 
 * DATA CLOCK AND DIVIDER
-xdd ckr_p ckr_n ckd_p ckd_n vbn vcc_data 0 data_delay
+xdd ckr_p ckr_n ckd_p ckd_n vbn vdd vcc_data 0 data_delay
 xdiv ckd_p ckd_n rst_div ck4_p ck4_n ck2_p ck2_n ck1_p ck1_n vbn vdd vcc 0 divider
 * both samplers, mux21 and the retimer, about 15 fF a side each
 cckd_p ckd_p 0 60f
@@ -60,7 +60,7 @@ rcode4 code4_src code_4 1k
 rcode5 code5_src code_5 1k
 
 * SCAN LINE, MONITOR AND CAPTURE
-xscan ckr_p ckr_n cks_p cks_n code_0 code_1 code_2 code_3 code_4 code_5 vbn vcc 0 scan_delay
+xscan ckr_p ckr_n cks_p cks_n code_0 code_1 code_2 code_3 code_4 code_5 vbn vdd vcc 0 scan_delay
 * The monitor's input is a 2 GHz sine, so each held decision differs from the one before it.
 vincm incm 0 pwl(0 0 5n {vcc-0.5})
 vinp in_src_p incm sin(0 0.1 2g 46n)

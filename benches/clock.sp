@@ -25,7 +25,7 @@ xrx ck8_p ck8_n ckr_p ckr_n vbn vcc_rx 0 clock_rx
 * scan_delay's first pair stands here as its base capacitance
 cscan_p ckr_p 0 5f
 cscan_n ckr_n 0 5f
-xdd ckr_p ckr_n ckd_p ckd_n vbn vcc_dd 0 data_delay
+xdd ckr_p ckr_n ckd_p ckd_n vbn vdd vcc_dd 0 data_delay
 
 * DATA CLOCK LOADS
 * Both samplers, mux21 and the divider as in the lane. The samplers decide a static input.

@@ -141,7 +141,7 @@ vcode5 code5_src 0 pwl(
 rcode5 code5_src code_5 1k
 
 * SCAN DELAY AND ITS LOADS
-xscan ckr_p ckr_n cks_p cks_n code_0 code_1 code_2 code_3 code_4 code_5 vbn vcc_scan 0 scan_delay
+xscan ckr_p ckr_n cks_p cks_n code_0 code_1 code_2 code_3 code_4 code_5 vbn vdd vcc_scan 0 scan_delay
 xmon din_p din_n cks_p cks_n fb_p fb_n q_p q_n ioffs_p ioffs_n ih1 vbn vcc 0 monitor_slicer
 vdin_p din_p 0 pwl(0 0 5n {vcc-0.45})
 vdin_n din_n 0 pwl(0 0 5n {vcc-0.55})

@@ -31,7 +31,7 @@ xesd pd vcc 0 input_esd
 xdac_ioff ioff_0 ioff_1 ioff_2 ioff_3 ioff_4 ioff_5 ioff_6 ioff_dac vgn vcas vdd_dac 0 idac6 unit=0.1
 vioff_sense ioff ioff_dac 0
 xdac_hp 0 0 0 0 0 hp_5 0 ihp vgn vcas vdd_dac 0 idac6 unit=3  $ mid code 32
-xdac_lp 0 0 0 0 0 lp_5 0 ilp vgn vcas vdd_dac 0 idac6 unit=0.2  $ mid code 32
+xdac_lp 0 0 0 0 0 lp_5 0 ilp vgn vdd_dac 0 idac6_lv unit=0.2  $ mid code 32
 vioff_0 ioff_0 0 0
 vioff_1 ioff_1 0 0
 vioff_2 ioff_2 0 0

@@ -20,7 +20,7 @@ xesd pd vcc 0 input_esd
 * ioff is set by the balance search below; hp and lp sit at mid code.
 xdac_ioff ioff_0 ioff_1 ioff_2 ioff_3 ioff_4 ioff_5 ioff_6 ioff vgn vcas vdd 0 idac6 unit=0.1
 xdac_hp 0 0 0 0 0 hp_5 0 ihp vgn vcas vdd 0 idac6 unit=3
-xdac_lp 0 0 0 0 0 lp_5 0 ilp vgn vcas vdd 0 idac6 unit=0.2
+xdac_lp 0 0 0 0 0 lp_5 0 ilp vgn vdd 0 idac6_lv unit=0.2
 xmon_dac 0 0 0 0 0 mon_code_5 ioffs_p ioffs_n vgn vcas vdd 0 offset_dac
 vioff_0 ioff_0 0 0
 vioff_1 ioff_1 0 0
@@ -74,6 +74,10 @@ let out_diff = 0
 let tia_diff = 0
 let z_dc_kohm = 0
 let z_tia_dc_kohm = 0
+let vcc_level = 0
+let corner_lp_vce_v = 0
+let corner_lp_vbc_v = 0
+let lp_gain_corner = 0
 
 * IOFF BALANCE
 * Successive approximation on the 7-bit ioff code against the mean light, MSB first.
@@ -114,6 +118,9 @@ let tia_in_v = v(pd)
 let tia_out_v = v(tia_out)
 let sink_base_v = v(xsum.supply_sense)
 let dc_offset_mv = abs(1000*out_diff)
+let vcc_level = v(vcc)
+let corner_lp_vce_v = v(pd) - v(ilp)
+let corner_lp_vbc_v = (v(lp_p) + v(lp_n))/2 - v(pd)
 echo "tia_in_v = $&tia_in_v"
 echo "tia_out_v = $&tia_out_v"
 echo "sink_base_v = $&sink_base_v"
@@ -181,5 +188,95 @@ alter @vdata_n[acphase] = 180
 ac lin 1 1e8 1e8
 let lp_feedback_sign_gain = -real(v(out_p) - v(out_n))
 print lp_feedback_sign_gain
+let lp_gain_corner = lp_feedback_sign_gain
+
+* OTHER SUPPLY END
+* The corner again with both supplies at the other end of their range: high at slow, low at fast
+* and both at typical, where the range crosses the locked corners' pairing of temperature and
+* supply. The ioff code stays the one found at the corner.
+setplot const
+let corner_vcc = vcc_level
+let lp_vce_min_v = corner_lp_vce_v
+let lp_vbc_max_v = corner_lp_vbc_v
+let bandwidth_other_min_ghz = 100
+let bandwidth_other_max_ghz = 0
+let lp_sign_other_min = 100
+let lp_gain_change_pct = 0
+let vcc_end = 0
+let vdd_end = 0
+let data_end = 0
+let lp_vce_now = 0
+let lp_vbc_now = 0
+let bandwidth_now = 0
+let lp_gain_now = 0
+let change_now = 0
+foreach end 2.375 2.625
+  let vcc_end = $end
+  if abs(vcc_end - corner_vcc) > 0.01
+    let vdd_end = 1.14 + 0.48*(vcc_end - 2.375)
+    let data_end = vcc_end - 0.1
+    alter vcc dc = $&vcc_end
+    alter vdd dc = $&vdd_end
+    alter vhp_5 dc = $&vdd_end
+    alter vlp_5 dc = $&vdd_end
+    alter vmon_code_5 dc = $&vdd_end
+    alter vdata_p dc = $&data_end
+    alter vdata_n dc = $&data_end
+    let k = 0
+    let weight = 1
+    while k < 7
+      let level = vdd_end*(floor(ioff_code/weight) - 2*floor(ioff_code/(2*weight)))
+      alter vioff_$&k = $&level
+      let k = k + 1
+      let weight = 2*weight
+    end
+
+    op
+    let lp_vce_now = v(pd) - v(ilp)
+    let lp_vbc_now = (v(lp_p) + v(lp_n))/2 - v(pd)
+    if lp_vce_now < lp_vce_min_v
+      let lp_vce_min_v = lp_vce_now
+    end
+    if lp_vbc_now > lp_vbc_max_v
+      let lp_vbc_max_v = lp_vbc_now
+    end
+
+    alter @ipd[acmag] = 1
+    alter @vdata_p[acmag] = 0
+    alter @vdata_n[acmag] = 0
+    ac dec 40 1e5 1e11
+    let z_tia_db = db(mag(v(rep_out) - v(tia_out)))
+    meas ac z_ref_dbohm find z_tia_db at=1e8
+    let tia_cut = z_ref_dbohm - 3
+    meas ac bw_end_hz when z_tia_db=tia_cut fall=last
+    let bandwidth_now = bw_end_hz/1e9
+    if bandwidth_now < bandwidth_other_min_ghz
+      let bandwidth_other_min_ghz = bandwidth_now
+    end
+    if bandwidth_now > bandwidth_other_max_ghz
+      let bandwidth_other_max_ghz = bandwidth_now
+    end
+
+    alter @ipd[acmag] = 0
+    alter @vdata_p[acmag] = 0.5
+    alter @vdata_n[acmag] = 0.5
+    ac lin 1 1e8 1e8
+    let lp_gain_now = -real(v(out_p) - v(out_n))
+    let change_now = 100*abs(lp_gain_now/lp_gain_corner - 1)
+    if lp_gain_now < lp_sign_other_min
+      let lp_sign_other_min = lp_gain_now
+    end
+    if change_now > lp_gain_change_pct
+      let lp_gain_change_pct = change_now
+    end
+    echo "supply end vcc $&vcc_end vdd $&vdd_end: lp_vce $&lp_vce_now lp_vbc $&lp_vbc_now bandwidth_ghz $&bandwidth_now lp_gain $&lp_gain_now"
+  end
+end
+echo "lp_vce_min_v = $&lp_vce_min_v"
+echo "lp_vbc_max_v = $&lp_vbc_max_v"
+echo "bandwidth_other_min_ghz = $&bandwidth_other_min_ghz"
+echo "bandwidth_other_max_ghz = $&bandwidth_other_max_ghz"
+echo "lp_feedback_sign_other_gain = $&lp_sign_other_min"
+echo "lp_gain_change_pct = $&lp_gain_change_pct"
 .endc
 .end

@@ -1,15 +1,9 @@
-.subckt data_delay ckin_p ckin_n ck_p ck_n vbn vcc vss
-
-* HOLD LEVEL
-* The mixer's tail switches take the scan line's on level, so their units carry the same current.
-xrsa vcc sbase vss rppd w=0.5u l=106u
-xrsb sbase vss vss rppd w=0.5u l=374u           $ base at 0.78 vcc, 10 uA
-xqs vcc sbase vlogic vss npn13G2 Nx=1
-xrss vlogic vss vss rppd w=0.5u l=42u           $ about 50 uA
+.subckt data_delay ckin_p ckin_n ck_p ck_n vbn vdd vcc vss
 
 * DELAY CHAIN
 * The scan line's chain and mixer, held at mid code 32, where vector B alone carries all 17
-* units. The monitor's mid code then meets the data phase at every corner.
+* units on switches at vdd, as in the scan line. The monitor's mid code then meets the data
+* phase at every corner.
 xs0 ckin_p ckin_n i_p i_n vbn vcc vss delay_stage
 xs1 i_p i_n c1_p c1_n vbn vcc vss delay_stage
 xs2 c1_p c1_n c2_p c2_n vbn vcc vss delay_stage
@@ -21,7 +15,7 @@ xs6 c5_p c5_n b_p b_n vbn vcc vss delay_stage
 * PHASE MIXER
 xmix i_p i_n a_p a_n b_p b_n mx_p mx_n
 + vss vss vss vss vss vss vss vss vss vss
-+ vlogic vlogic vlogic vlogic vlogic vss vss vss vss vss
++ vdd vdd vdd vdd vdd vss vss vss vss vss
 + vss vss vss vss vbn vcc vss phase_mixer
 
 * OUTPUT

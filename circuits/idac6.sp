@@ -1,4 +1,4 @@
-.subckt idac6 b0 b1 b2 b3 b4 b5 b6 out vgn vcas vdd vss unit=1
+.subckt idac6_lv b0 b1 b2 b3 b4 b5 b6 sum vgn vdd vss unit=1
 * A whole unit is one w=1u l=1u device at vgn, as in the bias block. The two fractional LSBs in
 * use get their own narrow, long device (w=0.2u l=1.25u gives 0.2 of a unit, w=0.15u l=2.5u
 * about 0.1), because a longer device alone does not scale at this overdrive.
@@ -50,10 +50,15 @@ xmip6 bn6 b6 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ad=0.1p as=0.1p pd=1.26u ps=1.2
 xmin6 bn6 b6 vss vss sg13_lv_nmos w=0.15u l=0.13u ad=0.05p as=0.05p pd=0.96u ps=0.96u
 xmd6 vdd bn6 d6 vss sg13_lv_nmos w=1u l=0.13u m={max(1,floor(unit*64+0.5))} ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
-* CASCODE
-xqc out vcas sum vss npn13G2 Nx={mu}  ; 0.3 mA an emitter unit at full scale
-
 * WIRES
 cw_vgn vgn vss 5f
+.ends idac6_lv
+
+* The lv switches and sources above sink through an npn cascode, so no lv drain sees the HBT node.
+* The LP DAC takes idac6_lv alone, because the LP pair above it is its cascode.
+.subckt idac6 b0 b1 b2 b3 b4 b5 b6 out vgn vcas vdd vss unit=1
+.param mu={max(1, floor(unit + 0.5))}
+xcore b0 b1 b2 b3 b4 b5 b6 sum vgn vdd vss idac6_lv unit={unit}
+xqc out vcas sum vss npn13G2 Nx={mu}  ; 0.3 mA an emitter unit at full scale
 cw_vcas vcas vss 5f
 .ends idac6

@@ -17,10 +17,17 @@ xr_hp_load_n vcc hp_n vss rppd w=2u l=1.27u
 * LP FILTER
 xr_lp_series_p follow_p lp_p vss rppd w=1u l=13.2u  $ 3.5k, differential loss 1/24
 xr_lp_series_n follow_n lp_n vss rppd w=1u l=13.2u
-xr_lp_shunt lp_p lp_n vss rppd w=2u l=2.0u  $ 300 ohm, attenuates differential only
-xr_lp_bleed_p lp_p vss vss rppd w=0.5u l=34.3u  $ 18k, common mode 1.3 V
-xr_lp_bleed_n lp_n vss vss rppd w=0.5u l=34.3u
+xr_lp_shunt_p lp_p lp_level vss rppd w=4u l=2.0u  $ 150 ohm, half of the 300 ohm shunt
+xr_lp_shunt_n lp_n lp_level vss rppd w=4u l=2.0u
 xc_lp lp_p lp_n cap_cmim w=6.2u l=6.2u  $ 59 fF, tau 17 ps
+
+* LP BASE LEVEL
+* The shunt's mid point sits at 1.3 Vbe, a Vbe multiplier that sinks both series legs. The LP
+* pair's base then stays 0.3 Vbe above the TIA input, itself a Vbe, at any temperature and vcc,
+* and its emitters sit near 0.3 V on the LP DAC's switches.
+xq_lp_level lp_level lp_level_base vss vss npn13G2 Nx=2
+xr_lp_level_top lp_level lp_level_base vss rppd w=0.5u l=11.4u  $ 6k
+xr_lp_level_bottom lp_level_base vss vss rppd w=0.5u l=38u  $ 20k
 
 * WIRE LOADS
 cw_hp_p hp_p vss 10f

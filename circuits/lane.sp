@@ -29,12 +29,12 @@ xpa rep_out tia_out sin_p sin_n vbn vcc_front vss postamp
 xdac_h1e h1_0 h1_1 h1_2 h1_3 h1_4 h1_5 vss ih1e vgn vcas vdd_dac vss idac6 unit=1
 xdac_h1o h1_0 h1_1 h1_2 h1_3 h1_4 h1_5 vss ih1o vgn vcas vdd_dac vss idac6 unit=1
 xdac_hp hp_0 hp_1 hp_2 hp_3 hp_4 hp_5 vss ihp vgn vcas vdd_dac vss idac6 unit=3  $ range for the HP cursor at slow and fast
-xdac_lp lp_0 lp_1 lp_2 lp_3 lp_4 lp_5 vss ilp vgn vcas vdd_dac vss idac6 unit=0.2
+xdac_lp lp_0 lp_1 lp_2 lp_3 lp_4 lp_5 vss ilp vgn vdd_dac vss idac6_lv unit=0.2  $ the LP pair is its cascode
 xdac_ioff ioff_0 ioff_1 ioff_2 ioff_3 ioff_4 ioff_5 ioff_6 ioffm vgn vcas vdd_dac vss idac6 unit=0.1
 
 * CLOCKS
 xckrx ck8_p ck8_n ckr_p ckr_n vbn vcc_clock vss clock_rx
-xdd ckr_p ckr_n ckd_p ckd_n vbn vcc_clock vss data_delay
+xdd ckr_p ckr_n ckd_p ckd_n vbn vdd_clock vcc_clock vss data_delay
 xdiv ckd_p ckd_n rst_div ck4_p ck4_n ck2_p ck2_n ck1_p ck1_n vbn vdd_clock vcc_clock vss divider
 
 * DECISIONS AND IIR-DFE
@@ -46,7 +46,7 @@ xiir mx_p mx_n hp_p hp_n lp_p lp_n ihp vbn vcc_front vss iir_dfe
 * MONITOR
 * The scan delay takes the clock ahead of data_delay, so mid code meets the data phase. The h1
 * pair hears the odd master latch, as the even sampler's does, through its own h1 DAC.
-xsd ckr_p ckr_n cks_p cks_n mon_dly_0 mon_dly_1 mon_dly_2 mon_dly_3 mon_dly_4 mon_dly_5 vbn vcc_monitor vss scan_delay
+xsd ckr_p ckr_n cks_p cks_n mon_dly_0 mon_dly_1 mon_dly_2 mon_dly_3 mon_dly_4 mon_dly_5 vbn vdd_dac vcc_monitor vss scan_delay
 xmon sin_p sin_n cks_p cks_n lato_p lato_n mq_p mq_n moff_p moff_n ih1m vbn vcc_monitor vss monitor_slicer
 * The offset DAC's outputs cross, so the monitor's threshold rises with mon_off.
 xdac_mon mon_off_0 mon_off_1 mon_off_2 mon_off_3 mon_off_4 mon_off_5 moff_n moff_p vgn vcas vdd_dac vss offset_dac

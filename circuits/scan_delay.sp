@@ -1,43 +1,39 @@
-.subckt scan_delay ckin_p ckin_n ck_p ck_n code_0 code_1 code_2 code_3 code_4 code_5 vbn vcc vss
+.subckt scan_delay ckin_p ckin_n ck_p ck_n code_0 code_1 code_2 code_3 code_4 code_5 vbn vdd vcc vss
 
 * LOGIC SUPPLY
-* The block has no vdd pin. A follower from a vcc divider gives about 1.1 V, under vdd at
-* every corner, and that level is also the on level of every tail switch.
-xrsa vcc sbase vss rppd w=0.5u l=106u
-xrsb sbase vss vss rppd w=0.5u l=374u           $ base at 0.78 vcc, 10 uA
-xqs vcc sbase vlogic vss npn13G2 Nx=1
-xrss vlogic vss vss rppd w=0.5u l=42u           $ about 50 uA
-xcs vlogic vss cap_cmim w=26u l=26u             $ 1 pF, carries the gate charge of a code step
+* The decode runs on vdd, whose level is also the on level of every tail switch. A follower from
+* a vcc divider reached 1.33 V at 85 C and high vcc, over vdd.
+xcs vdd vss cap_cmim w=26u l=26u                $ 1 pF, carries the gate charge of a code step
 
 * CODE DECODE
 * code_5 and code_4 pick the segment, and code_3 to code_0 give j. Of the mixer's 17 units the
 * segment's later vector takes j and the earlier one 17 - j. The five vectors are I, A, B,
 * I inverted and A inverted, so the segments run I to A, A to B, B to I inverted and I inverted
 * to A inverted.
-xseg0 seg_0 code_4 code_5 vlogic vss sg13g2_nor2_1
-xseg1 seg_1 code_5 code_4 vlogic vss sg13g2_nor2b_1
-xseg2 seg_2 code_4 code_5 vlogic vss sg13g2_nor2b_1
-xseg3 seg_3 code_4 code_5 vlogic vss sg13g2_and2_1
-xdec0_0 t0_0 code_5 code_4 code_0 vlogic vss sg13g2_nor3_1
-xdec60_0 t60_0 seg_1 seg_0 code_0 vlogic vss sg13g2_mux2_1
-xdec120_0 t120_0 seg_2 seg_1 code_0 vlogic vss sg13g2_mux2_1
-xdec180_0 t180_0 seg_3 seg_2 code_0 vlogic vss sg13g2_mux2_1
-xdec240_0 t240_0 code_5 code_4 code_0 vlogic vss sg13g2_and3_1
-xdec0_1 t0_1 code_5 code_4 code_1 vlogic vss sg13g2_nor3_1
-xdec60_1 t60_1 seg_1 seg_0 code_1 vlogic vss sg13g2_mux2_1
-xdec120_1 t120_1 seg_2 seg_1 code_1 vlogic vss sg13g2_mux2_1
-xdec180_1 t180_1 seg_3 seg_2 code_1 vlogic vss sg13g2_mux2_1
-xdec240_1 t240_1 code_5 code_4 code_1 vlogic vss sg13g2_and3_1
-xdec0_2 t0_2 code_5 code_4 code_2 vlogic vss sg13g2_nor3_1
-xdec60_2 t60_2 seg_1 seg_0 code_2 vlogic vss sg13g2_mux2_1
-xdec120_2 t120_2 seg_2 seg_1 code_2 vlogic vss sg13g2_mux2_1
-xdec180_2 t180_2 seg_3 seg_2 code_2 vlogic vss sg13g2_mux2_1
-xdec240_2 t240_2 code_5 code_4 code_2 vlogic vss sg13g2_and3_1
-xdec0_3 t0_3 code_5 code_4 code_3 vlogic vss sg13g2_nor3_1
-xdec60_3 t60_3 seg_1 seg_0 code_3 vlogic vss sg13g2_mux2_1
-xdec120_3 t120_3 seg_2 seg_1 code_3 vlogic vss sg13g2_mux2_1
-xdec180_3 t180_3 seg_3 seg_2 code_3 vlogic vss sg13g2_mux2_1
-xdec240_3 t240_3 code_5 code_4 code_3 vlogic vss sg13g2_and3_1
+xseg0 seg_0 code_4 code_5 vdd vss sg13g2_nor2_1
+xseg1 seg_1 code_5 code_4 vdd vss sg13g2_nor2b_1
+xseg2 seg_2 code_4 code_5 vdd vss sg13g2_nor2b_1
+xseg3 seg_3 code_4 code_5 vdd vss sg13g2_and2_1
+xdec0_0 t0_0 code_5 code_4 code_0 vdd vss sg13g2_nor3_1
+xdec60_0 t60_0 seg_1 seg_0 code_0 vdd vss sg13g2_mux2_1
+xdec120_0 t120_0 seg_2 seg_1 code_0 vdd vss sg13g2_mux2_1
+xdec180_0 t180_0 seg_3 seg_2 code_0 vdd vss sg13g2_mux2_1
+xdec240_0 t240_0 code_5 code_4 code_0 vdd vss sg13g2_and3_1
+xdec0_1 t0_1 code_5 code_4 code_1 vdd vss sg13g2_nor3_1
+xdec60_1 t60_1 seg_1 seg_0 code_1 vdd vss sg13g2_mux2_1
+xdec120_1 t120_1 seg_2 seg_1 code_1 vdd vss sg13g2_mux2_1
+xdec180_1 t180_1 seg_3 seg_2 code_1 vdd vss sg13g2_mux2_1
+xdec240_1 t240_1 code_5 code_4 code_1 vdd vss sg13g2_and3_1
+xdec0_2 t0_2 code_5 code_4 code_2 vdd vss sg13g2_nor3_1
+xdec60_2 t60_2 seg_1 seg_0 code_2 vdd vss sg13g2_mux2_1
+xdec120_2 t120_2 seg_2 seg_1 code_2 vdd vss sg13g2_mux2_1
+xdec180_2 t180_2 seg_3 seg_2 code_2 vdd vss sg13g2_mux2_1
+xdec240_2 t240_2 code_5 code_4 code_2 vdd vss sg13g2_and3_1
+xdec0_3 t0_3 code_5 code_4 code_3 vdd vss sg13g2_nor3_1
+xdec60_3 t60_3 seg_1 seg_0 code_3 vdd vss sg13g2_mux2_1
+xdec120_3 t120_3 seg_2 seg_1 code_3 vdd vss sg13g2_mux2_1
+xdec180_3 t180_3 seg_3 seg_2 code_3 vdd vss sg13g2_mux2_1
+xdec240_3 t240_3 code_5 code_4 code_3 vdd vss sg13g2_and3_1
 
 * GATE FILTERS
 * Each weight line charges its tail switches through about 7 kohm into 46 fF, so a code step

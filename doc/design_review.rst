@@ -218,6 +218,54 @@ Faults of the third review
      - severity
      - fix
      - covered by
+   * - R18
+     - The data clock path was 333 ps long at typical, 317 ps of it in ``data_delay``, and grew from
+       326 ps at 0 °C with high supplies to 352 ps at 85 °C with low ones, while the front end's
+       group delay moved 12 ps. The sampling instant slid about 14 ps against the data, more than the
+       12 ps pass window at slow. Each corner's light was aligned to its own clock, so no row saw it.
+     - high
+     - ``data_delay`` keeps only what the scan line's own insertion leaves: a copy of its seven-stage
+       chain and mixer held at mid code. The clock path reads 80 to 109 ps at the four crossings of
+       temperature and supply. ``make phase`` holds the phase and codes found at one end of
+       temperature and supply at the other end. The lane's own phase training is open.
+     - ``make phase`` (0 errors in 254 bits in all four cases, recorded with the lane's eyes in the
+       ``doc/phase.rst``); the crossed-corner clock runs
+   * - R19
+     - The TIA input, the LP pair and the LP DAC's npn cascode shared about 0.53 V, and the LP base
+       was a fraction of vcc. At typical process, 85 °C and 2.625 V the pair sat at V_CE 0.02 V with
+       its collector junction 0.68 V forward on the TIA input. The TIA bandwidth read 3.15 GHz and the
+       LP transfer fell from 0.124 to 0.067. The delay lines' logic supply, a follower from a vcc
+       divider, reached 1.33 V there, over vdd.
+     - high
+     - The LP base sits on the mid point of the LP filter's shunt, held at 1.3 Vbe by a Vbe
+       multiplier that sinks both series legs, so the base stays about 0.24 V above the TIA input at
+       any temperature and vcc. The LP DAC has no cascode of its own (``idac6_lv``), because the LP
+       pair is its cascode, and its switches sit near 0.3 V. The scan and data delay lines take vdd
+       for their decode and tail switches. In hand runs of ``benches/frontend_ac.sp`` at typical
+       process, 85 °C and high supplies the pair holds V_CE 0.43 V, the bandwidth reads 2.76 GHz and
+       the LP transfer 0.100.
+     - ``lp_pair_headroom``, ``lp_feedback_sign_other_supply``, ``lp_gain_supply_change`` and the two
+       ``tia_bandwidth_other_supply`` rows (``frontend_ac`` at each corner and at the other end of
+       both supplies); ``lv_other_supply`` (a delay segment at the other end)
+   * - R20
+     - The vbn servo's amplifier tail and follower sink took their gates from ``vgn``, which exists
+       only once vdd is up. With vcc at 2.5 V and vdd at zero, vbn rose to 1.66 V and ten unit tails
+       drew 5.49 mA against 1.01 mA.
+     - high
+     - Until ``vgn`` draws the servo's reference leg, that leg's collector sits at vcc and drives a
+       follower that shorts the vbn loop's pole capacitor, so vbn stays low without vdd.
+     - ``benches/sequence.sp``: the bias and its lumped lane load powered up with vdd 1 µs after vcc
+       and the reverse; ``supply_sequence_peak`` and ``vbn_without_vdd``
+   * - R23
+     - A clock whose half periods spread by 0.70 ps rms at the pins left ``data_delay`` with 3.33 ps,
+       and 1.41 ps with 6.95 ps. With more input jitter the data clock lost 8 of 224 edges in 10 ns.
+       Every bench drove an ideal clock.
+     - high
+     - The short clock path of R18, with the delay stage written once. The jitter bench drives a
+       seeded clock with Gaussian edge noise at 0.25, 0.5 and 1 ps rms of half-period spread and
+       counts the edges at the data clock and at the scan clock.
+     - ``data_clock_jitter_gain``, ``scan_clock_jitter_gain`` (at most 1.2), ``data_clock_edges`` and
+       ``scan_clock_edges`` (none lost) at every corner
    * - R21
      - The model and lane benches of a corner shared their block runs through a cache under
        ``build/``, keyed on the netlist, the header and the scripts. A change that the key missed (a

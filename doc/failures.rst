@@ -37,6 +37,16 @@ Front end
   bias block's vcas diode. Fix: ``benches/frontend.sp`` is a power-up from zero, and reads bandwidth,
   gain and peaking from the Fourier sum of a 5 µA step response, which agrees with ``ac`` within 0.5 %
   where ``op`` works (``benches/frontend_ac.sp`` leaves the latch loads out).
+- **The LP pair saturated when heat met high vcc.** Its base common mode came from the input
+  followers through a 3.5k and 18k divider, so it rose with vcc, while the TIA input falls with heat.
+  At typical process, 85 °C and 2.625 V the pair held V_CE 0.02 V with its collector junction 0.68 V
+  forward on the TIA input, the TIA bandwidth read 3.15 GHz and the LP transfer 0.067 against 0.124
+  (``benches/frontend_ac.sp`` by hand). The LP DAC's cascode under it had only 0.26 V at typical.
+  Fix: the 300 Ω shunt is split, and its mid point sits on a 1.3 Vbe multiplier that sinks both
+  series legs. The LP DAC lost its cascode (``idac6_lv``), because the pair itself is one. The pair
+  now holds V_CE 0.43 to 0.56 V and its collector junction 0.21 to 0.24 V forward at every corner
+  and at either end of both supplies, and the LP transfer moves by under 1.4 % with the supplies.
+  The iir_dfe draws 0.35 mW more at typical.
 
 Decision circuits
 -----------------
@@ -112,6 +122,14 @@ Clocks
   14 mW at typical, against a plan of 5 mW.
 - **Reset pulse length moves with corner (5, 6 and 4 ck8 cycles).** It comes from CMOS delay gates.
   Open, together with the release margin of 15 to 20 ps at slow.
+- **The delay lines' logic supply rose over vdd.** The scan line had no vdd pin, and its decode
+  and tail switches ran on a follower from 0.78 vcc, about 1.1 V at typical but 1.33 V at 85 °C and
+  2.625 V. Fix: both delay lines take vdd for the decode and the switches' on level, with a 1 pF
+  cap on vdd in the scan line for a code step's gate charge. At fast the scan delay still reads
+  steps of 0.23 to 3.29 ps and a 77.6 ps range (delay bench by hand). A first reading of the lv
+  voltages at the other supply end counted the standard cells' own stack nodes, which a code edge
+  leaves floating up to 0.2 V over vdd or under ground, and reported 0.25 V over vdd. Those nets
+  are left out, and the rest sit within 0.2 mV of vdd.
 
 - **The clock receiver drew 19 mW.** Most of it was not the receiver: the clock source rests 0.3 V
   below vcc and drove that offset through the two 50 Ω termination legs, about 6 mA, in the clock
@@ -205,6 +223,12 @@ Bias and DACs
   the vbn loop's pole capacitor until vgn draws the reference current. With vdd 1 µs late vbn stays
   at or under 0.33 V at every corner, and xmet sits under a cascode on vcas, so no lv device passes
   its rating during the power-up (both by hand with ``benches/bias_powerup.sp``).
+- **The sequencing bench lifted vbn itself.** With the lumped tails' collectors straight on vcc,
+  656 collector junctions at about 1.6 V lifted vbn to 1.41 V and the load drew 152 mA in both
+  supply orders. Fix: the collectors sit at 0.48 vcc, where the lane's pairs hold them, and their
+  current is added to the vcc current. A 2 ns step limit then stopped at the second supply ramp
+  with a time step too small, so a 5 GHz guard pair holds the step near 28 ps through both ramps
+  and lets the run stride through the microsecond between (5 CPU s a run).
 
 Monitor
 -------

@@ -80,7 +80,7 @@ def front_end(units, ioff_code, hp_code=0, lp_code=0, iir_input=None, ioff_sourc
         monitor_load("lm", "sin_p sin_n", "lck_p lck_n", "lfb_p lfb_n"),
         f"xdac_ioff {lane.code_pins('ioff', 7)} ioffd vgn vcas vdd 0 idac6 unit={units['ioff']}",
         f"xdac_hp {lane.code_pins('hp')} ihp vgn vcas vdd 0 idac6 unit={units['hp']}",
-        f"xdac_lp {lane.code_pins('lp')} ilp vgn vcas vdd 0 idac6 unit={units['lp']}",
+        f"xdac_lp {lane.code_pins('lp')} ilp vgn vdd 0 idac6_lv unit={units['lp']}",
         ioff_sources or lane.bit_sources("ioff", ioff_code, 7),
         lane.bit_sources("hp", hp_code, 6),
         lane.bit_sources("lp", lp_code, 6),
@@ -201,7 +201,7 @@ def decision_path(data_p, data_n):
     return "\n".join([
         lane.clock_source(CLOCK_DELAY),
         "xckrx ck8_p ck8_n ckr_p ckr_n vbn vcc 0 clock_rx",
-        "xdd ckr_p ckr_n ckd_p ckd_n vbn vcc 0 data_delay",
+        "xdd ckr_p ckr_n ckd_p ckd_n vbn vdd vcc 0 data_delay",
         f"xse {data_p} {data_n} ckd_p ckd_n lato_p lato_n late_p late_n qe_p qe_n ih1e vbn vcc 0 sampler",
         f"xso {data_p} {data_n} ckd_n ckd_p late_p late_n lato_p lato_n qo_p qo_n ih1o vbn vcc 0 sampler",
         "xmux late_p late_n lato_p lato_n ckd_p ckd_n mx_p mx_n vbn vcc 0 mux21",
@@ -282,7 +282,7 @@ def scan_path(vdd, first_step):
     """Scan delay from clock_rx, the monitor slicer on its clock with its h1 pair on the odd master
     latch, and mon_capture with the word clock static, as the scan clock's loads."""
     return "\n".join([
-        "xsd ckr_p ckr_n cks_p cks_n " + " ".join(f"mon_dly_{bit}" for bit in range(6)) + " vbn vcc 0 scan_delay",
+        "xsd ckr_p ckr_n cks_p cks_n " + " ".join(f"mon_dly_{bit}" for bit in range(6)) + " vbn vdd vcc 0 scan_delay",
         monitor_load("m", "dd_p dd_n", "cks_p cks_n", "lato_p lato_n"),
         "xcap mq_p mq_n cks_p cks_n ck1h_p ck1h_n mc_p mc_n vbn vcc 0 mon_capture",
         f"vck1h_p ck1h_p 0 {lane.ramped('{vcc-0.3}')}",

@@ -6,7 +6,9 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from madir import lane, spice
+import numpy as np
+
+from madir import lane, netlist as netlist_tools, spice
 
 CELLS = ["bias", "clock_rx", "delay_stage", "phase_mixer", "scan_delay", "monitor_slicer", "mon_capture",
          "cml2cmos"]
@@ -32,6 +34,19 @@ EDGE = "50p"
 # leaves every code within 0.06 ps of its reading 8 ns after the change.
 HOLD_NS = 2.3
 CARRY_NS = 1.0
+
+
+# OTHER SUPPLY END
+# One short segment, across the carry from code 31 to 32, runs with both supplies at the other
+# end of their range, where heat meets high vcc (slow) or cold meets low vcc (fast). It reads the
+# highest voltage on any net at an lv device terminal of the deck there, in the read windows, where
+# every code has settled. The standard cells' own internal nets are left out: a code edge leaves
+# the stack nodes of a mux2 or and2 decode cell floating up to 0.2 V over vdd or under ground
+# until the next edge, at every supply.
+OTHER_SEGMENT = (31, 32, 34)
+SUPPLY_ENDS = ({"vcc": 2.375, "vdd": 1.14}, {"vcc": 2.625, "vdd": 1.26})
+KIT_DEVICES = {"npn13g2", "rppd", "rsil", "rhigh", "cap_cmim", "sg13_lv_nmos", "sg13_lv_pmos", "dantenna",
+               "dpantenna"}
 
 
 class DelayError(ValueError):
@@ -182,6 +197,67 @@ def figures(delays, swings, codes=CODES):
     }
 
 
+# OTHER SUPPLY END
+
+def other_ends(header):
+    corner = spice.corner_values(header)
+    return [end for end in SUPPLY_ENDS if abs(end["vcc"] - corner["vcc"]) > 0.01]
+
+
+def end_header(header, end):
+    for key in ("vdd", "vcc"):
+        header, count = re.subn(rf"^\.param\s+{key}\s*=.*$", f".param {key}={end[key]}", header, flags=re.M)
+        if count != 1:
+            raise DelayError(f"header has no single .param {key}")
+    return header
+
+
+def lv_devices(deck):
+    """Terminal nets of every lv MOS of a whole deck, as ngspice saves them."""
+    subckts = netlist_tools.top_level(deck, spice.ROOT)
+    missing = netlist_tools.unknown_models(subckts, KIT_DEVICES)
+    if missing:
+        raise DelayError(f"no subcircuit for {', '.join(missing)}")
+    devices = netlist_tools.lv_devices(subckts, netlist_tools.TOP)
+    if not devices:
+        raise DelayError("no lv device found in the deck")
+    cells = tuple(prefix for prefix, model, _ in netlist_tools.instances(subckts, netlist_tools.TOP)
+                  if model.startswith("sg13g2_"))
+    return devices, cells
+
+
+def run_other_end(text, header, netlist, end, workdir):
+    """The short segment at one supply end: its steps and the highest lv terminal over vdd, in mV."""
+    deck = segment_deck(text, end_header(header, end), netlist, *OTHER_SEGMENT)
+    devices, cells = lv_devices(deck)
+    nodes = sorted({node for device in devices for node in device if node != "0" and not node.startswith(cells)})
+    deck = substitute(deck, r"^\.save .*$", "\n".join(
+        [re.search(r"^\.save .*$", deck, re.M).group(0)] + [f".save v({node})" for node in nodes]))
+    deck = substitute(deck, r"^run$", "run\nwrite delay.raw")
+    log = spice.run(deck, workdir, name="delay", solver="klu")
+    found, entry = readings(log)
+    missing = [code for code in range(OTHER_SEGMENT[1], OTHER_SEGMENT[2] + 1) if code not in found]
+    if entry[0] != OTHER_SEGMENT[0] or missing:
+        raise DelayError(f"the segment at vcc {end['vcc']} V misses a reading")
+    waves = spice.read_raw(Path(workdir) / "delay.raw")
+    found_times = re.search(r"^\.param wait=([0-9.]+)n read=([0-9.]+)n$", text, re.M)
+    if not found_times:
+        raise DelayError(f"{DECK.name}: no .param wait and read line")
+    wait, read = (1e-9 * float(value) for value in found_times.groups())
+    windows = np.zeros(len(waves["time"]), dtype=bool)
+    for end_ns in ends(*OTHER_SEGMENT):
+        stop = lane.CLOCK_START + wait + 1e-9 * end_ns
+        windows |= (waves["time"] >= stop - read) & (waves["time"] <= stop - 50e-12)
+    node_waves = {name[2:-1]: value[windows] for name, value in waves.items() if name.startswith("v(")}
+    unsaved = [node for node in nodes if node not in node_waves]
+    if unsaved:
+        raise DelayError(f"node {unsaved[0]} was not saved")
+    worst = max(float(np.max(node_waves[node])) for node in nodes)
+    delays = [delay for _, delay in unwrap([entry] + sorted((code, delay) for code, (delay, _) in found.items()))]
+    steps = [after - before for before, after in zip(delays, delays[1:])]
+    return {"lv_over_vdd_mv": 1e3 * (worst - end["vdd"]), "step_max_ps": max(steps), "step_min_ps": min(steps)}
+
+
 # RUNS
 
 def run_segment(text, header, netlist, segment, workdir):
@@ -204,11 +280,15 @@ def run(header, netlist, workdir, segments=SEGMENTS):
     text = DECK.read_text()
     workdir = Path(workdir)
 
+    ends = other_ends(header)
     before = spice.children_cpu()
-    with ThreadPoolExecutor(max_workers=len(segments)) as pool:
+    with ThreadPoolExecutor(max_workers=len(segments) + len(ends)) as pool:
         futures = [pool.submit(run_segment, text, header, netlist, segment, workdir / f"segment{index}")
                    for index, segment in enumerate(segments)]
+        end_futures = [pool.submit(run_other_end, text, header, netlist, end, workdir / f"vcc{end['vcc']}")
+                       for end in ends]
         results = [future.result() for future in futures]
+        end_results = [future.result() for future in end_futures]
     cpu = spice.children_cpu() - before
 
     delays = join([(segment[0], entry, {code: delay for code, (delay, _) in found.items()})
@@ -219,6 +299,12 @@ def run(header, netlist, workdir, segments=SEGMENTS):
     if not all(math.isfinite(power) for power in powers):
         raise DelayError("a segment has no finite scan_power_mw")
     result["scan_power_mw"] = sum(powers) / len(powers)
+    for end, figures_there in zip(ends, end_results):
+        print(f"vcc {end['vcc']} V, vdd {end['vdd']} V: " + ", ".join(
+            f"{key} {value:.3f}" for key, value in figures_there.items()), file=sys.stderr)
+    result["lv_over_vdd_other_mv"] = max(figures_there["lv_over_vdd_mv"] for figures_there in end_results)
+    result["step_max_other_ps"] = max(figures_there["step_max_ps"] for figures_there in end_results)
+    result["step_min_other_ps"] = min(figures_there["step_min_ps"] for figures_there in end_results)
     result["delay_cpu_s"] = cpu
 
     with open(workdir / "delays.txt", "w") as table:

@@ -86,7 +86,7 @@ def scan_path(code):
     name = f"sd{code}"
     codes = " ".join(f"{name}_code_{bit}" for bit in range(6))
     return "\n".join([
-        f"x{name} ckr_p ckr_n cks{code}_p cks{code}_n {codes} vbn vcc 0 scan_delay",
+        f"x{name} ckr_p ckr_n cks{code}_p cks{code}_n {codes} vbn vdd vcc 0 scan_delay",
         code_sources(f"{name}_code", code),
         f"xmon{code} din_p din_n cks{code}_p cks{code}_n fb_p fb_n mq{code}_p mq{code}_n moff{code}_p moff{code}_n "
         f"mih1_{code} vbn vcc 0 monitor_slicer",
@@ -112,7 +112,7 @@ def body(times):
         "",
         "* DATA CLOCK AND ITS LOADS",
         "xrx ck8_p ck8_n ckr_p ckr_n vbn vcc 0 clock_rx",
-        "xdd ckr_p ckr_n ckd_p ckd_n vbn vcc 0 data_delay",
+        "xdd ckr_p ckr_n ckd_p ckd_n vbn vdd vcc 0 data_delay",
         "xse din_p din_n ckd_p ckd_n lato_p lato_n late_p late_n qe_p qe_n ih1e vbn vcc 0 sampler",
         "xso din_p din_n ckd_n ckd_p late_p late_n lato_p lato_n qo_p qo_n ih1o vbn vcc 0 sampler",
         "xmux late_p late_n lato_p lato_n ckd_p ckd_n mx_p mx_n vbn vcc 0 mux21",

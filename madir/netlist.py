@@ -79,3 +79,34 @@ def resolve(prefix, mapping, name):
     if name in GLOBAL_NETS:
         return "0"
     return f"{prefix}{name}"
+
+
+TOP = "top"
+
+
+def top_level(text, base=None):
+    """Subcircuit definitions of a whole deck, with its instances outside any subcircuit as TOP."""
+    subckts = parse(text, base)
+    depth = 0
+    lines = []
+    for line in _logical_lines(text):
+        keyword = line.split()[0].lower()
+        if keyword == ".subckt":
+            depth += 1
+        elif keyword == ".ends":
+            depth -= 1
+        elif depth == 0 and keyword.startswith("x"):
+            lines.append([w.lower() for w in line.split()])
+    subckts[TOP] = ([], lines)
+    return subckts
+
+
+def unknown_models(subckts, known):
+    """Models that instances under any subcircuit name but that neither subckts nor known holds."""
+    missing = set()
+    for _, body in subckts.values():
+        for words in body:
+            args = [w for w in words[1:] if "=" not in w]
+            if args and args[-1] not in subckts and args[-1] not in known:
+                missing.add(args[-1])
+    return sorted(missing)

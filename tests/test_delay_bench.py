@@ -202,3 +202,18 @@ def test_no_time_after_the_supply_ramp_is_written_out():
         line = re.sub(r"\{(clock_start|sweep)[^}]*\}", "", line)
         for value in re.findall(r"(?<![\w.])(\d+(?:\.\d+)?)n\b", line):
             assert float(value) <= 26, line
+
+
+def test_other_supply_end_takes_both_ends_at_typical():
+    header = ".temp 25\n.param vdd=1.2\n.param vcc=2.5\n"
+    assert delay_bench.other_ends(header) == list(delay_bench.SUPPLY_ENDS)
+    slow = ".temp 85\n.param vdd=1.14\n.param vcc=2.375\n"
+    (end,) = delay_bench.other_ends(slow)
+    assert end == {"vcc": 2.625, "vdd": 1.26}
+    moved = delay_bench.end_header(slow, end)
+    assert ".param vdd=1.26" in moved and ".param vcc=2.625" in moved and ".temp 85" in moved
+
+
+def test_other_supply_end_needs_both_supply_lines():
+    with pytest.raises(DelayError):
+        delay_bench.end_header(".temp 85\n.param vcc=2.375\n", delay_bench.SUPPLY_ENDS[1])

@@ -32,3 +32,17 @@ def test_instances_carry_their_net_maps():
     found = netlist.instances(subckts, "buffer", "xtop.", {"in": "a", "out": "b", "vdd": "vdd", "vss": "0"})
     assert [(prefix, model) for prefix, model, _ in found] == [("xtop.x1.", "inv"), ("xtop.x2.", "inv")]
     assert found[1][2] == {"a": "xtop.mid", "y": "b", "vdd": "vdd", "vss": "0"}
+
+
+def test_top_level_instances_reach_the_lv_devices():
+    deck = TEXT + "xtop a b vdd 0 buffer\nxlone d g 0 0 sg13_lv_nmos w=1u l=0.13u\n"
+    subckts = netlist.top_level(deck)
+    devices = netlist.lv_devices(subckts, netlist.TOP)
+    assert ["d", "g", "0", "0"] in devices
+    assert ["xtop.mid", "a", "vdd", "vdd"] in devices
+    assert len(devices) == 5
+
+
+def test_unknown_models_are_named():
+    subckts = netlist.top_level(TEXT + "xr a b 0 rppd w=1u l=2u\nxm a b c nosuchcell\n")
+    assert netlist.unknown_models(subckts, {"sg13_lv_nmos", "sg13_lv_pmos", "npn13g2", "rppd"}) == ["nosuchcell"]
