@@ -151,7 +151,8 @@ retimer's hold, as at the locked corners. The worst lv voltage stays below the c
 What misses, and why
 ~~~~~~~~~~~~~~~~~~~~
 
-- **TIA bandwidth at fast_hot_low, 3.15 GHz against at most 3.0 GHz.** h0 (63.7 mV) is unharmed.
+- **TIA bandwidth at fast_hot_low, 3.15 GHz against at most 3.0 GHz (3.10 GHz since the LP base
+  moved).** h0 (63.7 mV) is unharmed.
   The mirror case, slow_cold, keeps 2.42 GHz, 0.02 GHz inside the lower bound. We split the cause
   with the frontend_ac bench at this crossing (schematic, 5 to 9 CPU s each). It gives 3.17 GHz
   where the frontend bench gives 3.15 GHz.
@@ -168,7 +169,8 @@ What misses, and why
   - Typical HBTs bring fast_hot_low to 2.98 GHz and typical resistors to 3.02 GHz. The MOS corner
     does not move it.
 
-- **h0 at slow_bcs_passives, 49.9 mV against at least 50 mV.** With the earlier monitor slicer as
+- **h0 at slow_bcs_passives, 49.9 mV against at least 50 mV (50.3 mV since the LP base moved).**
+  With the earlier monitor slicer as
   load the same run gave 50.02 mV, so the crossing sits on the limit. R_F at bcs sets the
   transimpedance to 2.15 kΩ, and the post-amplifier's gain falls to 1.86 (2.09 at slow). In the
   frontend_ac bench the gain is 1.87 at this crossing, 1.99 with typical resistors and 2.00 with
@@ -196,12 +198,34 @@ the HBTs' Vbe is largest when cold. The sampler still decides every bit there, a
 draws 3.88 mA against 3.91 mA at fast_hot_low, so no tail is starved.
 
 One more point inside the specification's ranges was run once by hand: fast devices at 85 °C with
-high supply. There the LP injection pair's base sits 0.69 V above its collector, the TIA input. The
-frontend bench gives 2.89 GHz, 1.97 kΩ and 57.6 mV (schematic, 176 CPU s). The frontend_ac bench
-gives 3.63 GHz and 1.66 kΩ at its operating point, and 3.07 GHz and 2.15 kΩ with the pair's bases
-moved 150 mV lower by a diagnostic source, so the forward-biased junction loads the TIA input in
-the small-signal run. The row is met in the frontend bench, but the two benches differ there by
-0.7 GHz, which no crossing above shows.
+high supply. There the LP injection pair's base sat 0.69 V above its collector, the TIA input. The
+frontend bench gave 2.89 GHz, 1.97 kΩ and 57.6 mV (schematic, 176 CPU s). The frontend_ac bench
+gave 3.63 GHz and 1.66 kΩ at its operating point, and 3.07 GHz and 2.15 kΩ with the pair's bases
+moved 150 mV lower by a diagnostic source, so the forward-biased junction loaded the TIA input in
+the small-signal run.
+
+Headroom after the LP base was moved
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The LP pair's base now sits on a 1.3 Vbe multiplier and the LP DAC has no cascode of its own (see
+the design failures, front end). We ran the front-end benches again on those circuits (schematic,
+one ngspice thread a run, 33 to 40 CPU s for the frontend bench, under 15 s for frontend_ac).
+
+=========================================  ===============  ==============  =========================
+case                                       TIA bandwidth    h0              LP pair V_CE, LP transfer
+=========================================  ===============  ==============  =========================
+fast devices, 85 °C, high supplies         2.84 GHz         57.8 mV         0.47 V, 0.117 (ac bench)
+typical devices, 85 °C, high supplies      2.76 GHz (ac)                    0.43 V, 0.100
+slow_cold                                  2.48 GHz         65.5 mV
+fast_hot_low                               **3.10 GHz**     62.4 mV         0.43 V, 0.121 (ac bench)
+slow_bcs_passives                          2.82 GHz         50.3 mV
+fast_wcs_passives                          2.61 GHz         77.7 mV
+=========================================  ===============  ==============  =========================
+
+Where the two benches both ran, they now agree within 0.03 GHz, and the fast, hot, high-supply
+point reads 2.87 GHz in frontend_ac against 3.63 GHz before. h0 at slow_bcs_passives is back over
+its bound. The TIA bandwidth at fast_hot_low still misses, for the reasons given below, which have
+nothing to do with the LP pair.
 
 Clock path, scan delay and monitor capture
 ------------------------------------------
