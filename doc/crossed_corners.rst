@@ -275,5 +275,7 @@ What misses
   (under the 4 ps of the locked row). The locked corners keep the scan delay monotonic (slow and
   fast in CI), and so do the other three crossings. At 0 °C with slow devices the phase mixer's
   unit currents are smallest and its HBTs' Vbe largest; which of its weight lines loses the step
-  there has not been separated, and the mixer is not mended. It stays in ``signoff/pending``
-  under ``crossed_corners``.
+  there has not been separated, and the mixer is not mended. With the mixer's switches and the
+  decode moved onto vdd the run gives the same three reversals (codes 29, 34 and 45, down by 0.60,
+  0.475 and 0.20 ps), a worst step of 3.63 ps and an 84.8 ps range (schematic, 1066 CPU s). It
+  stays in ``signoff/pending`` under ``crossed_corners``.

@@ -246,7 +246,8 @@ Faults of the third review
        the LP transfer 0.100.
      - ``lp_pair_headroom``, ``lp_feedback_sign_other_supply``, ``lp_gain_supply_change`` and the two
        ``tia_bandwidth_other_supply`` rows (``frontend_ac`` at each corner and at the other end of
-       both supplies); ``lv_other_supply`` (a delay segment at the other end)
+       both supplies); ``lv_other_supply`` (a delay segment at the other end). The power-up bench
+       ``benches/frontend.sp`` is not run at the other end, and h0 has no figure there
    * - R20
      - The vbn servo's amplifier tail and follower sink took their gates from ``vgn``, which exists
        only once vdd is up. With vcc at 2.5 V and vdd at zero, vbn rose to 1.66 V and ten unit tails
@@ -255,7 +256,8 @@ Faults of the third review
      - Until ``vgn`` draws the servo's reference leg, that leg's collector sits at vcc and drives a
        follower that shorts the vbn loop's pole capacitor, so vbn stays low without vdd.
      - ``benches/sequence.sp``: the bias and its lumped lane load powered up with vdd 1 µs after vcc
-       and the reverse; ``supply_sequence_peak`` and ``vbn_without_vdd``
+       and the reverse; ``supply_sequence_peak`` and ``vbn_without_vdd`` (CI on 9af4dc3: peak 1.07
+       to 1.12 times the settled vcc current, vbn 0.24 to 0.33 V without vdd)
    * - R23
      - A clock whose half periods spread by 0.70 ps rms at the pins left ``data_delay`` with 3.33 ps,
        and 1.41 ps with 6.95 ps. With more input jitter the data clock lost 8 of 224 edges in 10 ns.
@@ -265,7 +267,8 @@ Faults of the third review
        seeded clock with Gaussian edge noise at 0.25, 0.5 and 1 ps rms of half-period spread and
        counts the edges at the data clock and at the scan clock.
      - ``data_clock_jitter_gain``, ``scan_clock_jitter_gain`` (at most 1.2), ``data_clock_edges`` and
-       ``scan_clock_edges`` (none lost) at every corner
+       ``scan_clock_edges`` (none lost) at every corner (CI on 9af4dc3: worst gains 1.16 and 1.09 at
+       slow)
    * - R21
      - The model and lane benches of a corner shared their block runs through a cache under
        ``build/``, keyed on the netlist, the header and the scripts. A change that the key missed (a

@@ -91,8 +91,10 @@ mux21         ine_p ine_n ino_p ino_n ck_p ck_n out_p out_n vbn vcc vss
 iir_dfe       in_p in_n hp_p hp_n lp_p lp_n ihp vbn vcc vss
 idac6         b0 b1 b2 b3 b4 b5 b6 out vgn vcas vdd vss (``b6`` tied low for a 6-bit code;
               parameter ``unit`` is the LSB in vgn units)
+idac6_lv      b0 b1 b2 b3 b4 b5 b6 sum vgn vdd vss (idac6 without its npn cascode; the LP DAC,
+              whose cascode is the LP pair)
 clock_rx      ckin_p ckin_n ck_p ck_n vbn vcc vss
-data_delay    ckin_p ckin_n ck_p ck_n vbn vcc vss
+data_delay    ckin_p ckin_n ck_p ck_n vbn vdd vcc vss
 divider       ck_p ck_n rst_div ck4_p ck4_n ck2_p ck2_n ck1_p ck1_n vbn vdd vcc vss
 retimer       d_p d_n ck_p ck_n q_p q_n vbn vcc vss
 demux12       d_p d_n ck_p ck_n q0_p q0_n q1_p q1_n vbn vcc vss
@@ -104,14 +106,15 @@ tree_clock    ck1 ck500 ck250 ck125 vdd vss
 bias          iref vbn vgn vcas vcc vdd vss
 monitor_slicer in_p in_n ck_p ck_n fb_p fb_n q_p q_n ioffs_p ioffs_n ih1 vbn vcc vss
 offset_dac    code_0 code_1 code_2 code_3 code_4 code_5 out_p out_n vgn vcas vdd vss
-scan_delay    ckin_p ckin_n ck_p ck_n code_0 code_1 code_2 code_3 code_4 code_5 vbn vcc vss
+scan_delay    ckin_p ckin_n ck_p ck_n code_0 code_1 code_2 code_3 code_4 code_5 vbn vdd vcc vss
 mon_capture   q_p q_n cks_p cks_n ck1_p ck1_n mon_p mon_n vbn vcc vss
 lane_core     the lane up to the 16 cml2cmos outputs: lane's pins less d250, ck250 and ck125,
               with ck1c (the CMOS ck1) and mon last; the lane benches simulate this level
 lane          see the README
 ============  ========================================================================================
 
-``ilp``, ``ioff``, ``ihp`` and ``ih1`` are current sinks fed by an ``idac6`` output.
+``ioff``, ``ihp`` and ``ih1`` are current sinks fed by an ``idac6`` output, and ``ilp`` by the
+``idac6_lv`` switches directly.
 
 Wire loads and parasitics
 -------------------------

@@ -282,11 +282,12 @@ def run(header, netlist, workdir, segments=SEGMENTS):
 
     ends = other_ends(header)
     before = spice.children_cpu()
+    # The short runs at the other supply end go first, so none of them waits for a core at the end.
     with ThreadPoolExecutor(max_workers=len(segments) + len(ends)) as pool:
-        futures = [pool.submit(run_segment, text, header, netlist, segment, workdir / f"segment{index}")
-                   for index, segment in enumerate(segments)]
         end_futures = [pool.submit(run_other_end, text, header, netlist, end, workdir / f"vcc{end['vcc']}")
                        for end in ends]
+        futures = [pool.submit(run_segment, text, header, netlist, segment, workdir / f"segment{index}")
+                   for index, segment in enumerate(segments)]
         results = [future.result() for future in futures]
         end_results = [future.result() for future in end_futures]
     cpu = spice.children_cpu() - before

@@ -27,37 +27,40 @@ Every figure below names the run that made it and whether it comes from the sche
 transistor netlists of `circuits/` with estimated wire loads) or the model. Nothing is extracted yet.
 The runs:
 
-- "CI run": a clean clone's `.ci/run` on 7157adb with an empty HOME, 8 cores, one ngspice thread a
+- "CI run": a clean clone's `.ci/run` on 9af4dc3 with an empty HOME, 8 cores, one ngspice thread a
   run, ending SIGNOFF OPEN (every failed item stands in `signoff/pending`); the plots in
-  `doc/plots/` are drawn from its lane bench at typical. Its figures equal those of the CI on
-  c1d3a41, which ran the same circuits and decks.
+  `doc/plots/` are drawn from its lane bench at typical.
 
 | figure | typical | slow | fast | source | run |
 |---|---|---|---|---|---|
 | PRBS7 errors at the 16 demux lines | 0 in 254 bits | 0 in 254 bits | 0 in 254 bits | schematic lane | CI run |
-| eye at the data sampler input, h1 term removed | 108.1 mV, 0.95 UI | 88.2 mV, 0.91 UI | 114.3 mV, 0.97 UI | schematic lane | CI run |
-| residual postcursors 2 to 8, trained codes | 4.9 % of h0 | 10.2 % | 2.7 % | schematic lane | CI run |
-| model eye against the transistor eye, same bits and codes | 112.9 against 108.1 mV (4.4 %) | 93.8 against 88.2 mV (6.3 %) | 115.0 against 114.3 mV (0.65 %) | model and schematic lane | CI run |
-| energy per bit | 7.44 pJ/b (vcc 110.9 mW, vdd 7.1 mW, tree 1.0 mW) | | | schematic lane and tree | CI run |
+| eye at the data sampler input, h1 term removed | 108.2 mV, 0.96 UI | 87.9 mV, 0.91 UI | 114.7 mV, 0.96 UI | schematic lane | CI run |
+| residual postcursors 2 to 8, trained codes | 5.0 % of h0 | 9.6 % | 3.3 % | schematic lane | CI run |
+| model eye against the transistor eye, same bits and codes | 113.1 against 108.2 mV (4.6 %) | 93.5 against 87.9 mV (6.4 %) | 116.5 against 114.7 mV (1.6 %) | model and schematic lane | CI run |
+| energy per bit | 7.44 pJ/b (vcc 111.0 mW, vdd 7.0 mW, tree 1.0 mW) | | | schematic lane and tree | CI run |
+| power per block group, vcc: front end, decisions, clock path, demux, level shift, bias, monitor; vdd: DACs and bias, CMOS | 20.1, 21.8, 22.4, 19.3, 3.8, 1.7, 21.9 mW; 4.5, 2.4 mW | | | schematic lane | CI run |
 | worst voltage across an lv device, data window | 1.200 V | 1.140 V | 1.260 V | schematic lane | CI run |
-| bias settled after the supply ramp (vbn 1.5 mV, vgn 1 mV, vcas 1 %) | 16.6 ns | 19.7 ns | 12.9 ns | schematic lane | CI run |
-| vbn above its settled value during the start-up | 13.2 mV | 14.6 mV | 20.6 mV | schematic lane | CI run |
-| trained codes h1, hp, lp, ioff (mon_off, mon_dly) | 36, 24, 33, 59 (32, 32) | 47, 29, 52, 79 (32, 32) | 27, 19, 25, 43 (31, 32) | RTL on the model | CI run |
-| adaptation settle, word clocks | 3331 | 5379 | 2819 | RTL on the model | CI run |
-| main cursor h0, 1 UI light pulse | 65.5 mV | 59.5 mV | 65.0 mV | schematic | CI run |
-| baseline drift in the pulse window; heating tail after a light step | −44 µV/UI; 5.2 mV, 6.0 ns | −38 µV/UI; 4.3 mV, 5.9 ns | −48 µV/UI; 5.7 mV, 6.0 ns | schematic | CI run |
+| bias settled after the supply ramp (vbn 1.5 mV, vgn 1 mV, vcas 1 %) | 16.5 ns | 19.7 ns | 12.9 ns | schematic lane | CI run |
+| vbn above its settled value during the start-up | 13.2 mV | 14.6 mV | 20.7 mV | schematic lane | CI run |
+| trained codes h1, hp, lp, ioff (mon_off, mon_dly) | 35, 33, 38, 58 (32, 32) | 46, 39, 57, 80 (32, 32) | 14, 46, 36, 42 (32, 32) | RTL on the model | CI run |
+| adaptation settle, word clocks | 3843 | 5379 | 2819 | RTL on the model | CI run |
+| main cursor h0, 1 UI light pulse | 64.5 mV | 59.1 mV | 65.0 mV | schematic | CI run |
+| baseline drift in the pulse window; heating tail after a light step | −44 µV/UI; 5.2 mV, 6.0 ns | −38 µV/UI; 4.2 mV, 5.9 ns | −48 µV/UI; 5.7 mV, 6.0 ns | schematic | CI run |
 | monitor h1 step against the sampler's | 0.45 % apart | 2.8 % | 2.2 % | schematic | CI run |
-| scan delay per mon_dly code near the mid code, code meeting the data phase | 1.25 ps, 31.3 | 0.82 ps, 31.0 | 1.68 ps, 31.4 | schematic | CI run |
-| statistical eye at 1e-12 (4.9 mV rms noise, 1 ps rms jitter assumed) | 47.0 mV, 0.45 UI | 28.0 mV, 0.34 UI | 50.0 mV, 0.49 UI | model | CI run |
-| BER estimate at 30 µApp (same noise and jitter) | 1.4e-13 | 7.3e-11 | 2.4e-14 | model | CI run |
-| scan delay over 64 codes: largest and smallest step, range, reversals | | 2.05 and 0.29 ps, 86.6 ps, 0 | 3.28 and 0.23 ps, 77.5 ps, 0 | schematic | CI run (seven segments) |
+| scan delay per mon_dly code near the mid code, code meeting the data phase | 1.25 ps, 31.3 | 0.81 ps, 31.0 | 1.68 ps, 31.4 | schematic | CI run |
+| statistical eye at 1e-12 (4.9 mV rms noise, 1 ps rms jitter assumed) | 46.8 mV, 0.45 UI | 28.8 mV, 0.35 UI | 50.8 mV, 0.49 UI | model | CI run |
+| BER estimate at 30 µApp (same noise and jitter) | 1.2e-13 | 6.1e-11 | 1.8e-14 | model | CI run |
+| scan delay over 64 codes: largest and smallest step, range, reversals | | 2.08 and 0.32 ps, 86.6 ps, 0 | 3.29 and 0.23 ps, 77.6 ps, 0 | schematic | CI run (seven segments) |
 | clock-path jitter gain to the data clock and the scan clock, worst of 0.25 to 1 ps; lost edges | 0.99, 0.99; 0 | 1.16, 1.09; 0 | 0.92, 0.93; 0 | schematic | CI run |
 | lane with the phase and codes found at the other end of temperature and supply (`make phase`) | | 0 in 254 bits each way; 82.3 and 92.0 mV | 0 in 254 bits each way; 104.4 and 102.3 mV | schematic lane | `doc/phase.rst` |
 | CMOS tree: PRBS7 on 16 lines | 0 errors in 2176 bits | 0 errors in 2176 bits | 0 errors in 2176 bits | schematic | CI run |
 | logic bench | 0 failures; dark input flagged; no unknown output after reset | | | RTL on the model | CI run |
-| lane bench: block runs, training, lane transient (CPU s), wall | 154, 22, 389; 9.8 min | 156, 22, 374; 8.6 min | 154, 18, 482; 10.1 min | schematic | CI run |
-| TIA bandwidth, h0 (`benches/frontend.sp`) | 2.74 GHz, 65.6 mV | 2.61 GHz, 61.5 mV | 2.81 GHz, 64.3 mV | schematic | CI run |
-| LP feedback, 100 MHz transfer with its sign turned (`benches/frontend_ac.sp`) | 0.124 | 0.082 | 0.169 | schematic | CI run |
+| lane bench: block runs, training, lane transient (CPU s), wall | 240, 26, 469; 12.6 min | 243, 30, 449; 11.4 min | 252, 23, 564; 14.4 min | schematic | CI run |
+| TIA bandwidth, h0 (`benches/frontend.sp`) | 2.74 GHz, 65.7 mV | 2.62 GHz, 61.6 mV | 2.81 GHz, 64.3 mV | schematic | CI run |
+| LP feedback, 100 MHz transfer with its sign turned (`benches/frontend_ac.sp`) | 0.126 | 0.084 | 0.172 | schematic | CI run |
+| the same corner with both supplies at the other end (low and high at typical, high at slow, low at fast): LP pair V_CE, lowest with the corner's; LP transfer and its change; TIA bandwidth | 0.50 V; 0.125, 0.6 %; 2.69 and 2.76 GHz | 0.43 V; 0.083, 1.3 %; 2.59 GHz | 0.53 V; 0.174, 1.3 %; 2.95 GHz | schematic | CI run (`benches/frontend_ac.sp`) |
+| highest net at an lv device over vdd, scan path at the other supply end, settled | | 0.13 mV | 0.17 mV | schematic | CI run (delay bench) |
+| supply sequence, vdd 1 µs after vcc and the reverse: peak vcc current over settled; vbn with vdd at zero | 1.085; 0.27 V | 1.074; 0.33 V | 1.124; 0.24 V | schematic bias and lumped lane load | CI run (`benches/sequence.sp`) |
 | monitor offset after trim, 20 mismatch samples | 4.1 mV worst | | | schematic | CI run (trim bench) |
 | offset DAC worst step and smaller range, 0 and 85 °C | 3.73 and 3.58 mV; 111.7 and 110.3 mV | 3.79 and 3.60 mV; 110.4 and 109.1 mV | 3.70 and 3.54 mV; 112.7 and 109.9 mV | schematic | CI run (dac bench) |
 | sampler decisions, stressed 44-bit pattern, centre phase | 0 errors | 0 errors | 0 errors | schematic | `benches/sampler.sp` (earlier hand runs) |
@@ -73,36 +76,35 @@ settle_word_clocks reads the run's bound of 37760 (faults of the CI run).
 ## CI
 
 `.ci/run` installs what is missing, runs pytest and then `signoff run signoff/madir.toml`, and
-prints its wall and CPU time. The CI run took 18.9 minutes wall and 113 CPU minutes, inside the aim
-of 30 and 160 (45 and 200 at most), with every bench inside half its minutes. No bench shares
-results with another: the lane and model benches each make their own block runs at each corner.
-Times are wall minutes from a bench's first file to its last log; half a bench's limit is its aim.
+prints its wall and CPU time. The CI run took 25.4 minutes wall and 149 CPU minutes, inside the aim
+of 30 and 160 (45 and 200 at most). No bench shares results with another: the lane and model
+benches each make their own block runs at each corner. Times are wall minutes from a bench's first
+file to its last log; half a bench's limit is its aim.
 
 | bench | typical | slow | fast | limit |
 |---|---|---|---|---|
-| lane (block runs, training, transient) | 9.8 min, 625 CPU s (154, 22, 389; tree 61) | 8.6 min, 552 CPU s (156, 22, 374) | 10.1 min, 654 CPU s (154, 18, 482) | 60 min |
-| model | 3.4 min, 186 CPU s | 3.8 min, 197 CPU s | 10.9 min, 197 CPU s | 60 min |
-| delay (seven segments side by side) | | 6.3 min, 699 CPU s | 8.0 min, 898 CPU s | 20 min |
-| jitter | 2.1 min, 115 CPU s | 1.9 min, 105 CPU s | 2.3 min, 134 CPU s | 10 min |
-| tree | 7.2 min, 230 CPU s | 5.0 min, 204 CPU s | 4.5 min, 256 CPU s | 20 min |
-| logic | 2.5 min, 81 CPU s in the simulator | | | 20 min |
-| divider, front end, front end AC | 0.6, 0.6, 0.2 min | 0.6, 0.5, 0.2 min | 0.6, 0.5, 0.1 min | 20, 10, 5 min |
+| lane (block runs, training, transient) | 12.6 min, 804 CPU s (240, 26, 469; tree 69) | 11.4 min, 721 CPU s (243, 30, 449) | 14.4 min, 838 CPU s (252, 23, 564) | 60 min |
+| model | 14.4 min, 255 CPU s | 15.7 min, 287 CPU s | 6.1 min, 273 CPU s | 60 min |
+| delay (seven segments and the other supply end side by side) | | 10.0 min, 986 CPU s | 9.5 min, 1182 CPU s | 20 min |
+| jitter | 2.5 min, 148 CPU s | 2.3 min, 139 CPU s | 3.0 min, 178 CPU s | 10 min |
+| tree | 8.8 min, 284 CPU s | 4.9 min, 272 CPU s | 5.9 min, 320 CPU s | 20 min |
+| logic | 2.0 min, 100 CPU s in the simulator | | | 20 min |
+| divider, front end, front end AC, sequence | 0.7, 0.7, 0.2, 0.1 min | 0.7, 0.6, 0.3, 0.1 min | 0.7, 0.6, 0.2, 0.1 min | 20, 10, 5, 5 min |
 | trim (20 samples), dac (6 runs) | 0.3 to 0.4 min a sample; 0.1 min a run | | | 10 min |
 
-The spec check ended after 13.1 minutes. The faults ran after every other check, 5.4 minutes in
-all: the crossed-LP patch on `adaptation_settle` reran the model bench at three corners (5.3
-minutes), the h1-sign patch the logic bench (2.6 minutes), the crossed-LP patch on
-`lp_feedback_sign` the AC front end (0.3 minutes) and the offset DAC patch the dac bench (0.4
-minutes); each was caught. The model bench at fast waited longest for its slots, as it runs niced.
+The spec check ended after 18.5 minutes. The faults ran after every other check, 6.4 minutes in
+all: the crossed-LP patch on `adaptation_settle` reran the model bench at three corners (6.4
+minutes), the h1-sign patch the logic bench (3.4 minutes), the crossed-LP patch on
+`lp_feedback_sign` the AC front end (0.6 minutes) and the offset DAC patch the dac bench (0.5
+minutes); each was caught.
 
-Against the CI on c1d3a41 (42.2 minutes, 260 CPU minutes, the same figures) one change was made:
-every ngspice run first takes one of as many machine-wide slots as there are cores
-(`madir/spice.py`, "Core slots"). signoff starts one bench a core, but the lane, model and delay
-benches start several runs side by side, so that CI had held about thirty runs on eight cores, and
-each run's own CPU had grown about 2.2 times on the shared caches: the tree run at typical costs
-213 CPU s alone, 217 to 225 s each with eight copies at once, and had cost 478 s in that CI. With
-the slots the same benches cost 230 s (tree), 699 and 898 s (delay, against 1765 and 2239) and 552
-to 654 s (lane, against 1224 to 1443).
+One scan-delay run of the crossed corners, outside CI, held one of the machine's eight ngspice
+slots for the first 13 minutes of this CI run, and the delay bench at slow reached exactly half its
+limit. Every ngspice run takes one of as many machine-wide slots as there are cores
+(`madir/spice.py`, "Core slots"), because signoff starts one bench a core while the lane, model and
+delay benches start several runs side by side. Run alone, the decision run at typical costs 72 CPU
+s on these circuits and 74 s on the circuits before the LP base and the delay lines' logic supply
+were changed, while in this CI it cost 98 s.
 
 ## Operating point
 
@@ -113,9 +115,12 @@ light sits at its mean, and the 8 GHz clock rests at zero differential until 45 
 (`lane.CLOCK_START`, the one start time of every clocked run), when the HBTs' own heating, with a
 time constant near 6 ns, has settled as well as the bias. The bias brings vgn and vcas up first
 and holds vbn low until vgn is up, so no HBT tail runs above its current while vdd lags. In the lane
-the three nets are within about 1 % of the current they set 16.6, 19.7 and 12.9 ns after the supply
+the three nets are within about 1 % of the current they set 16.5, 19.7 and 12.9 ns after the supply
 ramp at typical, slow and fast, with vbn at most 13 to 21 mV above its value on the way (CI run),
-against an aim of about 10 ns (`bias_settle` in `signoff/pending`). A 1.25 mV idle offset in the
+against an aim of about 10 ns (`bias_settle` in `signoff/pending`). Either supply may come first:
+`benches/sequence.sp` powers the bias and a lumped lane load with vdd 1 µs after vcc and the
+reverse, and vbn stays at or under 0.33 V while vdd is absent, with the vcc current at most 12 %
+over its settled value on the way (CI run). A 1.25 mV idle offset in the
 clock receiver holds the clock path and the dividers static until the clock starts.
 
 The time step follows the circuit's state. A run with a clock path has a 5 GHz sine pair on its
