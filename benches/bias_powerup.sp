@@ -29,13 +29,13 @@ cw_vbn vbn 0 2p
 
 * VGN AND VCAS LOAD
 * The six idac6 and the offset DAC hang 906 um2 of gate on vgn, 827 whole units and the lp and
-* ioff DACs' 127 fractional devices each. At lane codes 275 whole units flow through the ten cascode
+* ioff DACs' 127 fractional devices each. At lane codes 275 whole units flow through the nine cascode
 * emitters and the rest steer to vdd.
 xgn dac vgn 0 0 sg13_lv_nmos w=1u l=1u m=275 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xgnsteer vddb vgn 0 0 sg13_lv_nmos w=1u l=1u m=552 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xgnlp vddb vgn 0 0 sg13_lv_nmos w=0.2u l=1.25u m=127 ad=0.068p as=0.068p pd=1.08u ps=1.08u
 xgnioff vddb vgn 0 0 sg13_lv_nmos w=0.15u l=2.5u m=127 ad=0.051p as=0.051p pd=0.98u ps=0.98u
-xcas cdac vcas dac 0 npn13G2 Nx=1 m=10
+xcas cdac vcas dac 0 npn13G2 Nx=1 m=9
 vcdac cdac 0 pwl(0 0 5n 1.5)
 cw_vgn vgn 0 1p
 

@@ -195,7 +195,6 @@ let lp_gain_corner = lp_feedback_sign_gain
 * and both at typical, where the range crosses the locked corners' pairing of temperature and
 * supply. The ioff code stays the one found at the corner.
 setplot const
-let corner_vcc = vcc_level
 let lp_vce_min_v = corner_lp_vce_v
 let lp_vbc_max_v = corner_lp_vbc_v
 let bandwidth_other_min_ghz = 100
@@ -212,8 +211,8 @@ let lp_gain_now = 0
 let change_now = 0
 foreach end 2.375 2.625
   let vcc_end = $end
-  if abs(vcc_end - corner_vcc) > 0.01
-    let vdd_end = 1.14 + 0.48*(vcc_end - 2.375)
+  if abs(vcc_end - vcc_level) > 0.01
+    let vdd_end = 1.14 + (vcc_end - 2.375)*0.12/0.25
     let data_end = vcc_end - 0.1
     alter vcc dc = $&vcc_end
     alter vdd dc = $&vdd_end

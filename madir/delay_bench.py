@@ -45,8 +45,6 @@ CARRY_NS = 1.0
 # until the next edge, at every supply.
 OTHER_SEGMENT = (31, 32, 34)
 SUPPLY_ENDS = ({"vcc": 2.375, "vdd": 1.14}, {"vcc": 2.625, "vdd": 1.26})
-KIT_DEVICES = {"npn13g2", "rppd", "rsil", "rhigh", "cap_cmim", "sg13_lv_nmos", "sg13_lv_pmos", "dantenna",
-               "dpantenna"}
 
 
 class DelayError(ValueError):
@@ -215,7 +213,7 @@ def end_header(header, end):
 def lv_devices(deck):
     """Terminal nets of every lv MOS of a whole deck, as ngspice saves them."""
     subckts = netlist_tools.top_level(deck, spice.ROOT)
-    missing = netlist_tools.unknown_models(subckts, KIT_DEVICES)
+    missing = netlist_tools.unknown_models(subckts, netlist_tools.KIT_DEVICES)
     if missing:
         raise DelayError(f"no subcircuit for {', '.join(missing)}")
     devices = netlist_tools.lv_devices(subckts, netlist_tools.TOP)
@@ -228,6 +226,10 @@ def lv_devices(deck):
 
 def run_other_end(text, header, netlist, end, workdir):
     """The short segment at one supply end: its steps and the highest lv terminal over vdd, in mV."""
+    found_times = re.search(r"^\.param wait=([0-9.]+)n read=([0-9.]+)n$", text, re.M)
+    if not found_times:
+        raise DelayError(f"{DECK.name}: no .param wait and read line")
+    wait, read = (1e-9 * float(value) for value in found_times.groups())
     deck = segment_deck(text, end_header(header, end), netlist, *OTHER_SEGMENT)
     devices, cells = lv_devices(deck)
     nodes = sorted({node for device in devices for node in device if node != "0" and not node.startswith(cells)})
@@ -240,10 +242,6 @@ def run_other_end(text, header, netlist, end, workdir):
     if entry[0] != OTHER_SEGMENT[0] or missing:
         raise DelayError(f"the segment at vcc {end['vcc']} V misses a reading")
     waves = spice.read_raw(Path(workdir) / "delay.raw")
-    found_times = re.search(r"^\.param wait=([0-9.]+)n read=([0-9.]+)n$", text, re.M)
-    if not found_times:
-        raise DelayError(f"{DECK.name}: no .param wait and read line")
-    wait, read = (1e-9 * float(value) for value in found_times.groups())
     windows = np.zeros(len(waves["time"]), dtype=bool)
     for end_ns in ends(*OTHER_SEGMENT):
         stop = lane.CLOCK_START + wait + 1e-9 * end_ns

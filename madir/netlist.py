@@ -4,6 +4,7 @@ import re
 from pathlib import Path
 
 LV_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
+KIT_DEVICES = {*LV_MODELS, "npn13g2", "rppd", "rsil", "rhigh", "cap_cmim", "dantenna", "dpantenna"}
 GLOBAL_NETS = {"0", "gnd"}
 
 
