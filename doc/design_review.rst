@@ -315,8 +315,8 @@ Faults of the fourth review
        and holds vbn low until then. Every clocked run starts its clock from one constant
        (``lane.CLOCK_START``), which stays at 45 ns because the HBTs' own heating settles with a
        time constant near 6 ns, and the wait costs only 50 ps steps. The scan delay is read at the
-       two codes the model needs. A bench's block runs go two at a time, the model and logic
-       benches run niced, the jitter runs are queued before the small decks, the delay bench runs
+       two codes the model needs. The lane bench's block runs go two at a time and the model
+       bench's one at a time, the model and logic benches run niced, the jitter runs are queued before the small decks, the delay bench runs
        seven segments side by side, and the lane transient takes a 50 GHz guard. Every power-up
        takes one 5 GHz guard pair (about 28 ps) in place of a 2.5 ps one over the supply ramp, and
        the noise run's operating point goes to gmin stepping at once. The tree's power run goes

@@ -487,6 +487,13 @@ Lane
   bench, the delay bench (1908 and 2433 CPU s at slow and fast, 17 minutes wall) and every other
   bench finished. Fix: the lane bench's block runs two at a time again, so the decision run goes
   beside the others. The lane transient itself is open (``ci_time``).
+- **The delay bench passed half its minutes with the other-supply run added.** In the clean-clone
+  CI on 9357723 the delay bench at fast took 10.8 of its 20 minutes (9.5 and 9.7 in the two runs
+  before, with the same figures). Its segments cost 172 to 206 CPU s each but spent up to 460 s
+  waiting for a core slot, which the lane bench's chains and the model bench's block runs, two at a
+  time at each corner, held. A niced run only asks for a slot less often, and keeps it as long once
+  it has one. Fix: the model bench runs its block runs one at a time, which leaves it near a third
+  of its 60 minutes.
 - **The offset DAC's cascode met NaN at fast and 85 °C.** With the bias start-up follower, the dac
   bench's 100 ps step met NaN in the HBT self-heating limiter at 7 ns, as the tails came up within
   nanoseconds. Fix: a step guard over the first 16 ns. The bench then reads a 3.62 mV worst step and

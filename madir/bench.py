@@ -20,9 +20,11 @@ JITTER_SIGMA = 1e-12
 TRAINING_SEED = 1
 # signoff counts one core a bench and starts as many benches as there are cores, and with more
 # ngspice runs than cores each run's own CPU time grew up to three times on the shared caches. Two
-# block runs at a time put the decision run, the longest, beside all the others, and the model
-# bench yields the cores to the lane bench's chain.
-SIDE_BY_SIDE = {"lane": 2, "model": 2}
+# block runs at a time put the decision run, the longest, beside all the others. The model bench
+# runs niced and one block run at a time: a niced run waits longer for a core slot but holds it as
+# long as any other, and its three corners with two runs each had kept the delay bench's segments
+# waiting past half that bench's limit.
+SIDE_BY_SIDE = {"lane": 2, "model": 1}
 # The energy row stands at typical alone, and the tree's power run is needed for nothing else.
 ENERGY_CORNER = "typical"
 
