@@ -316,8 +316,9 @@ Faults of the fourth review
        (``lane.CLOCK_START``), which stays at 45 ns because the HBTs' own heating settles with a
        time constant near 6 ns, and the wait costs only 50 ps steps. The scan delay is read at the
        two codes the model needs. The lane bench's block runs go two at a time and the model
-       bench's one at a time, the model and logic benches run niced, the jitter runs are queued before the small decks, the delay bench runs
-       seven segments side by side, and the lane transient takes a 50 GHz guard. Every power-up
+       bench's one at a time, the lane, model and logic benches run niced, so the delay bench's
+       seven segments, side by side, take the cores first, the jitter runs are queued before the
+       small decks, and the lane transient takes a 50 GHz guard. Every power-up
        takes one 5 GHz guard pair (about 28 ps) in place of a 2.5 ps one over the supply ramp, and
        the noise run's operating point goes to gmin stepping at once. The tree's power run goes
        with the lane at typical only, where the energy row stands. Every ngspice run takes one of as

@@ -492,8 +492,9 @@ Lane
   before, with the same figures). Its segments cost 172 to 206 CPU s each but spent up to 460 s
   waiting for a core slot, which the lane bench's chains and the model bench's block runs, two at a
   time at each corner, held. A niced run only asks for a slot less often, and keeps it as long once
-  it has one. Fix: the model bench runs its block runs one at a time, which leaves it near a third
-  of its 60 minutes.
+  it has one. The model bench with one block run at a time gave 10.1 minutes at fast (CI on
+  39b09bb). Fix: the lane bench runs niced as well, so every bench with a 60-minute limit yields
+  the cores to the delay bench's segments, and the model bench keeps one block run at a time.
 - **The offset DAC's cascode met NaN at fast and 85 °C.** With the bias start-up follower, the dac
   bench's 100 ps step met NaN in the HBT self-heating limiter at 7 ns, as the tails came up within
   nanoseconds. Fix: a step guard over the first 16 ns. The bench then reads a 3.62 mV worst step and

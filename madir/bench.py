@@ -20,10 +20,10 @@ JITTER_SIGMA = 1e-12
 TRAINING_SEED = 1
 # signoff counts one core a bench and starts as many benches as there are cores, and with more
 # ngspice runs than cores each run's own CPU time grew up to three times on the shared caches. Two
-# block runs at a time put the decision run, the longest, beside all the others. The model bench
-# runs niced and one block run at a time: a niced run waits longer for a core slot but holds it as
-# long as any other, and its three corners with two runs each had kept the delay bench's segments
-# waiting past half that bench's limit.
+# block runs at a time put the decision run, the longest, beside all the others. Both benches run
+# niced. The model bench takes one block run at a time: a niced run waits longer for a core slot
+# but holds it as long as any other, and the model bench's runs, two at each corner, had kept the
+# delay bench's segments waiting past half that bench's limit.
 SIDE_BY_SIDE = {"lane": 2, "model": 1}
 # The energy row stands at typical alone, and the tree's power run is needed for nothing else.
 ENERGY_CORNER = "typical"
@@ -77,8 +77,7 @@ def main(argv):
         print(__doc__)
         return 2
     mode = argv[0]
-    if mode == "model":
-        os.nice(spice.BACKGROUND_NICENESS)
+    os.nice(spice.BACKGROUND_NICENESS)
     started = time.process_time()
     corner = os.environ.get("SIGNOFF_CORNER", "typical")
     workdir = Path(os.environ.get("SIGNOFF_DIR") or spice.ROOT / "build" / "bench" / f"{mode}.{corner}")

@@ -28,9 +28,9 @@ CORNERS = {
 }
 
 
-# The lane bench's chain of block runs, training and transient is the longest of a CI run. The model
-# and logic benches, whose limits leave them the most room, run at this niceness and yield the
-# cores to it.
+# The lane, model and logic benches, whose limits leave them the most room (the lane and model
+# benches end near a quarter of their 60 minutes), run at this niceness and yield the cores to the
+# benches with 10 and 20 minute limits, the delay bench's segments first.
 BACKGROUND_NICENESS = 5
 
 
@@ -128,9 +128,9 @@ SOLVERS = ("klu", "sparse")
 # run's own CPU grows: the tree run at typical costs 213 CPU s alone and 217 to 225 s each with
 # eight copies at once on eight cores, but 449 to 525 s in a CI run that had about thirty runs on
 # eight cores. So every run first takes one of as many slots as the machine has cores, each a
-# file lock that the kernel frees when its holder exits. A run whose process is niced (the model
-# bench's) looks for a free slot ten times less often, so the lane bench's chain, waiting beside it,
-# mostly gets the slot first.
+# file lock that the kernel frees when its holder exits. A run whose process is niced (the lane
+# and model benches') looks for a free slot ten times less often, so a run of the delay, jitter or
+# tree bench waiting beside it mostly gets the slot first.
 SLOTS = len(os.sched_getaffinity(0))
 SLOT_DIR = Path(tempfile.gettempdir()) / f"madir-ngspice-slots-{os.getuid()}"
 SLOT_POLL_S = 0.05
