@@ -494,7 +494,9 @@ Lane
   time at each corner, held. A niced run only asks for a slot less often, and keeps it as long once
   it has one. The model bench with one block run at a time gave 10.1 minutes at fast (CI on
   39b09bb). Fix: the lane bench runs niced as well, so every bench with a 60-minute limit yields
-  the cores to the delay bench's segments, and the model bench keeps one block run at a time.
+  the cores to the delay bench's segments, and the model bench keeps one block run at a time. In
+  the CI on a93d232 the delay bench took 4.2 and 9.6 minutes at slow and fast, and the lane bench
+  at slow, now the last to get its cores, 19.6 of its 60.
 - **The offset DAC's cascode met NaN at fast and 85 °C.** With the bias start-up follower, the dac
   bench's 100 ps step met NaN in the HBT self-heating limiter at 7 ns, as the tails came up within
   nanoseconds. Fix: a step guard over the first 16 ns. The bench then reads a 3.62 mV worst step and

@@ -27,9 +27,11 @@ Every figure below names the run that made it and whether it comes from the sche
 transistor netlists of `circuits/` with estimated wire loads) or the model. Nothing is extracted yet.
 The runs:
 
-- "CI run": a clean clone's `.ci/run` on 9af4dc3 with an empty HOME, 8 cores, one ngspice thread a
+- "CI run": a clean clone's `.ci/run` on a93d232 with an empty HOME, 8 cores, one ngspice thread a
   run, ending SIGNOFF OPEN (every failed item stands in `signoff/pending`); the plots in
-  `doc/plots/` are drawn from its lane bench at typical.
+  `doc/plots/` are drawn from its lane bench at typical. Its figures equal those of the CI runs on
+  9af4dc3, bdf9324, 9357723 and 39b09bb, which ran the same circuits and decks and differ only in
+  how the benches share the cores.
 
 | figure | typical | slow | fast | source | run |
 |---|---|---|---|---|---|
@@ -55,7 +57,7 @@ The runs:
 | lane with the phase and codes found at the other end of temperature and supply (`make phase`) | | 0 in 254 bits each way; 82.3 and 92.0 mV | 0 in 254 bits each way; 104.4 and 102.3 mV | schematic lane | `doc/phase.rst` |
 | CMOS tree: PRBS7 on 16 lines | 0 errors in 2176 bits | 0 errors in 2176 bits | 0 errors in 2176 bits | schematic | CI run |
 | logic bench | 0 failures; dark input flagged; no unknown output after reset | | | RTL on the model | CI run |
-| lane bench: block runs, training, lane transient (CPU s), wall | 240, 26, 469; 12.6 min | 243, 30, 449; 11.4 min | 252, 23, 564; 14.4 min | schematic | CI run |
+| lane bench: block runs, training, lane transient (CPU s), wall | 192, 21, 465; 13.4 min | 189, 29, 400; 19.6 min | 195, 20, 547; 14.7 min | schematic | CI run |
 | TIA bandwidth, h0 (`benches/frontend.sp`) | 2.74 GHz, 65.7 mV | 2.62 GHz, 61.6 mV | 2.81 GHz, 64.3 mV | schematic | CI run |
 | LP feedback, 100 MHz transfer with its sign turned (`benches/frontend_ac.sp`) | 0.126 | 0.084 | 0.172 | schematic | CI run |
 | the same corner with both supplies at the other end (low and high at typical, high at slow, low at fast): LP pair V_CE, lowest with the corner's; LP transfer and its change; TIA bandwidth | 0.50 V; 0.125, 0.6 %; 2.69 and 2.76 GHz | 0.43 V; 0.083, 1.3 %; 2.59 GHz | 0.53 V; 0.174, 1.3 %; 2.95 GHz | schematic | CI run (`benches/frontend_ac.sp`) |
@@ -76,35 +78,35 @@ settle_word_clocks reads the run's bound of 37760 (faults of the CI run).
 ## CI
 
 `.ci/run` installs what is missing, runs pytest and then `signoff run signoff/madir.toml`, and
-prints its wall and CPU time. The CI run took 25.4 minutes wall and 149 CPU minutes, inside the aim
-of 30 and 160 (45 and 200 at most). No bench shares results with another: the lane and model
-benches each make their own block runs at each corner. Times are wall minutes from a bench's first
-file to its last log; half a bench's limit is its aim.
+prints its wall and CPU time. The CI run took 28.9 minutes wall and 133 CPU minutes, inside the aim
+of 30 and 160 (45 and 200 at most), with every bench inside half its minutes. No bench shares
+results with another: the lane and model benches each make their own block runs at each corner.
+Times are wall minutes from a bench's first file to its last log; half a bench's limit is its aim.
 
 | bench | typical | slow | fast | limit |
 |---|---|---|---|---|
-| lane (block runs, training, transient) | 12.6 min, 804 CPU s (240, 26, 469; tree 69) | 11.4 min, 721 CPU s (243, 30, 449) | 14.4 min, 838 CPU s (252, 23, 564) | 60 min |
-| model | 14.4 min, 255 CPU s | 15.7 min, 287 CPU s | 6.1 min, 273 CPU s | 60 min |
-| delay (seven segments and the other supply end side by side) | | 10.0 min, 986 CPU s | 9.5 min, 1182 CPU s | 20 min |
-| jitter | 2.5 min, 148 CPU s | 2.3 min, 139 CPU s | 3.0 min, 178 CPU s | 10 min |
-| tree | 8.8 min, 284 CPU s | 4.9 min, 272 CPU s | 5.9 min, 320 CPU s | 20 min |
-| logic | 2.0 min, 100 CPU s in the simulator | | | 20 min |
-| divider, front end, front end AC, sequence | 0.7, 0.7, 0.2, 0.1 min | 0.7, 0.6, 0.3, 0.1 min | 0.7, 0.6, 0.2, 0.1 min | 20, 10, 5, 5 min |
-| trim (20 samples), dac (6 runs) | 0.3 to 0.4 min a sample; 0.1 min a run | | | 10 min |
+| lane (block runs, training, transient) | 13.4 min, 746 CPU s (192, 21, 465; tree 68) | 19.6 min, 618 CPU s (189, 29, 400) | 14.7 min, 762 CPU s (195, 20, 547) | 60 min |
+| model (block runs one at a time) | 4.8 min, 211 CPU s | 5.0 min, 221 CPU s | 4.6 min, 213 CPU s | 60 min |
+| delay (seven segments and the other supply end side by side) | | 4.2 min, 893 CPU s | 9.6 min, 1132 CPU s | 20 min |
+| jitter | 2.2 min, 131 CPU s | 2.1 min, 122 CPU s | 2.7 min, 157 CPU s | 10 min |
+| tree | 5.8 min, 269 CPU s | 5.8 min, 248 CPU s | 5.8 min, 287 CPU s | 20 min |
+| logic | 2.2 min, 86 CPU s in the simulator | | | 20 min |
+| divider, front end, front end AC, sequence | 0.6, 0.7, 0.2, 0.1 min | 0.7, 0.6, 0.3, 0.1 min | 0.6, 0.6, 0.2, 0.1 min | 20, 10, 5, 5 min |
+| trim (20 samples), dac (6 runs) | under 0.5 min a sample; 0.1 min a run | | | 10 min |
 
-The spec check ended after 18.5 minutes. The faults ran after every other check, 6.4 minutes in
-all: the crossed-LP patch on `adaptation_settle` reran the model bench at three corners (6.4
-minutes), the h1-sign patch the logic bench (3.4 minutes), the crossed-LP patch on
-`lp_feedback_sign` the AC front end (0.6 minutes) and the offset DAC patch the dac bench (0.5
+The spec check ended after 19.7 minutes. The faults ran after every other check, 8.8 minutes in
+all: the crossed-LP patch on `adaptation_settle` reran the model bench at three corners (8.8
+minutes), the h1-sign patch the logic bench (2.8 minutes), the crossed-LP patch on
+`lp_feedback_sign` the AC front end (0.5 minutes) and the offset DAC patch the dac bench (0.4
 minutes); each was caught.
 
-One scan-delay run of the crossed corners, outside CI, held one of the machine's eight ngspice
-slots for the first 13 minutes of this CI run, and the delay bench at slow reached exactly half its
-limit. Every ngspice run takes one of as many machine-wide slots as there are cores
-(`madir/spice.py`, "Core slots"), because signoff starts one bench a core while the lane, model and
-delay benches start several runs side by side. Run alone, the decision run at typical costs 72 CPU
-s on these circuits and 74 s on the circuits before the LP base and the delay lines' logic supply
-were changed, while in this CI it cost 98 s.
+Every ngspice run takes one of as many machine-wide slots as there are cores (`madir/spice.py`,
+"Core slots"), because signoff starts one bench a core while the lane, model and delay benches
+start several runs side by side. The lane, model and logic benches, whose 60 and 20 minute limits
+leave them the most room, run niced, so their runs look for a free slot ten times less often and
+the delay bench's segments take the cores first. With the lane and model benches at normal
+priority the delay bench at fast had taken 9.5 to 10.8 minutes in four CI runs of the same
+circuits; the lane bench at slow now waits longest, at 19.6 of its 60 minutes.
 
 ## Operating point
 
