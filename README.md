@@ -108,6 +108,11 @@ the delay bench's segments take the cores first. With the lane and model benches
 priority the delay bench at fast had taken 9.5 to 10.8 minutes in four CI runs of the same
 circuits; the lane bench at slow now waits longest, at 19.6 of its 60 minutes.
 
+The next clean-clone CI, on 792fdd2 with the same code, took 35.5 minutes wall and 184 CPU minutes,
+ending SIGNOFF OPEN with the same figures. Every run cost 30 to 50 % more CPU there (a delay
+segment at fast 203 to 241 CPU s against 140 to 156), and the delay bench took 11.1 and 11.3 of its
+20 minutes and the tree bench at typical 12.8 of 20, past half (`ci_time` in `signoff/pending`).
+
 ## Operating point
 
 Only the noise run asks ngspice for a DC operating point, from a nodeset taken at the end of a
