@@ -32,7 +32,15 @@ check: test
 plots: setup
 	$(PYTHON) -m madir.plots build/signoff/madir.sim.lane/spec/lane/$(CORNER) doc/plots
 
-bist layout datasheet:
+bist:
+	@echo "make $@: not built yet; it stands in signoff/pending" >&2
+	@exit 1
+
+layout:
+	@echo "make $@: not built yet; it stands in signoff/pending" >&2
+	@exit 1
+
+datasheet:
 	@echo "make $@: not built yet; it stands in signoff/pending" >&2
 	@exit 1
 

@@ -50,7 +50,8 @@ rdata_p data_p in_p 50
 rdata_n data_n in_n 50
 
 * FRONT END
-xsum pd tia_out rep_out hp_p hp_n lp_p lp_n ilp ioff vbn vcc_sum 0 summing_node
+xesd_rep rep_in vcc 0 input_esd
+xsum pd rep_in tia_out rep_out hp_p hp_n lp_p lp_n ilp ioff vbn vcc_sum 0 summing_node
 xpost rep_out tia_out out_p out_n vbn vcc_post 0 postamp
 xiir in_p in_n hp_p hp_n lp_p lp_n ihp vbn vcc_iir 0 iir_dfe
 

@@ -49,7 +49,8 @@ rdata_n data_n in_n 50
 * FRONT END
 * The samplers and the monitor slicer are left out: with their latches in the deck no operating
 * point converges. benches/frontend.sp carries them on power-up transients.
-xsum pd tia_out rep_out hp_p hp_n lp_p lp_n ilp ioff vbn vcc 0 summing_node
+xesd_rep rep_in vcc 0 input_esd
+xsum pd rep_in tia_out rep_out hp_p hp_n lp_p lp_n ilp ioff vbn vcc 0 summing_node
 xpost rep_out tia_out out_p out_n vbn vcc 0 postamp
 xiir in_p in_n hp_p hp_n lp_p lp_n ihp vbn vcc 0 iir_dfe
 

@@ -22,7 +22,8 @@ xbias iref vbn vgn vcas vcc_bias vdd_dac vss bias
 
 * FRONT END
 xesd pd vcc_front vss input_esd
-xsum pd tia_out rep_out hp_p hp_n lp_p lp_n ilp ioffm vbn vcc_front vss summing_node
+xesd_rep rep_in vcc_front vss input_esd
+xsum pd rep_in tia_out rep_out hp_p hp_n lp_p lp_n ilp ioffm vbn vcc_front vss summing_node
 xpa rep_out tia_out sin_p sin_n vbn vcc_front vss postamp
 
 * CODE DACS

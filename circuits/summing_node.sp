@@ -1,8 +1,8 @@
-.subckt summing_node pd tia_out rep_out hp_p hp_n lp_p lp_n ilp ioff vbn vcc vss
+.subckt summing_node pd rep_in tia_out rep_out hp_p hp_n lp_p lp_n ilp ioff vbn vcc vss
 
 * TIA
 xq_in tia_out pd tia_emitter vss npn13G2 Nx=2  $ 0.6 mA, Nx=2 halves the share of the HBT's own re
-xr_emitter tia_emitter vss vss rppd w=8u l=0.4u  $ 22 ohm
+xr_emitter tia_emitter vss vss rppd w=9.2u l=0.5u  $ 22 ohm at the kit's least length
 xr_collector vcc tia_out vss rsil w=0.5u l=60u  $ 860 ohm, +3100 ppm/K lifts the gain when hot
 xq_follow vcc tia_out tia_feedback vss npn13G2 Nx=1
 xq_follow_tail tia_feedback vbn follow_emitter vss npn13G2 Nx=1 m=3  $ 0.3 mA
@@ -13,7 +13,7 @@ xr_sink sink_emitter vss vss rsil w=0.5u l=38u  $ 550 ohm
 
 * REPLICA
 xq_rep_in rep_out rep_in rep_emitter vss npn13G2 Nx=2
-xr_rep_emitter rep_emitter vss vss rppd w=8u l=0.4u
+xr_rep_emitter rep_emitter vss vss rppd w=9.2u l=0.5u
 xr_rep_collector vcc rep_out vss rsil w=0.5u l=60u
 xq_rep_follow vcc rep_out rep_feedback vss npn13G2 Nx=1
 xq_rep_follow_tail rep_feedback vbn rep_follow_emitter vss npn13G2 Nx=1 m=3
@@ -21,8 +21,7 @@ xr_rep_follow_tail rep_follow_emitter vss vss rppd w=1u l=5.5u m=3
 xr_rep_feedback rep_feedback rep_in vss rppd w=1u l=9.5u
 xq_rep_sink rep_out supply_sense rep_sink_emitter vss npn13G2 Nx=1
 xr_rep_sink rep_sink_emitter vss vss rsil w=0.5u l=38u
-xc_dummy rep_in vss cap_cmim w=11.6u l=11.6u  $ 204 fF, 250 fF with its ESD
-xesd_rep rep_in vcc vss input_esd
+xc_dummy rep_in vss cap_cmim w=11.6u l=11.6u  $ 204 fF, 250 fF with the lane's replica ESD
 
 * SUPPLY SENSE
 * The sinks take what vcc leaves above a fixed 1.47 V drop and a Vbe, so the current of xq_in,

@@ -67,7 +67,8 @@ def front_end(units, ioff_code, hp_code=0, lp_code=0, iir_input=None, ioff_sourc
     lines = [
         "xbias iref vbn vgn vcas vcc vdd 0 bias",
         "xesd pd vcc 0 input_esd",
-        "xsum pd tia_out rep_out hp_p hp_n lp_p lp_n ilp ioffm vbn vcc 0 summing_node",
+        "xesd_rep rep_in vcc 0 input_esd",
+        "xsum pd rep_in tia_out rep_out hp_p hp_n lp_p lp_n ilp ioffm vbn vcc 0 summing_node",
         "vioff ioffm ioffd 0",
         "xpa rep_out tia_out sin_p sin_n vbn vcc 0 postamp",
         "xla sin_p sin_n lck_p lck_n lfb_p lfb_n lla_p lla_n llq_p llq_n lih1 vbn vcc 0 sampler",
