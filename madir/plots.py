@@ -61,6 +61,61 @@ def pulse_plot(data, out, title):
     plt.close(figure)
 
 
+def bathtub_plot(eye, ui, out, title):
+    """eye is a model.StatisticalEye; ui in seconds."""
+    floor = 1e-30
+    figure, (left, right) = plt.subplots(1, 2, figsize=(7.5, 3.2), dpi=110)
+    left.semilogy(eye.phase_offsets / ui, np.maximum(eye.ber_phase, floor), color="tab:blue")
+    left.axhline(eye.target_ber, color="grey", linewidth=0.6)
+    left.set_xlabel("sampling phase from the data phase (UI)")
+    left.set_ylabel("estimated BER")
+    right.semilogy(1e3 * eye.thresholds, np.maximum(eye.ber_threshold, floor), color="tab:blue")
+    right.axhline(eye.target_ber, color="grey", linewidth=0.6)
+    right.set_xlabel("sampler threshold (mV)")
+    right.set_ylabel("estimated BER")
+    for axis in (left, right):
+        axis.set_ylim(floor, 1)
+    figure.suptitle(title, fontsize=9)
+    figure.tight_layout()
+    figure.savefig(out)
+    plt.close(figure)
+
+
+def training_plot(trace, out, title):
+    """trace is the training run's record: word clocks, sequencer state and the codes."""
+    words = np.asarray(trace["word"])
+    if words.size == 0:
+        raise ValueError("the training trace is empty")
+    figure, axis = plt.subplots(figsize=(8, 3.6), dpi=110)
+    top = 64
+    for name in ("h1", "hp", "lp", "ioff", "mon_off", "mon_dly"):
+        values = np.asarray(trace[name])
+        if values.size != words.size:
+            raise ValueError(f"the training trace holds {values.size} {name} codes for {words.size} word clocks")
+        top = max(top, 128 if values.max() >= 64 else 64)  # ioff has seven bits
+        axis.step(words, values, where="post", linewidth=0.9, label=name)
+
+    # State changes
+    states = trace["state"]
+    labelled = None
+    for index, state in enumerate(states):
+        if index == 0 or state != states[index - 1]:
+            axis.axvline(words[index], color="grey", linewidth=0.5)
+            # Short states would print over each other, so a label needs 3 % of the run to its left.
+            if labelled is None or words[index] - labelled > 0.03 * (words[-1] - words[0]):
+                axis.text(words[index], 0.98 * top, f" {state}", rotation=90, fontsize=6, va="top", ha="left")
+                labelled = words[index]
+    axis.set_ylim(0, top)
+    axis.set_xlim(words[0], words[-1])
+    axis.set_xlabel("word clocks")
+    axis.set_ylabel("code")
+    axis.legend(fontsize=7, loc="upper left", bbox_to_anchor=(1.01, 1.0))
+    axis.set_title(title, fontsize=9)
+    figure.tight_layout()
+    figure.savefig(out)
+    plt.close(figure)
+
+
 def main(argv):
     if len(argv) != 2:
         print(__doc__)
