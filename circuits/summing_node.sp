@@ -44,10 +44,4 @@ xq_lp_n rep_in lp_n ilp vss npn13G2 Nx=1
 * OFFSET SINK
 xr_offset ioff pd vss rsil w=1u l=1u  $ strap, pin joins the TIA input
 
-* WIRE LOADS
-cw_pd pd vss 5f
-cw_rep_in rep_in vss 5f
-cw_tia_out tia_out vss 10f
-cw_rep_out rep_out vss 10f
-cw_sense supply_sense vss 5f
 .ends summing_node
