@@ -9,83 +9,33 @@ xcs vdd vss cap_cmim w=26u l=26u                $ 1 pF, carries the gate charge 
 * code_5 and code_4 pick the segment, and code_3 to code_0 give j. Of the mixer's 17 units the
 * segment's later vector takes j and the earlier one 17 - j. The five vectors are I, A, B,
 * I inverted and A inverted, so the segments run I to A, A to B, B to I inverted and I inverted
-* to A inverted.
+* to A inverted. The decode drives the tail switches directly. Through 7 kohm filters into 46 fF
+* the lines settled with time constants of 0.5 to 0.9 ns at slow, and the switches' on-resistance
+* carried that tail into the unit currents for about 2 ns after a carry.
 xseg0 seg_0 code_4 code_5 vdd vss sg13g2_nor2_1
 xseg1 seg_1 code_5 code_4 vdd vss sg13g2_nor2b_1
 xseg2 seg_2 code_4 code_5 vdd vss sg13g2_nor2b_1
 xseg3 seg_3 code_4 code_5 vdd vss sg13g2_and2_1
-xdec0_0 t0_0 code_5 code_4 code_0 vdd vss sg13g2_nor3_1
-xdec60_0 t60_0 seg_1 seg_0 code_0 vdd vss sg13g2_mux2_1
-xdec120_0 t120_0 seg_2 seg_1 code_0 vdd vss sg13g2_mux2_1
-xdec180_0 t180_0 seg_3 seg_2 code_0 vdd vss sg13g2_mux2_1
-xdec240_0 t240_0 code_5 code_4 code_0 vdd vss sg13g2_and3_1
-xdec0_1 t0_1 code_5 code_4 code_1 vdd vss sg13g2_nor3_1
-xdec60_1 t60_1 seg_1 seg_0 code_1 vdd vss sg13g2_mux2_1
-xdec120_1 t120_1 seg_2 seg_1 code_1 vdd vss sg13g2_mux2_1
-xdec180_1 t180_1 seg_3 seg_2 code_1 vdd vss sg13g2_mux2_1
-xdec240_1 t240_1 code_5 code_4 code_1 vdd vss sg13g2_and3_1
-xdec0_2 t0_2 code_5 code_4 code_2 vdd vss sg13g2_nor3_1
-xdec60_2 t60_2 seg_1 seg_0 code_2 vdd vss sg13g2_mux2_1
-xdec120_2 t120_2 seg_2 seg_1 code_2 vdd vss sg13g2_mux2_1
-xdec180_2 t180_2 seg_3 seg_2 code_2 vdd vss sg13g2_mux2_1
-xdec240_2 t240_2 code_5 code_4 code_2 vdd vss sg13g2_and3_1
-xdec0_3 t0_3 code_5 code_4 code_3 vdd vss sg13g2_nor3_1
-xdec60_3 t60_3 seg_1 seg_0 code_3 vdd vss sg13g2_mux2_1
-xdec120_3 t120_3 seg_2 seg_1 code_3 vdd vss sg13g2_mux2_1
-xdec180_3 t180_3 seg_3 seg_2 code_3 vdd vss sg13g2_mux2_1
-xdec240_3 t240_3 code_5 code_4 code_3 vdd vss sg13g2_and3_1
-
-* GATE FILTERS
-* Each weight line charges its tail switches through about 7 kohm into 46 fF, so a code step
-* moves the phase over a few hundred ps instead of kicking vbn and the clock at once.
-xrf0_0 t0_0 w0_0 vss rppd w=0.5u l=14u
-xcf0_0 w0_0 vss cap_cmim w=5.5u l=5.5u
-xrf0_1 t0_1 w0_1 vss rppd w=0.5u l=14u
-xcf0_1 w0_1 vss cap_cmim w=5.5u l=5.5u
-xrf0_2 t0_2 w0_2 vss rppd w=0.5u l=14u
-xcf0_2 w0_2 vss cap_cmim w=5.5u l=5.5u
-xrf0_3 t0_3 w0_3 vss rppd w=0.5u l=14u
-xcf0_3 w0_3 vss cap_cmim w=5.5u l=5.5u
-xrf0_base seg_0 w0_base vss rppd w=0.5u l=14u
-xcf0_base w0_base vss cap_cmim w=5.5u l=5.5u
-xrf60_0 t60_0 w60_0 vss rppd w=0.5u l=14u
-xcf60_0 w60_0 vss cap_cmim w=5.5u l=5.5u
-xrf60_1 t60_1 w60_1 vss rppd w=0.5u l=14u
-xcf60_1 w60_1 vss cap_cmim w=5.5u l=5.5u
-xrf60_2 t60_2 w60_2 vss rppd w=0.5u l=14u
-xcf60_2 w60_2 vss cap_cmim w=5.5u l=5.5u
-xrf60_3 t60_3 w60_3 vss rppd w=0.5u l=14u
-xcf60_3 w60_3 vss cap_cmim w=5.5u l=5.5u
-xrf60_base seg_1 w60_base vss rppd w=0.5u l=14u
-xcf60_base w60_base vss cap_cmim w=5.5u l=5.5u
-xrf120_0 t120_0 w120_0 vss rppd w=0.5u l=14u
-xcf120_0 w120_0 vss cap_cmim w=5.5u l=5.5u
-xrf120_1 t120_1 w120_1 vss rppd w=0.5u l=14u
-xcf120_1 w120_1 vss cap_cmim w=5.5u l=5.5u
-xrf120_2 t120_2 w120_2 vss rppd w=0.5u l=14u
-xcf120_2 w120_2 vss cap_cmim w=5.5u l=5.5u
-xrf120_3 t120_3 w120_3 vss rppd w=0.5u l=14u
-xcf120_3 w120_3 vss cap_cmim w=5.5u l=5.5u
-xrf120_base seg_2 w120_base vss rppd w=0.5u l=14u
-xcf120_base w120_base vss cap_cmim w=5.5u l=5.5u
-xrf180_0 t180_0 w180_0 vss rppd w=0.5u l=14u
-xcf180_0 w180_0 vss cap_cmim w=5.5u l=5.5u
-xrf180_1 t180_1 w180_1 vss rppd w=0.5u l=14u
-xcf180_1 w180_1 vss cap_cmim w=5.5u l=5.5u
-xrf180_2 t180_2 w180_2 vss rppd w=0.5u l=14u
-xcf180_2 w180_2 vss cap_cmim w=5.5u l=5.5u
-xrf180_3 t180_3 w180_3 vss rppd w=0.5u l=14u
-xcf180_3 w180_3 vss cap_cmim w=5.5u l=5.5u
-xrf180_base seg_3 w180_base vss rppd w=0.5u l=14u
-xcf180_base w180_base vss cap_cmim w=5.5u l=5.5u
-xrf240_0 t240_0 w240_0 vss rppd w=0.5u l=14u
-xcf240_0 w240_0 vss cap_cmim w=5.5u l=5.5u
-xrf240_1 t240_1 w240_1 vss rppd w=0.5u l=14u
-xcf240_1 w240_1 vss cap_cmim w=5.5u l=5.5u
-xrf240_2 t240_2 w240_2 vss rppd w=0.5u l=14u
-xcf240_2 w240_2 vss cap_cmim w=5.5u l=5.5u
-xrf240_3 t240_3 w240_3 vss rppd w=0.5u l=14u
-xcf240_3 w240_3 vss cap_cmim w=5.5u l=5.5u
+xdec0_0 w0_0 code_5 code_4 code_0 vdd vss sg13g2_nor3_1
+xdec60_0 w60_0 seg_1 seg_0 code_0 vdd vss sg13g2_mux2_1
+xdec120_0 w120_0 seg_2 seg_1 code_0 vdd vss sg13g2_mux2_1
+xdec180_0 w180_0 seg_3 seg_2 code_0 vdd vss sg13g2_mux2_1
+xdec240_0 w240_0 code_5 code_4 code_0 vdd vss sg13g2_and3_1
+xdec0_1 w0_1 code_5 code_4 code_1 vdd vss sg13g2_nor3_1
+xdec60_1 w60_1 seg_1 seg_0 code_1 vdd vss sg13g2_mux2_1
+xdec120_1 w120_1 seg_2 seg_1 code_1 vdd vss sg13g2_mux2_1
+xdec180_1 w180_1 seg_3 seg_2 code_1 vdd vss sg13g2_mux2_1
+xdec240_1 w240_1 code_5 code_4 code_1 vdd vss sg13g2_and3_1
+xdec0_2 w0_2 code_5 code_4 code_2 vdd vss sg13g2_nor3_1
+xdec60_2 w60_2 seg_1 seg_0 code_2 vdd vss sg13g2_mux2_1
+xdec120_2 w120_2 seg_2 seg_1 code_2 vdd vss sg13g2_mux2_1
+xdec180_2 w180_2 seg_3 seg_2 code_2 vdd vss sg13g2_mux2_1
+xdec240_2 w240_2 code_5 code_4 code_2 vdd vss sg13g2_and3_1
+xdec0_3 w0_3 code_5 code_4 code_3 vdd vss sg13g2_nor3_1
+xdec60_3 w60_3 seg_1 seg_0 code_3 vdd vss sg13g2_mux2_1
+xdec120_3 w120_3 seg_2 seg_1 code_3 vdd vss sg13g2_mux2_1
+xdec180_3 w180_3 seg_3 seg_2 code_3 vdd vss sg13g2_mux2_1
+xdec240_3 w240_3 code_5 code_4 code_3 vdd vss sg13g2_and3_1
 
 * DELAY CHAIN
 * Vector I leaves the first stage, A the fourth and B the seventh. At typical the chain spaces
@@ -101,8 +51,8 @@ xs6 c5_p c5_n b_p b_n vbn vcc vss delay_stage
 
 * PHASE MIXER
 xmix i_p i_n a_p a_n b_p b_n mx_p mx_n
-+ w0_0 w0_1 w0_2 w0_3 w0_base w60_0 w60_1 w60_2 w60_3 w60_base
-+ w120_0 w120_1 w120_2 w120_3 w120_base w180_0 w180_1 w180_2 w180_3 w180_base
++ w0_0 w0_1 w0_2 w0_3 seg_0 w60_0 w60_1 w60_2 w60_3 seg_1
++ w120_0 w120_1 w120_2 w120_3 seg_2 w180_0 w180_1 w180_2 w180_3 seg_3
 + w240_0 w240_1 w240_2 w240_3 vbn vcc vss phase_mixer
 
 * OUTPUT

@@ -227,15 +227,43 @@ point reads 2.87 GHz in frontend_ac against 3.63 GHz before. h0 at slow_bcs_pass
 its bound. The TIA bandwidth at fast_hot_low still misses, for the reasons given below, which have
 nothing to do with the LP pair.
 
+Once the TIA's and the replica's emitter resistors were redrawn as rppd w=9.2u l=0.5u (the kit's
+least length, the same 21.7 Ω), we ran ``python3 -m madir.crossed --bench frontend`` again on the
+schematic (34 to 37 CPU s a crossing). It reads 2.474, 3.104, 2.823 and 2.612 GHz and h0 of 65.5,
+62.4, 50.3 and 77.6 mV at slow_cold, fast_hot_low, slow_bcs_passives and fast_wcs_passives, the
+figures of the table within 0.01 GHz and 0.1 mV.
+
+The drawn summing node then took the schematic's estimated wire loads away, since its extraction
+gives them. The estimated 10 fF on each TIA output had lifted the bandwidth by about 5 %, and the
+drawn output nets carry 2.6 fF. The same command on the schematic without those loads, which reads
+within 0.01 GHz of the extraction at the locked corners:
+
+=====================  ==============  ==============
+crossing               TIA bandwidth   h0
+=====================  ==============  ==============
+slow_cold              **2.368 GHz**   67.9 mV
+fast_hot_low           2.928 GHz       64.2 mV
+slow_bcs_passives      2.699 GHz       52.1 mV
+fast_wcs_passives      2.478 GHz       **80.3 mV**
+=====================  ==============  ==============
+
+fast_hot_low now meets its bound, and slow_cold falls 0.03 GHz under 2.4 GHz. The crossings now
+span a ratio of 1.24 in bandwidth, inside the 1.25 of the 2.4 to 3.0 GHz window, so a 1.4 to 2.5 %
+faster TIA would meet both. h0 at fast_wcs_passives, where slow low-value passives meet fast HBTs
+and cold, sits 0.3 mV over its 80 mV bound. A copy with both feedback resistors 3.2 % shorter
+(rppd l=9.2u) read 2.454 GHz at slow_cold, 3.037 GHz at fast_hot_low and 79.9 mV at
+fast_wcs_passives. The bandwidth follows R_F almost one for one while h0 barely moves, so R_F
+alone cannot bring the three cases inside together, and h0 would need a lower post-amplifier gain
+at every corner. Neither case is mended.
+
 Clock path, scan delay and monitor capture
 ------------------------------------------
 
 Run on the short clock path (one delay stage and a phase mixer in each delay line), schematic, one
 ngspice thread a run, with ``python3 -m madir.crossed --bench clock,capture,delay``. The clock
 bench holds the clock receiver, the data delay, both samplers, mux21 and the divider as loads; the
-capture bench the data and scan delays, the divider, the monitor slicer and mon_capture; the delay
-bench is ``benches/delay.sp``, the whole 64-code sweep in one run with the holds of the CI's
-segmented bench. At typical the clock bench gives 90.37 ps (15.38 ps in the receiver, 74.99 ps in
+capture bench the data and scan delays, the divider, the monitor slicer and mon_capture. The scan
+delay rows come from a later run, below. At typical the clock bench gives 90.37 ps (15.38 ps in the receiver, 74.99 ps in
 the data delay), a duty error of 0.34 % and 0.775 Vppd at the latch clock.
 
 ======================  =============  =============  =================  =================
@@ -251,31 +279,43 @@ mid-code skew           −1.22 ps       −1.44 ps       −1.76 ps           �
 capture, code 0         147.6, 100.4   76.99, 173.0   228.4, 21.45       113.7, 136.4
 capture, code 63        195.1, 55.42   122.8, 127.3   18.63, 231.4       157.5, 91.22
 capture bench CPU       658 to 705 s
-scan delay, worst step  3.6 ps         2.4 ps         1.74 ps            2.9 ps
-scan delay range        84.75 ps       78.92 ps       83.55 ps           79.98 ps
-reversals               **3**          0              0                  0
-smallest latch swing    488.7 mV       568.5 mV       588.9 mV           506.6 mV
 ======================  =============  =============  =================  =================
 
 Clock periods lie within 124.6 to 125.3 ps at all four crossings. The capture rows give setup and
-hold of the word capture about the held monitor decision in picoseconds, at mon_dly 0 and 63. The
-delay run at slow_cold took 855 CPU s alone; the other three, run side by side, 1835 to 2144 CPU s
-each.
+hold of the word capture about the held monitor decision in picoseconds, at mon_dly 0 and 63.
 
 Against the long clock path that stood here before, the clock bench now finishes at fast_hot_low
 (it had not finished in 50 CPU minutes), the path is 80 to 109 ps long where it was 335 to 373 ps,
 and the capture's tightest window is 18.6 ps (slow_bcs_passives, setup at code 63) where the hold
 at code 63 was 2.35 ps at fast_hot_low. Every window stays open.
 
-What misses
-~~~~~~~~~~~
+Scan delay
+~~~~~~~~~~
 
-- **Scan delay at slow_cold, three reversals.** Code 29 reads 0.55 ps under code 28, code 34
-  0.225 ps under code 33 and code 45 0.15 ps under code 44; the steps elsewhere run to 3.6 ps
-  (under the 4 ps of the locked row). The locked corners keep the scan delay monotonic (slow and
-  fast in CI), and so do the other three crossings. At 0 °C with slow devices the phase mixer's
-  unit currents are smallest and its HBTs' Vbe largest; which of its weight lines loses the step
-  there has not been separated, and the mixer is not mended. With the mixer's switches and the
-  decode moved onto vdd the run gives the same three reversals (codes 29, 34 and 45, down by 0.60,
-  0.475 and 0.20 ps), a worst step of 3.63 ps and an 84.8 ps range (schematic, 1066 CPU s). It
-  stays in ``signoff/pending`` under ``crossed_corners``.
+Run with ``python3 -m madir.crossed --bench delay CORNER``, one crossing a process and three side
+by side, on the scan delay whose decode drives the tail switches directly (schematic, one ngspice
+thread a run). The deck is ``benches/delay.sp``, the whole 64-code sweep in one run with the holds
+of the CI's two-segment bench (1 ns a code, 2 ns where a mixer vector goes idle or wakes, 4 ns for
+code 32, which is read again as it settles) and the lane's lumped bias load.
+
+======================  =============  =============  =================  =================
+figure                  slow_cold      fast_hot_low   slow_bcs_passives  fast_wcs_passives
+======================  =============  =============  =================  =================
+largest step            1.93 ps        2.41 ps        1.73 ps            2.14 ps
+smallest step           0.48 ps        0.75 ps        0.80 ps            0.80 ps
+range                   85.08 ps       78.91 ps       83.55 ps           80.19 ps
+reversals               0              0              0                  0
+smallest latch swing    532.0 mV       567.0 mV       584.2 mV           528.4 mV
+code 32 from 1 ns on    0.013 ps       0.005 ps       0.035 ps           0.035 ps
+CPU seconds             318            281            287                320
+======================  =============  =============  =================  =================
+
+The code 32 row gives the largest deviation of the carry from code 31 to 32, read as if held 1 to
+4 ns, from its reading at 4 ns.
+
+The earlier run of this sweep, with the gate filters, no bias load and holds of 2.3 ns plus 1 ns
+for each further toggled bit, read three reversals at slow_cold (codes 29, 34 and 45, down by 0.60,
+0.475 and 0.20 ps), a worst step of 3.63 ps and an 84.8 ps range (schematic, 1066 CPU s). Those
+readings carried the bias's ringing from the power-up and the weight lines' slow settling (Design
+failures, "Scan code settling"). With the bias load in the deck and the decode driving the switches
+directly none of the four crossings reverses. We have not run the two changes apart at slow_cold.

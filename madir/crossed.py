@@ -31,15 +31,20 @@ DECKS = {
               "demux_vcc_mw", "lv_vmax_v"),
     "dac": ("step_max_mv", "range_min_mv"),
     "trim": ("offset_abs_mv",),
-    "delay": ("step_max_ps", "range_ps", "reversals", "swing_min_mv"),
+    "delay": ("step_max_ps", "step_min_ps", "range_ps", "reversals", "swing_min_mv"),
     "capture": ("mid_code_skew_ps", "setup_code0_first_ps", "hold_code0_first_ps", "setup_code63_first_ps",
                 "hold_code63_first_ps"),
 }
 
 
+# The delay deck is a clocked power-up from zero, which KLU factors fastest, as in the delay bench.
+SOLVERS = {"delay": "klu"}
+
+
 def run_deck(name, header, netlist, workdir):
     title, body = (spice.ROOT / "benches" / f"{name}.sp").read_text().split("\n", 1)
-    log = spice.run(title + "\n" + header + netlist + body, workdir, name=name)
+    log = spice.run(title + "\n" + header + netlist + body, workdir, name=name,
+                    solver=SOLVERS.get(name, "sparse"))
     found = dict(re.findall(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$", log, re.M))
     return {key: float(value) for key, value in found.items()}
 

@@ -17,33 +17,42 @@ DECK = spice.ROOT / "benches" / "delay.sp"
 # CODE SWEEP
 # A segment applies its entry code from the power-up and then steps through first to last. The
 # entry code is read only to join the segment to the one before, so every code of the sweep is
-# read after a change of one step, code 0 after a step down from code 1.
+# read after a change of one step, code 0 after a step down from code 1. Two segments side by
+# side cut the bench's wall time to about that of the longer one. They join at code 15, because
+# an idle vector's state depends on how long it has been idle: at code 15 the same three vectors
+# have been idle since the power-up in both runs. Joined at code 32, where the first segment had
+# left vectors I and A idle 18 and 4 ns before, the step across the join read 0.15 ps short.
 CODES = 64
 BITS = 6
-# Seven segments of nine or ten codes keep the bench inside half its time under a full CI. Each
-# join compares readings of two runs, so the joins sit where the steps are mid-range at slow and
-# fast, away from the large fast steps of codes 39 to 43 and the small slow steps of 46 to 48.
-SEGMENTS = ((1, 0, 8), (8, 9, 17), (17, 18, 26), (26, 27, 35), (35, 36, 44), (44, 45, 53), (53, 54, 63))
+SEGMENTS = ((1, 0, 15), (15, 16, 63))
 PERIOD_PS = 125.0              # 8 GHz clock, the modulus of every reading
 EDGE = "50p"
 
 # HOLDS
-# A change that toggles more bits swaps more mixer units, and its weight lines settle longer. At
-# slow, 1.9 ns after the change, code 8 still reads 1.31 ps high and code 12 0.55 ps, but a change
-# of one bit reads within 0.02 ps. So each further toggled bit adds CARRY_NS to the hold, which
-# leaves every code within 0.06 ps of its reading 8 ns after the change.
-HOLD_NS = 2.3
-CARRY_NS = 1.0
+# A change settles within about 0.05 ps of its final reading 0.75 ns after it at slow. A change
+# that wakes a vector or leaves it idle settles more slowly, because the idle pair's emitter node
+# floats on its clock inputs and is charged or drained through the pair, so it is held IDLE_NS
+# longer.
+HOLD_NS = 1.0
+IDLE_NS = 1.0
+
+# SETTLING
+# The carry from code 31 to 32 crosses from segment A to B into B to I inverted, toggles every
+# bit and leaves vector A idle. Code 32 is held SETTLE_NS there and read again every
+# SETTLE_STEP_NS, so each run's log shows how that change settles.
+SETTLE = (31, 32)
+SETTLE_NS = 4.0
+SETTLE_STEP_NS = 0.25
 
 
 # OTHER SUPPLY END
-# One short segment, across the carry from code 31 to 32, runs with both supplies at the other
-# end of their range, where heat meets high vcc (slow) or cold meets low vcc (fast). It reads the
-# highest voltage on any net at an lv device terminal of the deck there, in the read windows, where
-# every code has settled. The standard cells' own internal nets are left out: a code edge leaves
-# the stack nodes of a mux2 or and2 decode cell floating up to 0.2 V over vdd or under ground
-# until the next edge, at every supply.
-OTHER_SEGMENT = (31, 32, 34)
+# One short segment, from code 32 through the wake of vector I inverted, runs with both supplies
+# at the other end of their range, where heat meets high vcc (slow) or cold meets low vcc (fast).
+# It reads the highest voltage on any net at an lv device terminal of the deck there, in the read
+# windows, where every code has settled. The standard cells' own internal nets are left out: a
+# code edge leaves the stack nodes of a mux2 or and2 decode cell floating up to 0.2 V over vdd or
+# under ground until the next edge, at every supply.
+OTHER_SEGMENT = (32, 33, 34)
 SUPPLY_ENDS = ({"vcc": 2.375, "vdd": 1.14}, {"vcc": 2.625, "vdd": 1.26})
 
 
@@ -53,12 +62,31 @@ class DelayError(ValueError):
 
 # SEGMENT DECKS
 
+def vectors(code):
+    """Mixer vectors that carry current at a code: the segment's first, and its second unless j is 0."""
+    segment, j = divmod(code, 16)
+    return {segment, segment + 1} if j else {segment}
+
+
+def settle_index(entry, first, last):
+    """Position in first to last of the code that the settling step enters, or None."""
+    before = entry
+    for index, code in enumerate(range(first, last + 1)):
+        if (before, code) == SETTLE:
+            return index
+        before = code
+    return None
+
+
 def holds(entry, first, last):
     """Hold of each code first to last, in ns."""
     out = []
     before = entry
     for code in range(first, last + 1):
-        out.append(HOLD_NS + CARRY_NS * (bin(before ^ code).count("1") - 1))
+        hold = HOLD_NS + (IDLE_NS if vectors(code) != vectors(before) else 0.0)
+        if (before, code) == SETTLE:
+            hold = SETTLE_NS
+        out.append(hold)
         before = code
     return out
 
@@ -112,6 +140,11 @@ def segment_deck(text, header, netlist, entry, first, last, clock_start=None):
     text = substitute(text, r"^\.param entry_code=\d+ first_code=\d+ last_code=\d+ span=\S+$",
                       f".param entry_code={entry} first_code={first} last_code={last} span={times[-1]:.3f}n")
     text = substitute(text, r"^compose ends values .*$", ends_line(entry, first, last))
+    index = settle_index(entry, first, last)
+    windows = 0 if index is None else round((SETTLE_NS - 0.5) / SETTLE_STEP_NS) + 1
+    text = substitute(text, r"^\.param settle_change=\d+ settle_windows=\d+ settle_step=\S+$",
+                      f".param settle_change={index or 0} settle_windows={windows} "
+                      f"settle_step={SETTLE_STEP_NS * 1e3:g}p")
     for bit in range(BITS):
         text = substitute(text, rf"^vcode{bit} [^)]*\)", code_source(bit, entry, first, last))
     title, body = text.split("\n", 1)
@@ -141,6 +174,31 @@ def readings(log):
     except ValueError:
         raise DelayError(f"unreadable line: {match.group(0)}") from None
     return found, entry
+
+
+def settling(log, final, period=PERIOD_PS):
+    """(ns after the change, reading less the final one in ps) of each settle line of a log."""
+    out = []
+    for match in re.finditer(r"^settle code \S+ after_ns (\S+) delay_ps (\S+)", log, re.M):
+        try:
+            after, delay = float(match.group(1)), float(match.group(2))
+        except ValueError:
+            raise DelayError(f"unreadable line: {match.group(0)}") from None
+        if not (math.isfinite(after) and math.isfinite(delay)):
+            raise DelayError(f"unreadable line: {match.group(0)}")
+        deviation = delay - final
+        out.append((after, deviation - period * math.floor(deviation / period + 0.5)))
+    if not out:
+        raise DelayError("no settle reading")
+    return out
+
+
+def settle_figure(rows, after_ns=HOLD_NS):
+    """Largest deviation, either sign, of the readings taken after_ns or later after the change."""
+    late = [deviation for after, deviation in rows if after >= after_ns - 1e-9]
+    if not late:
+        raise DelayError(f"no settle reading at {after_ns} ns or later")
+    return max(late, key=abs)
 
 
 def unwrap(pairs, period=PERIOD_PS):
@@ -268,7 +326,8 @@ def run_segment(text, header, netlist, segment, workdir):
     if missing:
         raise DelayError(f"segment {first}-{last} has no reading at code {missing[0]}")
     power = spice.measures(log).get("scan_power_mw", math.nan)
-    return found, entry[1], power
+    settle = None if settle_index(*segment) is None else settling(log, found[SETTLE[1]][0])
+    return found, entry[1], power, settle
 
 
 def run(header, netlist, workdir, segments=SEGMENTS):
@@ -291,13 +350,29 @@ def run(header, netlist, workdir, segments=SEGMENTS):
     cpu = spice.children_cpu() - before
 
     delays = join([(segment[0], entry, {code: delay for code, (delay, _) in found.items()})
-                   for segment, (found, entry, _) in zip(segments, results)])
-    swings = [swing for found, _, _ in results for _, swing in found.values()]
+                   for segment, (found, entry, _, _) in zip(segments, results)])
+    swings = [swing for found, _, _, _ in results for _, swing in found.values()]
     result = figures(delays, swings)
-    powers = [power for _, _, power in results]
+    powers = [power for _, _, power, _ in results]
     if not all(math.isfinite(power) for power in powers):
         raise DelayError("a segment has no finite scan_power_mw")
     result["scan_power_mw"] = sum(powers) / len(powers)
+
+    # Each later segment's entry code, read within 0.7 ns of its clock start, against the earlier
+    # segment's reading of that code after a change. The join moves a segment by whole periods
+    # only, so this is printed to show how far two runs' readings of one code stray.
+    for segment, (_, entry_delay, _, _) in zip(segments[1:], results[1:]):
+        offset = entry_delay - delays[segment[0]]
+        offset -= PERIOD_PS * math.floor(offset / PERIOD_PS + 0.5)
+        print(f"join at code {segment[0]}: entry from the power-up reads {offset:+.3f} ps against the "
+              f"reading after a change", file=sys.stderr)
+    settled = [settle for *_, settle in results if settle is not None]
+    if len(settled) != 1:
+        raise DelayError(f"{len(settled)} segments hold the settling step, not one")
+    print(f"carry from code {SETTLE[0]} to {SETTLE[1]}, a hold of t ns reads (ps against {SETTLE_NS:g} ns): "
+          + ", ".join(f"{after:g} {deviation:+.3f}" for after, deviation in settled[0]), file=sys.stderr)
+    print(f"carry from code {SETTLE[0]} to {SETTLE[1]}: worst reading from {HOLD_NS:g} ns on "
+          f"{settle_figure(settled[0]):+.3f} ps", file=sys.stderr)
     for end, figures_there in zip(ends, end_results):
         print(f"vcc {end['vcc']} V, vdd {end['vdd']} V: " + ", ".join(
             f"{key} {value:.3f}" for key, value in figures_there.items()), file=sys.stderr)

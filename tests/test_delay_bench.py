@@ -17,7 +17,7 @@ def staircase(step=STEP):
     return {code: BASE + step * code for code in range(64)}
 
 
-def split(delays, offsets=(0, -1, 2, 1, 0, -2, 1)):
+def split(delays, offsets=(0, -1)):
     """The delays cut into the bench's segments, each moved by whole periods as a fresh run reads it."""
     return [(entry, delays[entry] + POWER_UP + offset * PERIOD_PS,
              {code: delays[code] + offset * PERIOD_PS for code in range(first, last + 1)})
@@ -102,8 +102,8 @@ def test_join_refuses_an_entry_code_that_no_earlier_segment_read():
 
 def test_join_refuses_codes_that_are_not_adjacent():
     segments = split(staircase())
-    _, first, last = SEGMENTS[2]
-    del segments[2][2][(first + last) // 2]
+    _, first, last = SEGMENTS[1]
+    del segments[1][2][(first + last) // 2]
     with pytest.raises(DelayError, match="adjacent"):
         delay_bench.join(segments)
 
@@ -129,16 +129,78 @@ def test_readings_refuse_a_garbled_log(log):
         delay_bench.readings(log)
 
 
+# SETTLING
+
+SETTLE_LOG = """scan code 32 delay_ps 80.0 swing_mv 500
+settle code 32 after_ns 0.5 delay_ps 81.5
+settle code 32 after_ns 1 delay_ps -44.95
+settle code 32 after_ns 1.5 delay_ps 79.98
+settle code 32 after_ns 2 delay_ps 80.0
+"""
+
+
+def test_settling_reads_each_window_against_the_final_reading():
+    rows = delay_bench.settling(SETTLE_LOG, 80.0)
+    assert [after for after, _ in rows] == [0.5, 1.0, 1.5, 2.0]
+    # the reading at 1 ns lies one period down and 0.05 ps late
+    assert [deviation for _, deviation in rows] == pytest.approx([1.5, 0.05, -0.02, 0.0])
+
+
+@pytest.mark.parametrize("late, worst", [((0.05, -0.02), 0.05), ((-0.05, 0.02), -0.05)])
+def test_settle_figure_takes_the_largest_late_deviation_of_either_sign(late, worst):
+    rows = [(0.5, 3.0), (1.0, late[0]), (1.5, late[1]), (2.0, 0.0)]
+    assert delay_bench.settle_figure(rows, after_ns=1.0) == pytest.approx(worst)
+
+
+@pytest.mark.parametrize("log", [SETTLE_LOG.replace("79.98", "79.9.8"), SETTLE_LOG.replace("81.5", "nan"),
+                                 "scan code 32 delay_ps 80.0 swing_mv 500\n"])
+def test_settling_refuses_a_garbled_or_missing_reading(log):
+    with pytest.raises(DelayError):
+        delay_bench.settling(log, 80.0)
+
+
 # HOLDS
 
-def test_each_further_toggled_bit_lengthens_the_hold():
-    holds = delay_bench.holds(1, 0, 15)
-    base, carry = delay_bench.HOLD_NS, delay_bench.CARRY_NS
-    assert holds[0] == pytest.approx(base)                  # 1 to 0
-    assert holds[8] == pytest.approx(base + 3 * carry)      # 7 to 8
-    assert holds[12] == pytest.approx(base + 2 * carry)     # 11 to 12
-    assert delay_bench.holds(31, 32, 32) == [pytest.approx(base + 5 * carry)]
-    assert delay_bench.ends(1, 0, 15)[1:] == pytest.approx(list(np.cumsum(holds)))
+def test_a_change_that_wakes_or_idles_a_vector_holds_longer():
+    base, idle = delay_bench.HOLD_NS, delay_bench.IDLE_NS
+    holds = delay_bench.holds(1, 0, 20)
+    assert holds[0] == pytest.approx(base + idle)           # 1 to 0, vector A idle
+    assert holds[1] == pytest.approx(base + idle)           # 0 to 1, A wakes
+    assert holds[8] == pytest.approx(base)                  # 7 to 8, the same two vectors
+    assert holds[16] == pytest.approx(base + idle)          # 15 to 16, I idle
+    assert holds[17] == pytest.approx(base + idle)          # 16 to 17, B wakes
+    assert holds[18] == pytest.approx(base)
+    assert delay_bench.ends(1, 0, 20)[1:] == pytest.approx(list(np.cumsum(holds)))
+
+
+def test_the_settling_step_is_held_long_and_read_in_one_segment():
+    first, last = delay_bench.SETTLE
+    holds = delay_bench.holds(1, 0, 40)
+    assert holds[last] == pytest.approx(delay_bench.SETTLE_NS)
+    assert holds[last + 1] == pytest.approx(delay_bench.HOLD_NS + delay_bench.IDLE_NS)   # 32 to 33
+    assert delay_bench.settle_index(1, 0, 40) == last
+    assert delay_bench.settle_index(first, last, last + 3) == 0
+    assert delay_bench.settle_index(last, last + 1, last + 3) is None
+    assert delay_bench.settle_index(*delay_bench.OTHER_SEGMENT) is None
+    assert sum(delay_bench.settle_index(*segment) is not None for segment in SEGMENTS) == 1
+
+
+def test_settle_windows_are_written_only_into_the_settling_segment():
+    text = delay_bench.DECK.read_text()
+    windows = round((delay_bench.SETTLE_NS - 0.5) / delay_bench.SETTLE_STEP_NS) + 1
+    for segment in SEGMENTS:
+        deck = delay_bench.segment_deck(text, "", "", *segment)
+        index = delay_bench.settle_index(*segment)
+        expected = (0, 0) if index is None else (index, windows)
+        assert re.search(rf"^\.param settle_change={expected[0]} settle_windows={expected[1]} settle_step=250p$",
+                         deck, re.M)
+
+
+def test_the_join_code_has_the_same_idle_vectors_from_the_power_up_in_both_segments():
+    for (_, first, last), (entry, _, _) in zip(SEGMENTS, SEGMENTS[1:]):
+        idle_at_join = set(range(5)) - delay_bench.vectors(entry)
+        ever_active = set().union(*(delay_bench.vectors(code) for code in range(first, last + 1)))
+        assert not idle_at_join & ever_active
 
 
 # DECK
@@ -162,6 +224,7 @@ def test_full_sweep_sources_and_read_windows_match_the_deck():
     text = delay_bench.DECK.read_text()
     span = delay_bench.ends(1, 0, 63)[-1]
     assert re.search(rf"^\.param entry_code=1 first_code=0 last_code=63 span={span:.3f}n$", text, re.M)
+    assert re.search(r"^\.param settle_change=32 settle_windows=15 settle_step=250p$", text, re.M)
     assert re.search(r"^compose ends values .*$", text, re.M).group(0) == delay_bench.ends_line(1, 0, 63)
     for bit in range(delay_bench.BITS):
         source = re.search(rf"^vcode{bit} .*?\)\s*$", text, re.M | re.S).group(0).strip()
