@@ -263,6 +263,70 @@ Monitor
 - **NaN at the slave tail with a 10 ps step once the clock runs.** Fix: the trim bench carries the
   step guard of the lane runs.
 
+Scan code settling
+------------------
+
+The delay bench held each scan code 2.3 ns plus 1 ns for each further bit toggled, because at slow
+the scan phase still moved by up to 1.3 ps 1.9 ns after a change, and cost 21 to 22 CPU minutes a
+corner. We read the phase of single code changes at slow in 0.25 ns windows for up to 9 ns after
+the change, each in a copy of ``benches/delay.sp`` with one change (schematic, 24 to 44 CPU s a
+run, hand runs).
+
+- **Self-heating was not the cause.** With the self-heating of the mixer's tail HBTs switched off
+  (``selft=0``), of its pairs, or of every HBT in the deck, the carry from code 31 to 32 read
+  within 0.02 ps of the run with heating at every time. The Monitor note on the delay bench's
+  holds, which put the tail down to the switched units' heating, is wrong on this point.
+- **The slow part was vbn, ringing from the power-up.** It rang with a period of about 5.5 ns,
+  18 mV high at 19 ns, still 2.5 mV at the clock start and 1.8 mV 6 ns later, and the scan phase
+  followed it by about −0.07 ps a mV. It rang the same with the scan delay on an ideal vbn, so the
+  code change did not start it. With only the scan path, the monitor and its converter on it, the
+  bias carries a small part of its lane load. Fix: the delay deck carries the rest of the lane on
+  vbn, vgn and vcas, lumped as in ``benches/sequence.sp``. vbn then moved by at most 0.4 mV after
+  the carry, and the phase stayed within 0.01 ps of its final value from 2.5 ns on. The bias loop
+  itself is not changed.
+- **The weight lines settled with 0.5 to 0.9 ns, not 0.3 ns.** With vbn quiet, the carry from 7
+  to 8 still read 9 ps off at 1 ns and 0.5 ps at 2 ns. Each gate filter (7 kΩ into 46 fF) is fed
+  by a decode cell, and the rising lines, pulled up through the cells' series pmos, were slowest.
+  The tail switch's on-resistance, about 850 Ω against 3.55 kΩ of degeneration at slow, turns the
+  remaining gate voltage into unit current. A 10 fF filter cap gave 0.07 ps at 1 ns. Fix: the
+  decode drives the tail switches directly. The carry from 7 to 8 then reads within 0.04 ps from
+  0.5 ns on, and the carry from 31 to 32 within 0.07 ps from 0.75 ns. The filters had not held vbn
+  or the clock either. On the jump from code 63 to 0, vbn dipped by 2.5 mV with them and 2.3 mV
+  without, and the smallest half period of the scan clock reached 52 mV with them against 83 mV
+  without.
+- **A change that leaves a mixer vector idle or wakes it settles more slowly.** This is the step
+  into or out of j = 0 (codes 0, 16, 32 and 48). At slow the step from 1 to 0 read 0.08 ps high at
+  1 ns and 0.02 ps at 2 ns. The idle pair's emitter node floats on its clock inputs: vector A's
+  climbed from 1.641 V by 56 mV in 0.5 ns, 87 mV in 1 ns and 113 mV in 2 ns, still rising, charged
+  through the pair on the peaks of its inputs, and that current reaches the mixer's outputs. Not
+  mended in the mixer. The bench holds these eight changes 2 ns and every other change 1 ns.
+
+- **Two segments joined at code 32 read the step across the join 0.15 ps short.** An idle
+  vector's state depends on how long it has been idle. The second segment powered up at code 32
+  with vectors I and A idle from the start, where the first had left them idle 18 and 4 ns before,
+  and its reading of code 32 lay 0.155 ps under the first's at slow (0.123 ps at fast). The step
+  from 32 to 33 read 0.70 ps against 0.85 ps in one run of the whole sweep (``benches/delay.sp``
+  by hand, 283 CPU s). Fix: the segments join at code 15, where the same three vectors have been
+  idle since the power-up in both runs. The entry then reads +0.015 and 0.000 ps against the
+  earlier reading, and the step from 15 to 16 lies within 0.02 ps of the single run.
+
+With two segments of 17 and 48 codes, and two codes over 3 ns at the other supply end in place of
+three over 12.9 ns, the delay bench took 292 and 353 CPU s at slow and fast (3.3 and 4.1 minutes
+wall, three runs side by side beside other benches' runs), against 21 and 22 CPU minutes. Its
+figures agree with those of the CI run on seven segments: at slow 2.09 and 0.34 ps for the largest
+and smallest step and an 86.7 ps range (against 2.08, 0.32 and 86.6), at fast 3.21 ps and 77.8 ps
+(against 3.29 and 77.6), with no reversal. The smallest step at fast is 0.64 ps against 0.23 ps, a
+difference we have not traced. Each run's log now prints the carry from code 31 to 32 read as if
+held 0.5 to 4 ns. From 1 ns on it lies within 0.055 ps of its 4 ns reading at slow and within
+0.003 ps at fast (``signoff sim`` of the delay bench, schematic).
+
+The other users of the scan delay hold with the decode driving the switches (schematic). The jitter
+bench (``signoff sim``, slow and fast) gives scan clock jitter gains of 1.09 and 0.93, data clock
+gains of 1.16 and 0.92 and no lost edge. The capture bench at slow (by hand, 218 CPU s) keeps every
+window open, the tightest a 29.3 ps setup at code 0. The model bench at fast (by hand) reads
+1.69 ps a code with the data phase at code 31.4, and the lane bench at slow (by hand, 631 CPU s)
+0.82 ps a code with the data phase at code 31.0, 0 errors in 254 bits and a 99.5 mV, 0.93 UI eye.
+
 Model and logic
 ---------------
 
@@ -299,6 +363,36 @@ Model and logic
 - **No operating point for the noise run.** gmin and source stepping both failed on the front end with
   its samplers, whose holding slave latches have no unique DC state under a static clock. Fix: every
   node is set from the end of a power-up transient, then ``op`` and ``.noise`` run from there.
+
+Logic flow
+----------
+
+The logic goes through the kit's stock OpenROAD flow (``flow/``, the flow bench) with the slow and
+fast libraries in one session. Each item below was seen in a run of that flow on two threads.
+
+- **Hold at the monitor register was not repaired (−1.33 ns at slow, −0.67 ns at fast, after the
+  clock tree).** The window of ``mon`` was counted from the ck125 pin, and the logic's ck125 tree
+  brings the edge to that register 0.7 to 1.3 ns later, so the input path needed that much delay.
+  Timing repair put no hold buffer on the path from the input (RSZ-0064). A minimum and a maximum
+  source latency on ck125 (0.2 and 0.5 ns) also charged 0.3 ns to each side of every path within
+  ck125. Fix: the window is counted from the clock pin of the register that takes ``mon``
+  (``-reference_pin``), and ck125 has one source latency, 0.35 ns, with the spread as uncertainty
+  between the two clocks alone.
+- **prdata missed setup by 1.1 ns at slow.** prdata is decoded from paddr within the cycle, which
+  takes about 2.3 ns at slow with its buffers, and the first budgets left the host 40 % of the period
+  on each side. Fix: a quarter of the period on each side. This path is still the worst setup path
+  of the run, with 0.10 ns to spare.
+- **Detailed routing takes most of the run.** The router's first three passes left 6,231, 3,027 and
+  2,508 violations, nearly all Metal2 shorts and spacing, at 5 to 6 minutes each. The fourth pass
+  left 61, and the route was clean after seven, but antenna repair added five diodes and a second
+  route. Detailed routing took 24.0 of the 29.9 minutes and 46 of the 55 CPU minutes. The global
+  router had put 42 % of Metal2's and 37 % of Metal3's capacity to use and left Metal4 and Metal5
+  under 5 %, while every pin is reached on Metal2. Fix: the global router's adjustment is 0.75 on
+  Metal2, 0.6 on Metal3 and 0.3 above (``flow/fastroute.tcl``), which moves the long wires up. From
+  the same clock-tree database the first pass then left 2,749 violations and the route was clean
+  after five passes, 13.6 CPU minutes of detailed routing against 46. The whole flow bench then took
+  16.9 minutes wall and 30.5 CPU minutes (``signoff sim signoff/madir.toml flow``, beside three
+  lane runs), with every flow row met.
 
 Lane
 ----
@@ -661,3 +755,52 @@ The stand-ins agree with the transistor block benches within a few per cent (TIA
 2.33 kΩ at 2.67 GHz, h0 65.3 against 65.9 mV, summer gain 1.328 against 1.329), except that the
 injection paths are 4 to 13 % stronger, the sampler's pass window is wider (−15 to −33 ps against
 −18 to −24 ps), and the data delay stand-in was fitted to the 156 ps line, not the present 111 ps.
+
+BIST eye scan
+-------------
+
+- **A noisy map against a noiseless transistor eye.** The model adds its Gaussian noise (4.9 mV rms
+  at typical) and 1 ps rms of jitter, and the monitor shares the noise sample with the data
+  sampler, while the ngspice lane has neither. In the lane bench at typical the RTL's scan on the
+  model with its noise read 90.7 to 101.1 mV over seeds 1 to 5 against a transistor eye of
+  108.2 mV. The noise took 14 to 24 mV off the map and the seed alone moved it by 10 mV, while the
+  model itself reads a few per cent high, so the two errors partly cancelled. Fix: the compared
+  map runs with the model's noise and jitter off (115.1 mV, 6.4 % off), and the noisy maps are
+  printed beside it as their lowest and highest height over the five seeds.
+- **A coarse pass over the whole DAC cost most of the CPU allowance.** Every fourth code and the
+  three codes past each edge made 22 points, 6383 word clocks and about 12 CPU s a map in Icarus,
+  so the six maps of a corner would take about 75 s. Fix: each edge is found by bisection from
+  the trained zero and both ends of the DAC, with one point on each side in a single scan. That is
+  13 points and 3892 word clocks a map, 48 CPU s for the six at typical, run beside the lane
+  transient.
+- **The mon pin keeps one monitor decision in sixteen.** A transistor map point read at the pin
+  sees every PRBS7 pattern only after 2032 bits, about 35 CPU minutes of lane. Fix: ``make bist``
+  reads the monitor's decisions at its slave latch, one for each odd bit, so the lane's 254-bit
+  window holds each pattern once.
+- **A margin-map run stopped on the lane's 50 GHz guard.** At typical with mon_dly 40 and
+  mon_off 44 the lane transient stopped 10.8 ns after the clock start with "Timestep too small"
+  in a demux tail (``xdemux.xodd1d.xtail_fall3``), the failure of the Lane section. Fix: a grid
+  point that stops so runs again on the block runs' 100 GHz pair, as ``make phase`` does, and
+  its row names the guard.
+
+Summing node layout
+-------------------
+
+``layout/summing_node.py`` draws the summing node from the kit's pcells (``make layout``). The TIA
+and its replica are one drawn half and that half's mirror image, with the supply-sense devices on
+the centre line between them, so both inputs and both outputs carry the same wires. The 1.4 µm HP
+couplers' TopMetal1 plates, 1.26 µm wide as the pcell draws them, are widened to the 1.64 µm that
+TM1.a asks. In ``signoff run signoff/summing_node.toml`` DRC is clean, LVS matches 27 devices and
+13 ports, and the extraction holds 139.5 fF of wiring, 2.6 fF of it on tia_out and 5.6 fF on pd.
+
+- **LVS refused the schematic.** Its estimated wire loads ``cw_*`` are ideal capacitors, which
+  cannot be drawn. Fix: they left ``circuits/summing_node.sp``, and the extraction gives the wire
+  loads now.
+- **The TIA's bandwidth fell by 0.13 GHz when the estimated loads went.** The ideal 10 fF on
+  tia_out and on rep_out had raised it. On the schematic at typical (``benches/tia.sp``, hand runs)
+  it reads 2.734 GHz with all five estimated loads, 2.599 GHz with none and 2.785 GHz with only
+  those two. The drawn output nets carry 2.6 fF. Extracted, the bandwidth is 2.605, 2.521 and
+  2.672 GHz at typical, slow and fast, inside its 2.4 to 3.0 GHz window, and the schematic front-end
+  benches lose as much (at slow, hand runs: 2.526 GHz in ``benches/frontend.sp``, 2.527 GHz and
+  2.507 GHz at the other supply end in ``benches/frontend_ac.sp``). Not mended: the devices keep
+  their sizes.

@@ -1,0 +1,3 @@
+%:
+	@echo "the flow stops here" >&2
+	@exit 3
