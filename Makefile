@@ -26,23 +26,36 @@ phase: setup
 test: setup
 	$(PYTHON) -m pytest -q tests
 
-check: test
-	signoff run signoff/madir.toml
+# The summing node's GDS is drawn first, since both configurations simulate its extraction; both
+# run even when the first fails.
+check: test layout
+	status=0; \
+	signoff run signoff/summing_node.toml || status=1; \
+	signoff run signoff/madir.toml || status=1; \
+	exit $$status
 
 plots: setup
 	$(PYTHON) -m madir.plots build/signoff/madir.sim.lane/spec/lane/$(CORNER) doc/plots
 
-bist:
-	@echo "make $@: not built yet; it stands in signoff/pending" >&2
-	@exit 1
+# A coarse margin map on the transistor lane at one corner beside the model's, into doc/bist.rst
+# (about 35 minutes on 3 cores); outside CI.
+bist: setup
+	$(PYTHON) -m madir.bist $(CORNER)
 
+# The kit's pcells need KLayout's Python module, which the EDA tools' Python carries.
 layout:
-	@echo "make $@: not built yet; it stands in signoff/pending" >&2
-	@exit 1
+	@python="$${PYTHON_EXE:-python3}"; kit="$${PDK_ROOT:-/opt/pdk}/ihp-sg13g2/libs.tech/klayout"; \
+	"$$python" -c "import klayout.db" 2>/dev/null || \
+	  { echo "make $@: no klayout module for PYTHON_EXE ($$python)" >&2; exit 1; }; \
+	test -d "$$kit/python/sg13g2_pycell_lib" || \
+	  { echo "make $@: no SG13G2 kit with KLayout pcells at $$kit" >&2; exit 1; }; \
+	echo "$$python layout/summing_node.py"; \
+	PDK_ROOT="$${PDK_ROOT:-/opt/pdk}" KLAYOUT_PATH="$$kit" "$$python" layout/summing_node.py
 
-datasheet:
-	@echo "make $@: not built yet; it stands in signoff/pending" >&2
-	@exit 1
+# doc/datasheet.md and its plots from the last signoff run of each configuration under build/signoff;
+# DATASHEET_RUNS can name other folders, such as --sim madir=build/signoff/madir.sim.frontend for a trial.
+datasheet: setup
+	$(PYTHON) -m madir.datasheet $(DATASHEET_RUNS)
 
 clean:
 	rm -rf build

@@ -137,7 +137,8 @@ Faults found after the first lane's blocks existed
      - medium
      - The replica's ``input_esd`` moves to lane level on a ``rep_in`` port; the drawn cell holds
        only HBTs, rppd, rsil and cap_cmim.
-     - open: moves with the drawn summing node
+     - ``xesd_rep`` in ``circuits/lane.sp``; DRC, the LVS match and the extraction of the summing
+       node in ``signoff/summing_node.toml``
    * - R16
      - Benches share no results, so a fault meant to move a model row had no row that could show it.
      - medium
@@ -349,3 +350,48 @@ Faults of the fourth review
        fault at every corner. The fault names ``adaptation_settle`` only, never a lane row.
      - ``.ci/run`` prints its CPU; the CI table of the README lists each bench's CPU at each corner
        and the faults'
+
+Faults of the fifth review
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 30 19
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R27
+     - The TIA's and the replica's emitter resistors were rppd w=8u l=0.4u, under the kit's least
+       rppd length of 0.5 µm. The pcell redraws such a device at 0.5 µm without a word, 25 Ω
+       against 21.7 Ω, which took the bandwidth at slow process and 0 °C from 2.47 to 2.38 GHz.
+     - medium
+     - Both resistors are rppd w=9.2u l=0.5u, the same 21.7 Ω.
+     - ``tests/test_kit_sizes.py`` holds every rppd, rsil and cap_cmim in ``circuits/`` at or above
+       the minima of the kit's technology file; DRC and ``tia_bandwidth`` on the extraction in
+       ``signoff/summing_node.toml``
+   * - R28
+     - The BIST map on the model carried the model's noise and jitter while the transistor eye it
+       is compared with has none, so the comparison passed by two errors cancelling and failed on
+       a seed (14 to 20 % off at fast in an emulation of the eye scan).
+     - medium
+     - The compared map is drawn with the model's noise and jitter off, every PRBS7 pattern counted
+       twice a point; the noisy map is printed beside it as its lowest and highest height over five
+       seeds.
+     - ``bist_eye_agreement`` at three corners with ``bist_eye_noisy_min_mv`` and
+       ``bist_eye_noisy_max_mv``; ``tests/test_bist.py``
+   * - R29
+     - The CI had no room for the flow, the drawn block and the BIST. The delay bench alone cost
+       21 and 22 CPU minutes at slow and fast, because every scan code was held 2.3 ns and more
+       for a phase that still moved 1.9 ns after a change.
+     - medium
+     - The slow tail was the bench's lightly loaded bias ringing from the power-up and the
+       weight-line filters, not the HBTs' heating: the decode drives the tail switches directly,
+       the deck carries the lane's bias load, and a code is held 1 ns (2 ns where a mixer vector
+       goes idle or wakes), in two segments. The flow's detailed routing fell from 46 to about 14
+       CPU minutes once the global router moved the long wires off Metal2. The analog
+       configuration costs about a minute.
+     - ``.ci/run`` prints its wall and CPU; the README's CI table; the delay bench's log prints
+       the carry from 31 to 32 read as if held 0.5 to 4 ns

@@ -3,6 +3,7 @@
 python3 -m madir.bench model                 block runs, model figures and training
 python3 -m madir.bench model --case PATH     the same, and the corner's parameter set written to PATH
 python3 -m madir.bench lane                  block runs and training, then the transistor lane with the trained codes
+                                             and beside it the RTL's eye scan on the model (madir.bist)
 """
 
 import os
@@ -13,7 +14,7 @@ from pathlib import Path
 
 import numpy as np
 
-from madir import characterise, lane, lanerun, measure, model, monitor_runs, noise, spice, training
+from madir import bist, characterise, lane, lanerun, measure, model, monitor_runs, noise, spice, training
 
 # Sampling jitter is not simulated. Every model figure states this assumed rms value.
 JITTER_SIGMA = 1e-12
@@ -67,6 +68,35 @@ def block_runs(header, netlist, workdir, side_by_side):
         front = noise.run(header, netlist, workdir / "noise", units, found["codes"])
         terms = monitor_run.result()
     return found, terms, front
+
+
+def lane_with_bist(header, netlist, workdir, found, trained, params, corner):
+    """The transistor lane, and beside it the RTL's eye scan on the corner's model with the same codes."""
+    codes = trained["codes"]
+    scan_codes = {**codes, "mon_zero": trained["mon_zero"], "dlev": trained["dlev"]}
+    before = spice.children_cpu()
+    runner = training.build(workdir / "bist")
+    build_cpu = spice.children_cpu() - before
+    started = time.time()
+    with ThreadPoolExecutor(1) as pool:
+        scan = pool.submit(bist.scan_model, params, scan_codes, workdir / "bist", bist.lane_maps(codes),
+                           runner)
+        figures = lanerun.run(header, netlist, workdir, found, codes, params, with_tree=corner == ENERGY_CORNER,
+                              observer=bist.MonitorObserver())
+        maps, scan_cpu = scan.result()
+    # The transistor monitor at the trained codes goes to the log: make bist maps it at other codes.
+    monitor = {key: figures.pop(key) for key in list(figures) if key.startswith("monitor_")}
+    lane.log("bist: transistor monitor at the trained codes, errors after 0 and 1: "
+             f"{monitor['monitor_errors_after_0']} of {monitor['monitor_samples_after_0']}, "
+             f"{monitor['monitor_errors_after_1']} of {monitor['monitor_samples_after_1']}")
+    found_figures, heights = bist.figures(maps, codes, params.mon_off_step, 1e-3 * figures["eye_height_mv"])
+    words = sum(entry["word_clocks"] for entry in maps)
+    lane.log(f"bist: {len(maps)} maps, {words} word clocks, {scan_cpu:.0f} CPU s in the simulator and "
+             f"{build_cpu:.0f} s to build, beside the lane ({(time.time() - started) / 60:.1f} min)")
+    for name, height in heights.items():
+        lane.log(f"bist: {name} open from mon_off {height['low']} to {height['high']}, "
+                 f"{1e3 * height['height']:.1f} mV")
+    return {**figures, **found_figures, "bist_cpu_s": scan_cpu + build_cpu}
 
 
 def main(argv):
@@ -123,12 +153,11 @@ def main(argv):
             if not trained["ready"]:
                 raise lane.BenchError(f"the logic did not reach READY on the model ({trained['state']}), "
                                       f"so the lane has no codes")
-            figures = lanerun.run(header, netlist, workdir, found, codes, params,
-                                  with_tree=corner == ENERGY_CORNER)
+            figures = lane_with_bist(header, netlist, workdir, found, trained, params, corner)
             for key, value in figures.items():
                 print(f"{key} = {value:.6g}")
     except (spice.SimulationError, measure.MeasurementError, model.ModelError, lane.BenchError,
-            training.TrainingError) as error:
+            training.TrainingError, bist.BistError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     lane.log(f"CPU {time.process_time() - started:.1f} s in Python, {spice.children_cpu():.0f} s in children")

@@ -86,7 +86,10 @@ def build_deck(header, netlist, codes, sent, start, clock_delay):
 
 
 def run(header, netlist, workdir, found, codes, params, with_tree=True,
-        fine_frequency=lane.LANE_GUARD_FREQUENCY):
+        fine_frequency=lane.LANE_GUARD_FREQUENCY, observer=None):
+    """The lane transient and its figures. An observer adds its saves to the run and its figures to
+    the result: it is called with the data window's waves, the decided bit of each sent bit in the
+    compared window (-1 elsewhere), the light's start and the front end's delay."""
     missing = [name for name in CODE_ORDER if name not in codes]
     if missing:
         raise BenchError(f"the lane has no code for {', '.join(missing)}")
@@ -109,6 +112,7 @@ def run(header, netlist, workdir, found, codes, params, with_tree=True,
     probes += [f"xlane.{node}" for node in BIAS_NETS]
     saves = [f"v({node})" for node in sorted(set(probes) | set(lv_saves))] + ["i(vvcc)", "i(vvdd)"]
     saves += [f"i(v.xlane.vsense_{group})" for group in SUPPLY_GROUPS]
+    saves += [name for name in (observer.saves if observer else []) if name not in saves]
     # The tree's own run needs nothing from the lane's, so it goes beside it. Only the energy needs
     # it, and the energy is judged at typical alone, so with_tree leaves it out elsewhere.
     with ThreadPoolExecutor(1) as pool:
@@ -158,6 +162,8 @@ def run(header, netlist, workdir, found, codes, params, with_tree=True,
     if best is None:
         raise BenchError(f"too few captures at the demux lines ({received.size} bits)")
     bit_errors = best[0]
+    decided = np.full(bits_total, -1)
+    decided[window] = received[best[1]:best[1] + lane.COMPARED_BITS]
 
     # EYE AT THE SAMPLER INPUT
     v_in = lane.differential(waves, lane.SAMPLER_INPUT)
@@ -225,7 +231,10 @@ def run(header, netlist, workdir, found, codes, params, with_tree=True,
         measure.crossings(t, lane.differential(waves, tuple(f"xlane.{n}" for n in lane.LATCH_CLOCK))),
         measure.crossings(t, lane.differential(waves, tuple(f"xlane.{n}" for n in lane.MUX_CLOCK))))
 
+    observed = observer(t, waves, decided, start, found["tau"]) if observer else {}
+
     return {
+        **observed,
         "bit_errors": bit_errors,
         "bits_compared": lane.COMPARED_BITS,
         "eye_height_mv": 1e3 * eye_height,

@@ -532,6 +532,7 @@ def train(params, seed=1, max_word_clocks=20000, workdir=None, require_ready=Tru
             "state": f"{found['state']} ({found['fail_cause']})",
             "trace": found["trace"],
             "dlev": codes["dlev"],
+            "mon_zero": codes["mon_zero"],
         }
     if not found["ready"]:
         raise TrainingError(f"training ended in {found['state']} ({found['fail_cause']}) "
@@ -548,4 +549,5 @@ def train(params, seed=1, max_word_clocks=20000, workdir=None, require_ready=Tru
         "state": found["state"],
         "trace": found["trace"],
         "dlev": codes["dlev"],
+        "mon_zero": codes["mon_zero"],
     }

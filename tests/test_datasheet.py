@@ -16,13 +16,17 @@ RUN = CASES / "datasheet_run"
 SIM = CASES / "datasheet_sim"
 
 
+# The recorded run is of the lane before the summing node was drawn, so its configuration is read
+# without the layout key, and its pending list is the one of that time.
 @pytest.fixture(scope="module")
 def madir():
-    return datasheet.load_configuration("madir", "signoff/madir.toml")
+    configuration = datasheet.load_configuration("madir", "signoff/madir.toml")
+    configuration.cells["summing_node"].pop("layout", None)
+    return configuration
 
 
 def sheet_of(configuration, runs):
-    pending = datasheet.read_pending(datasheet.ROOT / datasheet.PENDING)
+    pending = datasheet.read_pending(RUN / "pending")
     return datasheet.Sheet([configuration], {"madir": runs}, {}, pending)
 
 
