@@ -84,7 +84,7 @@ Pins are listed in subcircuit order. Codes are CMOS levels; a DAC bit is 1 at ``
 block         subcircuit pins
 ============  ========================================================================================
 input_esd     pd vcc vss
-summing_node  pd tia_out rep_out hp_p hp_n lp_p lp_n ilp ioff vbn vcc vss
+summing_node  pd rep_in tia_out rep_out hp_p hp_n lp_p lp_n ilp ioff vbn vcc vss
 postamp       in_p in_n out_p out_n vbn vcc vss
 sampler       in_p in_n ck_p ck_n fb_p fb_n lat_p lat_n q_p q_n ih1 vbn vcc vss
 mux21         ine_p ine_n ino_p ino_n ck_p ck_n out_p out_n vbn vcc vss
@@ -120,7 +120,10 @@ Wire loads and parasitics
 -------------------------
 
 Each block carries its own estimated wire loads as capacitors named ``cw_*`` on the nets that leave
-it or cross it, and every MOS device has its junction areas and perimeters. The monitor slicer is a real load
+it or cross it, and every MOS device has its junction areas and perimeters. The summing node is
+drawn, so it has none, and every bench that holds it simulates its extraction. Its replica input
+``rep_in`` takes its own ``input_esd`` at lane level, beside the TIA's, because the sign-off does not
+extract the kit's ESD devices. The monitor slicer is a real load
 on the post-amplifier output and on the odd sampler's master latch; ``cw_mon*`` capacitors stand
 only for the route to it.
 

@@ -37,6 +37,10 @@ MODEL_FIGURES = {
     "lane": ("model_eye_same_bits_mv",),
 }
 COMPARED_FIGURES = {"lane": ("model_eye_error_pct", "bist_eye_error_pct")}
+
+# The flow bench holds no analog cell, but its slack and violations come from the routed logic with
+# the parasitics of its own routing.
+ROUTED_BENCHES = ("flow",)
 STATED_NOISE = ("noise_sigma_mv", "jitter_sigma_ps")
 
 # BLOCK GROUPS
@@ -433,6 +437,9 @@ def source_of(run, row, values):
     configuration = run.configuration
     if row.bench not in configuration.benches:
         raise DatasheetError(f"{run.folder}: the row {row.name} has values but there is no bench {row.bench}")
+
+    if row.bench in ROUTED_BENCHES:
+        return "extracted (routed logic)"
 
     # A bench with no cells simulates no netlist, and signoff calls its values configured.
     if not configuration.bench_cells(row.bench) or row.quantity in MODEL_FIGURES.get(row.bench, ()):

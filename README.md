@@ -23,48 +23,54 @@ demux, 16 CML-to-CMOS converters and a CMOS 1:4 tree deliver 64 lines at 250 MHz
 
 ## Results
 
-Every figure below names the run that made it and whether it comes from the schematic (the
-transistor netlists of `circuits/` with estimated wire loads) or the model. Nothing is extracted yet.
-The runs:
+Every figure below names the run that made it and whether it comes from the model, the schematic
+(the transistor netlists of `circuits/` with estimated wire loads) or the extraction. The summing
+node is drawn: every bench that holds it simulates its extracted netlist, with the schematics of the
+other blocks, and those figures are marked "extracted". The runs:
 
-- "CI run": a clean clone's `.ci/run` on a93d232 with an empty HOME, 8 cores, one ngspice thread a
-  run, ending SIGNOFF OPEN (every failed item stands in `signoff/pending`); the plots in
-  `doc/plots/` are drawn from its lane bench at typical. Its figures equal those of the CI runs on
-  9af4dc3, bdf9324, 9357723 and 39b09bb, which ran the same circuits and decks and differ only in
-  how the benches share the cores.
+- "CI run": a clean clone's `.ci/run` on e3cb208 with an empty HOME, 8 cores, one ngspice thread a
+  run. Both configurations ended SIGNOFF PASS. `doc/datasheet.md` and the plots in `doc/plots/`
+  (all but the layout and the BIST map) are drawn from it by `make datasheet`.
+- "hand runs": the runs named in `doc/crossed_corners.rst`, `doc/bist.rst` and `doc/failures.rst`.
 
 | figure | typical | slow | fast | source | run |
 |---|---|---|---|---|---|
-| PRBS7 errors at the 16 demux lines | 0 in 254 bits | 0 in 254 bits | 0 in 254 bits | schematic lane | CI run |
-| eye at the data sampler input, h1 term removed | 108.2 mV, 0.96 UI | 87.9 mV, 0.91 UI | 114.7 mV, 0.96 UI | schematic lane | CI run |
-| residual postcursors 2 to 8, trained codes | 5.0 % of h0 | 9.6 % | 3.3 % | schematic lane | CI run |
-| model eye against the transistor eye, same bits and codes | 113.1 against 108.2 mV (4.6 %) | 93.5 against 87.9 mV (6.4 %) | 116.5 against 114.7 mV (1.6 %) | model and schematic lane | CI run |
-| energy per bit | 7.44 pJ/b (vcc 111.0 mW, vdd 7.0 mW, tree 1.0 mW) | | | schematic lane and tree | CI run |
-| power per block group, vcc: front end, decisions, clock path, demux, level shift, bias, monitor; vdd: DACs and bias, CMOS | 20.1, 21.8, 22.4, 19.3, 3.8, 1.7, 21.9 mW; 4.5, 2.4 mW | | | schematic lane | CI run |
-| worst voltage across an lv device, data window | 1.200 V | 1.140 V | 1.260 V | schematic lane | CI run |
-| bias settled after the supply ramp (vbn 1.5 mV, vgn 1 mV, vcas 1 %) | 16.5 ns | 19.7 ns | 12.9 ns | schematic lane | CI run |
-| vbn above its settled value during the start-up | 13.2 mV | 14.6 mV | 20.7 mV | schematic lane | CI run |
-| trained codes h1, hp, lp, ioff (mon_off, mon_dly) | 35, 33, 38, 58 (32, 32) | 46, 39, 57, 80 (32, 32) | 14, 46, 36, 42 (32, 32) | RTL on the model | CI run |
-| adaptation settle, word clocks | 3843 | 5379 | 2819 | RTL on the model | CI run |
-| main cursor h0, 1 UI light pulse | 64.5 mV | 59.1 mV | 65.0 mV | schematic | CI run |
-| baseline drift in the pulse window; heating tail after a light step | −44 µV/UI; 5.2 mV, 6.0 ns | −38 µV/UI; 4.2 mV, 5.9 ns | −48 µV/UI; 5.7 mV, 6.0 ns | schematic | CI run |
-| monitor h1 step against the sampler's | 0.45 % apart | 2.8 % | 2.2 % | schematic | CI run |
-| scan delay per mon_dly code near the mid code, code meeting the data phase | 1.25 ps, 31.3 | 0.81 ps, 31.0 | 1.68 ps, 31.4 | schematic | CI run |
-| statistical eye at 1e-12 (4.9 mV rms noise, 1 ps rms jitter assumed) | 46.8 mV, 0.45 UI | 28.8 mV, 0.35 UI | 50.8 mV, 0.49 UI | model | CI run |
-| BER estimate at 30 µApp (same noise and jitter) | 1.2e-13 | 6.1e-11 | 1.8e-14 | model | CI run |
-| scan delay over 64 codes: largest and smallest step, range, reversals | | 2.08 and 0.32 ps, 86.6 ps, 0 | 3.29 and 0.23 ps, 77.6 ps, 0 | schematic | CI run (seven segments) |
+| PRBS7 errors at the 16 demux lines | 0 in 254 bits | 0 in 254 bits | 0 in 254 bits | extracted lane | CI run |
+| eye at the data sampler input, h1 term removed | 111.5 mV, 0.95 UI | 96.0 mV, 0.92 UI | 116.8 mV, 0.95 UI | extracted lane | CI run |
+| residual postcursors 2 to 8, trained codes | 4.7 % of h0 | 7.4 % | 2.9 % | extracted lane | CI run |
+| model eye against the transistor eye, same bits and codes | 118.7 against 111.5 mV (6.4 %) | 104.8 against 96.0 mV (9.2 %) | 121.1 against 116.8 mV (3.7 %) | model and extracted lane | CI run |
+| BIST map on the model without noise and jitter against the transistor eye | 122.1 mV (9.4 %) | 106.1 mV (10.6 %) | 119.9 mV (2.6 %) | RTL on the model, extracted lane | CI run |
+| BIST map with the model's noise and jitter, seeds 1 to 5 | 94.2 to 101.1 mV | 78.7 to 89.0 mV | 98.7 to 102.2 mV | RTL on the model | CI run |
+| energy per bit | 7.43 pJ/b (vcc 110.6 mW, vdd 7.2 mW, tree 1.0 mW) | | | extracted lane and schematic tree | CI run |
+| power per block group, vcc: front end, decisions, clock path, demux, level shift, bias, monitor; vdd: DACs and bias, CMOS | 19.9, 21.7, 22.4, 19.3, 3.8, 1.7, 21.8 mW; 4.7, 2.4 mW | | | extracted lane | CI run |
+| worst voltage across an lv device, data window | 1.200 V | 1.140 V | 1.260 V | extracted lane | CI run |
+| bias settled after the supply ramp (vbn 1.5 mV, vgn 1 mV, vcas 1 %); vbn above its settled value on the way | 16.4 ns; 12.9 mV | 19.5 ns; 14.3 mV | 12.8 ns; 20.7 mV | extracted lane | CI run |
+| trained codes h1, hp, lp, ioff (mon_off, mon_dly) | 32, 20, 36, 59 (32, 32) | 43, 23, 48, 79 (32, 32) | 24, 16, 27, 42 (32, 32) | RTL on the model | CI run |
+| adaptation settle, word clocks | 3843 | 4355 | 2819 | RTL on the model | CI run |
+| main cursor h0, 1 UI light pulse (`benches/frontend.sp`) | 67.0 mV | 63.5 mV | 64.9 mV | extracted | CI run |
+| baseline drift in the pulse window; heating tail after a light step | −45 µV/UI; 5.2 mV, 6.0 ns | −38 µV/UI; 4.2 mV, 5.9 ns | −48 µV/UI; 5.7 mV, 6.0 ns | extracted | CI run |
+| monitor h1 step against the sampler's | 0.45 % apart | 2.8 % | 2.2 % | extracted | CI run |
+| scan delay per mon_dly code near the mid code, code meeting the data phase | 1.26 ps, 31.4 | 0.82 ps, 31.0 | 1.69 ps, 31.4 | schematic | CI run |
+| statistical eye at 1e-12 (noise from the `.noise` run, 1 ps rms jitter assumed) | 48.0 mV, 0.44 UI (5.27 mV rms) | 34.8 mV, 0.38 UI (5.20 mV rms) | 50.7 mV, 0.47 UI (5.18 mV rms) | model | CI run |
+| BER estimate at 30 µApp (same noise and jitter) | 5.1e-13 | 5.8e-11 | 2.2e-13 | model | CI run |
+| scan delay over 64 codes: largest and smallest step, range, reversals | | 2.09 and 0.34 ps, 86.7 ps, 0 | 3.21 and 0.64 ps, 77.8 ps, 0 | schematic | CI run (two segments) |
+| scan code settling, carry 31 to 32, worst reading from 1 ns on against 4 ns | | 0.055 ps | 0.003 ps | schematic | CI run (delay bench) |
 | clock-path jitter gain to the data clock and the scan clock, worst of 0.25 to 1 ps; lost edges | 0.99, 0.99; 0 | 1.16, 1.09; 0 | 0.92, 0.93; 0 | schematic | CI run |
-| lane with the phase and codes found at the other end of temperature and supply (`make phase`) | | 0 in 254 bits each way; 82.3 and 92.0 mV | 0 in 254 bits each way; 104.4 and 102.3 mV | schematic lane | `doc/phase.rst` |
+| lane with the phase and codes found at the other end of temperature and supply (`make phase`) | | 0 in 254 bits each way; 82.3 and 92.0 mV | 0 in 254 bits each way; 104.4 and 102.3 mV | schematic lane, before the summing node was drawn | `doc/phase.rst` |
 | CMOS tree: PRBS7 on 16 lines | 0 errors in 2176 bits | 0 errors in 2176 bits | 0 errors in 2176 bits | schematic | CI run |
 | logic bench | 0 failures; dark input flagged; no unknown output after reset | | | RTL on the model | CI run |
-| lane bench: block runs, training, lane transient (CPU s), wall | 192, 21, 465; 13.4 min | 189, 29, 400; 19.6 min | 195, 20, 547; 14.7 min | schematic | CI run |
-| TIA bandwidth, h0 (`benches/frontend.sp`) | 2.74 GHz, 65.7 mV | 2.62 GHz, 61.6 mV | 2.81 GHz, 64.3 mV | schematic | CI run |
-| LP feedback, 100 MHz transfer with its sign turned (`benches/frontend_ac.sp`) | 0.126 | 0.084 | 0.172 | schematic | CI run |
-| the same corner with both supplies at the other end (low and high at typical, high at slow, low at fast): LP pair V_CE, lowest with the corner's; LP transfer and its change; TIA bandwidth | 0.50 V; 0.125, 0.6 %; 2.69 and 2.76 GHz | 0.43 V; 0.083, 1.3 %; 2.59 GHz | 0.53 V; 0.174, 1.3 %; 2.95 GHz | schematic | CI run (`benches/frontend_ac.sp`) |
-| highest net at an lv device over vdd, scan path at the other supply end, settled | | 0.13 mV | 0.17 mV | schematic | CI run (delay bench) |
+| logic flow at the kit's slow and fast libraries, 5 % derate: setup and hold slack, violations | slow 0.109 and 0.073 ns, fast 0.425 and 0.058 ns; 0 violations | | | routed logic | CI run (flow bench) |
+| logic flow size | 14,702 cells, 227,174 µm² of cells, 54.3 % of the core | | | routed logic | CI run (flow bench) |
+| TIA bandwidth of the drawn summing node alone (`benches/tia.sp`) | 2.605 GHz | 2.521 GHz | 2.672 GHz | extracted | CI run (summing node) |
+| TIA bandwidth, h0 with the lane's loads (`benches/frontend.sp`) | 2.615 GHz | 2.529 GHz | 2.676 GHz | extracted | CI run |
+| LP feedback, 100 MHz transfer with its sign turned (`benches/frontend_ac.sp`) | 0.126 | 0.084 | 0.172 | extracted | CI run |
+| the same corner with both supplies at the other end (low and high at typical, high at slow, low at fast): LP pair V_CE, lowest with the corner's; LP transfer and its change; TIA bandwidth | 0.50 V; 0.125, 0.6 %; 2.57 and 2.64 GHz | 0.43 V; 0.083, 1.3 %; 2.51 GHz | 0.53 V; 0.174, 1.3 %; 2.80 GHz | extracted | CI run (`benches/frontend_ac.sp`) |
+| highest net at an lv device over vdd, scan path at the other supply end, settled | | 0.89 mV | 0.24 mV | schematic | CI run (delay bench) |
 | supply sequence, vdd 1 µs after vcc and the reverse: peak vcc current over settled; vbn with vdd at zero | 1.085; 0.27 V | 1.074; 0.33 V | 1.124; 0.24 V | schematic bias and lumped lane load | CI run (`benches/sequence.sp`) |
 | monitor offset after trim, 20 mismatch samples | 4.1 mV worst | | | schematic | CI run (trim bench) |
 | offset DAC worst step and smaller range, 0 and 85 °C | 3.73 and 3.58 mV; 111.7 and 110.3 mV | 3.79 and 3.60 mV; 110.4 and 109.1 mV | 3.70 and 3.54 mV; 112.7 and 109.9 mV | schematic | CI run (dac bench) |
+| BIST margin map on transistors, 9 points around the trained codes | 0 disagreements in 126 monitor bits at the trained codes; 5 to 33 in 126 at the model's outermost open codes | | | schematic lane and RTL on the model | `make bist` (`doc/bist.rst`) |
+| front end at the crossings of `doc/crossed_corners.rst` | slow_cold 2.368 GHz, fast_hot_low 2.928 GHz, fast_wcs_passives h0 80.3 mV | | | schematic without estimated loads | hand runs |
 | sampler decisions, stressed 44-bit pattern, centre phase | 0 errors | 0 errors | 0 errors | schematic | `benches/sampler.sp` (earlier hand runs) |
 | demux: 16 lines, PRBS7 | 0 errors in 256 bits, 19.4 mW | 0 errors | 0 errors | schematic | `benches/demux.sp` (earlier hand runs) |
 
@@ -72,46 +78,44 @@ The PRBS row compares 2 x 127 bits after a settling preamble. That is a function
 lane and says nothing about its error rate, which the model estimates.
 
 The crossed LP resistors (`tests/faults/iir_lp_crossed.patch`) leave the model bench unsettled at
-every corner: the logic ends in FAIL from ADAPT after about 26000 word clocks, and
-settle_word_clocks reads the run's bound of 37760 (faults of the CI run).
+every corner, and the logic ends in FAIL from ADAPT (a fault of the CI run, caught).
 
 ## CI
 
-`.ci/run` installs what is missing, runs pytest and then `signoff run signoff/madir.toml`, and
-prints its wall and CPU time. The CI run took 28.9 minutes wall and 133 CPU minutes, inside the aim
-of 30 and 160 (45 and 200 at most), with every bench inside half its minutes. No bench shares
-results with another: the lane and model benches each make their own block runs at each corner.
-Times are wall minutes from a bench's first file to its last log; half a bench's limit is its aim.
+`.ci/run` installs what is missing, runs pytest, draws the summing node's GDS (`make layout`), and
+runs `signoff run` on `signoff/summing_node.toml` and then on `signoff/madir.toml`, and prints its
+wall and CPU time. The CI run took 34.3 minutes wall and 136 CPU minutes, within the 45 minutes
+and under the aim of 160 CPU minutes, with every bench inside half its minutes. It misses the
+30-minute aim because the flow bench, whose rows come last in the locked file, started 8 minutes
+into the spec check and took 17.3 minutes, and the faults run after every other check.
+No bench shares results with another: the lane and model benches each make their own block runs
+at each corner. Times are wall minutes from a bench's first file to its last log; half a bench's
+limit is its aim.
 
 | bench | typical | slow | fast | limit |
 |---|---|---|---|---|
-| lane (block runs, training, transient) | 13.4 min, 746 CPU s (192, 21, 465; tree 68) | 19.6 min, 618 CPU s (189, 29, 400) | 14.7 min, 762 CPU s (195, 20, 547) | 60 min |
-| model (block runs one at a time) | 4.8 min, 211 CPU s | 5.0 min, 221 CPU s | 4.6 min, 213 CPU s | 60 min |
-| delay (seven segments and the other supply end side by side) | | 4.2 min, 893 CPU s | 9.6 min, 1132 CPU s | 20 min |
-| jitter | 2.2 min, 131 CPU s | 2.1 min, 122 CPU s | 2.7 min, 157 CPU s | 10 min |
-| tree | 5.8 min, 269 CPU s | 5.8 min, 248 CPU s | 5.8 min, 287 CPU s | 20 min |
-| logic | 2.2 min, 86 CPU s in the simulator | | | 20 min |
-| divider, front end, front end AC, sequence | 0.6, 0.7, 0.2, 0.1 min | 0.7, 0.6, 0.3, 0.1 min | 0.6, 0.6, 0.2, 0.1 min | 20, 10, 5, 5 min |
+| lane (block runs, training, transient; BIST beside it) | 11.0 min, 732 CPU s (179, 27, 423; BIST 46; tree 62) | 10.7 min, 651 CPU s (184, 26, 396; BIST 44) | 13.8 min, 778 CPU s (179, 19, 535; BIST 45) | 60 min |
+| model (block runs one at a time) | 4.6 min, 203 CPU s | 5.0 min, 216 CPU s | 4.4 min, 204 CPU s | 60 min |
+| delay (two segments and the other supply end side by side) | | 3.0 min, 265 CPU s | 3.9 min, 334 CPU s | 20 min |
+| flow (synthesis to detailed route, two threads) | 17.3 min, 1846 CPU s | | | 60 min |
+| jitter | 1.9 min, 113 CPU s | 1.7 min, 100 CPU s | 2.2 min, 129 CPU s | 10 min |
+| tree | 3.8 min, 227 CPU s | 4.7 min, 218 CPU s | 4.3 min, 257 CPU s | 20 min |
+| logic | 1.3 min, 75 CPU s in the simulator | | | 20 min |
+| divider, front end, front end AC, sequence | 0.6, 0.6, 0.2, 0.1 min | 0.6, 0.6, 0.3, 0.1 min | 0.6, 0.6, 0.2, 0.1 min | 20, 10, 5, 5 min |
 | trim (20 samples), dac (6 runs) | under 0.5 min a sample; 0.1 min a run | | | 10 min |
+| summing node: DRC, LVS, extraction, tia | DRC 5 s, LVS and extraction under 1 s; tia 0.1 min | 0.1 min | 0.1 min | 5 min |
 
-The spec check ended after 19.7 minutes. The faults ran after every other check, 8.8 minutes in
-all: the crossed-LP patch on `adaptation_settle` reran the model bench at three corners (8.8
-minutes), the h1-sign patch the logic bench (2.8 minutes), the crossed-LP patch on
-`lp_feedback_sign` the AC front end (0.5 minutes) and the offset DAC patch the dac bench (0.4
-minutes); each was caught.
+The summing node's configuration took under a minute, its LVS fault 2 s. The spec check of
+`signoff/madir.toml` ended after 25.2 minutes, and its four faults ran after it, 7.8 minutes in all:
+the crossed-LP patch on `adaptation_settle` reran the model bench at three corners, the h1-sign patch
+the logic bench, the crossed-LP patch on `lp_feedback_sign` the AC front end and the offset DAC patch
+the dac bench; each was caught.
 
 Every ngspice run takes one of as many machine-wide slots as there are cores (`madir/spice.py`,
 "Core slots"), because signoff starts one bench a core while the lane, model and delay benches
 start several runs side by side. The lane, model and logic benches, whose 60 and 20 minute limits
-leave them the most room, run niced, so their runs look for a free slot ten times less often and
-the delay bench's segments take the cores first. With the lane and model benches at normal
-priority the delay bench at fast had taken 9.5 to 10.8 minutes in four CI runs of the same
-circuits; the lane bench at slow now waits longest, at 19.6 of its 60 minutes.
-
-The next clean-clone CI, on 792fdd2 with the same code, took 35.5 minutes wall and 184 CPU minutes,
-ending SIGNOFF OPEN with the same figures. Every run cost 30 to 50 % more CPU there (a delay
-segment at fast 203 to 241 CPU s against 140 to 156), and the delay bench took 11.1 and 11.3 of its
-20 minutes and the tree bench at typical 12.8 of 20, past half (`ci_time` in `signoff/pending`).
+leave them the most room, run niced, so the delay bench's segments take the cores first. The flow
+bench's two OpenROAD threads take no slot.
 
 ## Operating point
 
@@ -122,7 +126,7 @@ light sits at its mean, and the 8 GHz clock rests at zero differential until 45 
 (`lane.CLOCK_START`, the one start time of every clocked run), when the HBTs' own heating, with a
 time constant near 6 ns, has settled as well as the bias. The bias brings vgn and vcas up first
 and holds vbn low until vgn is up, so no HBT tail runs above its current while vdd lags. In the lane
-the three nets are within about 1 % of the current they set 16.5, 19.7 and 12.9 ns after the supply
+the three nets are within about 1 % of the current they set 16.4, 19.5 and 12.8 ns after the supply
 ramp at typical, slow and fast, with vbn at most 13 to 21 mV above its value on the way (CI run),
 against an aim of about 10 ns (`bias_settle` in `signoff/pending`). Either supply may come first:
 `benches/sequence.sp` powers the bias and a lumped lane load with vdd 1 µs after vcc and the
@@ -168,30 +172,59 @@ cursors at typical, because at fast the HP path lands mostly on the first postcu
 The model's rates are estimates. They assume the noise of the `.noise` run, integrated to 32 GHz at
 the sampler input, and 1 ps rms of sampling jitter, which is not simulated.
 
-## Tools
+## Drawn summing node
 
-The project needs these on the machine:
+`layout/summing_node.py` draws the TIA summing node from the kit's pcells (`make layout`): 19
+npn13G2, 17 rppd, 5 rsil and 3 cap_cmim in a 128 by 78 µm cell. The TIA and its replica are one
+drawn half and its mirror image, so both inputs and both outputs carry the same wires, and the
+supply-sense devices sit on the centre line between them. R_F runs under the input device and the
+follower, from the input's base to the follower's emitter, which keeps the feedback loop as short
+as the devices allow. The replica's `input_esd` sits at lane level on the `rep_in` port, because the
+sign-off does not extract the kit's ESD devices. The extraction holds 139.5 fF of wiring, 2.6 fF of
+it on each output and 5.6 fF on the TIA input. Every bench of `signoff/madir.toml` that holds the
+summing node simulates that extraction, and the block's estimated wire loads are gone from its
+schematic. `benches/tia.sp` benches the block alone with its real input and the post-amplifier as
+load. A planted slip (`tests/faults/summing_node_feedback_via.patch`, the Via1 between the
+follower's emitter and R_F left out) must fail LVS.
 
-- `signoff`, the project's sign-off command. Only a last line of `SIGNOFF PASS` is signed off;
-  `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`.
-- ngspice 45 with the SG13G2 kit under `$PDK_ROOT` (OSDI models for PSP and the kit's resistors).
-- Python 3.11 with `venv`; `make setup` installs numpy, scipy, matplotlib, pytest and cocotb into
-  `.venv`.
-- Icarus Verilog 12 or later on PATH, for the logic bench and the training (`.ci/run` installs the
-  distribution's package when none is found).
+![summing node layout](doc/plots/summing_node_layout.png)
+
+## Logic flow
+
+The logic goes through the kit's stock OpenROAD flow (`flow/`, `madir/flow_bench.py`) with the
+kit's slow and fast libraries in one session, a 5 % derate early and late and a hold margin of
+50 ps. The flow bench prints the setup and hold slack at each corner, the violations after detailed
+routing and the derate read back from the constraints the last step timed with. The global router
+keeps three quarters of Metal2 and 60 % of Metal3 free, because every cell pin is reached on Metal2
+and the detailed router otherwise spends most of the run clearing Metal2 shorts. The SDC's port
+budgets follow `doc/interfaces.rst`; `mon`'s window is counted from the clock pin of the register
+that takes it.
+
+## BIST
+
+The lane bench runs the logic's eye scan (Icarus under cocotb) against the corner's model with the
+trained codes, beside the transistor lane, and compares the map's eye height with the transistor
+eye of the same run (`bist_eye_agreement`). The compared map is drawn with the model's noise and
+jitter off, as the transistor lane has none, with every PRBS7 pattern counted twice a point. The
+map with the model's stated noise and jitter, the one a user would read, is printed beside it over
+seeds 1 to 5. `make bist` draws a coarse map on the transistor lane itself at one corner; its last
+run is in `doc/bist.rst`.
 
 ## Use
 
 ```
 make lane CORNER=typical    # the lane bench at one corner, through signoff sim, with its plots
+make layout                 # the summing node's GDS (build/gds) and its picture in doc/plots
+make bist CORNER=typical    # a coarse margin map on the transistor lane beside the model's
+make datasheet              # doc/datasheet.md from the last signoff run of each configuration
 make phase                  # the lane with its phase and codes held across temperature and supply
-make check                  # pytest, then signoff run signoff/madir.toml
+make check                  # pytest, make layout, then signoff run on both configurations
 ```
 
-`make phase` runs outside CI, four lanes side by side in about half an hour on 8 cores;
-`doc/phase.rst` holds its last results.
-
-`make bist`, `make layout` and `make datasheet` are not built yet and fail with a message.
+`make bist` and `make phase` run outside CI. `make bist` takes about half an hour on 3 cores and
+records its map in `doc/bist.rst`; `make phase` runs four lanes side by side in about half an hour on
+8 cores and records them in `doc/phase.rst`. `make datasheet` needs a `signoff run` of
+`signoff/madir.toml` and of `signoff/summing_node.toml` under `build/signoff`.
 
 Every ngspice run that the project's Python starts waits for one of as many slots as the machine has
 cores (file locks under the system's temporary folder, shared by every checkout of one user), so
@@ -212,6 +245,33 @@ python3 -m madir.crossed                                  # block benches at the
 | `circuits/` | one SPICE subcircuit a block; `demux.sp` and `lane.sp` are the levels above the leaves |
 | `benches/` | plain ngspice block benches |
 | `madir/` | characterisation, bit-by-bit model, lane bench, measurements, plots |
-| `signoff/` | the configuration, the locked limits and the pending list |
+| `signoff/` | the two configurations, the locked limits and the pending list |
 | `tests/` | pytest of the measurements and the model; `tests/cases/` holds inputs the project writes |
-| `doc/` | interfaces, design review, failures, plots |
+| `layout/` | the summing node's layout script |
+| `flow/` | the logic's OpenROAD flow configuration, constraints and hooks |
+| `doc/` | datasheet, interfaces, logic, BIST, design review, failures, crossed corners, plots |
+
+## Tools
+
+The project needs these on the machine:
+
+- ngspice 45 with the SG13G2 kit under `$PDK_ROOT` (OSDI models for PSP and the kit's resistors,
+  and the kit's KLayout pcells).
+- Python 3.11 with `venv`; `make setup` installs numpy, scipy, matplotlib, pytest and cocotb into
+  `.venv`.
+- Icarus Verilog 12 or later on PATH, for the logic bench and the training (`.ci/run` installs the
+  distribution's package when none is found).
+- A Python with KLayout's module as `$PYTHON_EXE`, for `make layout`.
+- Magic and netgen, which the sign-off runs for the drawn block's LVS and extraction.
+- Yosys with `read_slang`, OpenROAD and the OpenROAD flow scripts under `$FLOW_HOME`, for the flow
+  bench.
+- `signoff`, the project's sign-off command.
+
+## Sign-off
+
+`signoff run signoff/summing_node.toml` judges the drawn summing node (DRC, LVS, extraction and
+`tia_bandwidth` on the extraction) and `signoff run signoff/madir.toml` every other row of the
+specification, with the summing node's extraction in every bench that holds it. `make check` runs
+both, and `.ci/run` runs `make check` on a clean clone. Only a last line of `SIGNOFF PASS` is
+signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, with its
+reason, and is not signed off.
