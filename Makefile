@@ -13,8 +13,9 @@ $(VENV)/.installed: requirements.txt
 	$(PYTHON) -m pip install --no-cache-dir --quiet --disable-pip-version-check -r requirements.txt
 	touch $@
 
-# signoff sim exits 1 when a row is missed; the plots are still drawn from the run.
-lane: setup
+# The lane simulates the summing node's extraction, so its GDS is drawn first. signoff sim exits 1
+# when a row is missed; the plots are still drawn from the run.
+lane: setup layout
 	signoff sim signoff/madir.toml lane --corner $(CORNER); status=$$?; \
 	$(PYTHON) -m madir.plots build/signoff/madir.sim.lane/spec/lane/$(CORNER) doc/plots && exit $$status
 
