@@ -804,3 +804,6 @@ TM1.a asks. In ``signoff run signoff/summing_node.toml`` DRC is clean, LVS match
   benches lose as much (at slow, hand runs: 2.526 GHz in ``benches/frontend.sp``, 2.527 GHz and
   2.507 GHz at the other supply end in ``benches/frontend_ac.sp``). Not mended: the devices keep
   their sizes.
+- **``make lane`` stopped on a fresh clone.** Once ``signoff/madir.toml`` gave the summing node its
+  layout, the lane bench needs ``build/gds/summing_node.gds``, which only ``make layout`` and
+  ``make check`` drew. Fix: ``make lane`` draws it first.
