@@ -275,3 +275,13 @@ specification, with the summing node's extraction in every bench that holds it. 
 both, and `.ci/run` runs `make check` on a clean clone. Only a last line of `SIGNOFF PASS` is
 signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, with its
 reason, and is not signed off.
+
+`signoff run signoff/madir.toml --release`, run once on a clean clone of e3cb208 after its CI,
+ended SIGNOFF PASS: spec 46 of 46 items and faults 4 of 4, 33.6 minutes wall and 134 CPU minutes.
+No row of the specification stands open or out of reach. What `signoff/pending` still lists are the
+project's own rows: the crossed-corner misses of the front end, the bias settling against its aim,
+the idle mixer vector's settling, the monitor's power against its plan, the sampler's window at
+slow, the lane's own phase training, three review items, the front end's slow heating tail in the
+model, two bench notes and the eight-lane array, each with its reason. The stretch rows stay
+missed: 7.43 pJ/b against 4.0, and an estimated BER at 30 µApp of 5.8e-11 at slow (5.1e-13 at
+typical, 2.2e-13 at fast) against 1e-12, with the noise of the `.noise` run and 1 ps rms jitter.
