@@ -28,8 +28,10 @@ test: setup
 	$(PYTHON) -m pytest -q tests
 
 # The summing node's GDS is drawn first, since both configurations simulate its extraction; both
-# run even when the first fails.
+# run even when the first fails. The commit goes beside the runs, for the datasheet.
 check: test layout
+	mkdir -p build/signoff; git rev-parse --short HEAD > build/signoff/checked_out 2>/dev/null \
+	  || rm -f build/signoff/checked_out
 	status=0; \
 	signoff run signoff/summing_node.toml || status=1; \
 	signoff run signoff/madir.toml || status=1; \

@@ -27,6 +27,7 @@ VERDICTS = ("PASS", "OPEN", "FAIL", "PARTIAL")
 # Inputs under build/ are made by the run or by other targets and are never committed.
 UNCOMMITTED = "build/"
 COMMITS_SEARCHED = 200
+CHECKED_OUT = "checked_out"  # make check writes the commit it runs on beside the run folders
 
 # MODEL FIGURES
 # The lane and model benches print the bit-by-bit model's figures and those of the RTL trained on
@@ -344,7 +345,9 @@ def read_run(folder, configuration, sim=False, root=ROOT):
     report = read_report(folder / "report.json", configuration)
     run.label = f"{configuration.name} run"
     run.verdict = report["verdict"]
-    run.commit = commit_of(report["inputs"], root)
+    recorded = folder.parent / CHECKED_OUT
+    run.commit = commit_of(report["inputs"], root,
+                           checked_out=recorded.read_text().strip() if recorded.is_file() else None)
     run.date = utc_date(folder / "report.json")
     items = report["checks"].get("spec", {}).get("items", [])
     for item in items if isinstance(items, list) else []:
@@ -369,12 +372,13 @@ def git(root, *arguments):
     return done.stdout
 
 
-def commit_of(inputs, root=ROOT, depth=COMMITS_SEARCHED):
-    """The newest commit whose files equal the run's inputs, by the SHA-256 that the report gives."""
+def commit_of(inputs, root=ROOT, depth=COMMITS_SEARCHED, checked_out=None):
+    """The commit that make check recorded, if its files equal the run's inputs by the SHA-256 that
+    the report gives; else the newest commit whose files do."""
     wanted = {path: digest for path, digest in inputs.items() if not path.startswith(UNCOMMITTED)}
     digests = {}
-    head = git(root, "rev-parse", "--short", "HEAD").decode().strip()
-    for commit in git(root, "rev-list", f"--max-count={depth}", "HEAD").decode().split():
+
+    def matches(commit):
         blobs = {}
         for entry in git(root, "ls-tree", "-r", "-z", commit).decode().split("\0"):
             if "\t" in entry:
@@ -388,7 +392,17 @@ def commit_of(inputs, root=ROOT, depth=COMMITS_SEARCHED):
                 digests[blobs[path]] = hashlib.sha256(git(root, "cat-file", "blob", blobs[path])).hexdigest()
             return digests[blobs[path]] == digest
 
-        if all(same(path, digest) for path, digest in wanted.items()):
+        return all(same(path, digest) for path, digest in wanted.items())
+
+    if checked_out:
+        try:
+            if matches(checked_out):
+                return git(root, "rev-parse", "--short", checked_out).decode().strip()
+        except DatasheetError:
+            pass
+    head = git(root, "rev-parse", "--short", "HEAD").decode().strip()
+    for commit in git(root, "rev-list", f"--max-count={depth}", "HEAD").decode().split():
+        if matches(commit):
             return git(root, "rev-parse", "--short", commit).decode().strip()
     return f"files of no commit among the last {depth} (HEAD {head})"
 
@@ -634,8 +648,9 @@ def render(sheet):
 
     # RUNS
     out += ["## Runs", "",
-            "Each figure names the run that made it. The commit of a sign-off run is the newest one whose "
-            "files equal the inputs that the run's report lists (the configuration and the files it names). A "
+            "Each figure names the run that made it. The commit of a sign-off run is the one that make check "
+            "recorded when it ran, where its files equal the inputs that the run's report lists (the "
+            "configuration and the files it names), and otherwise the newest commit whose files do. A "
             "signoff sim folder has no report, so it names the commit checked out when the datasheet was made, "
             "and it is no sign-off.", ""]
     lines = []
@@ -733,20 +748,20 @@ def lane_plots(sheet, run, corner, folder):
     lane = run.point_folder("lane", corner)
     view = bench_view(run, "lane", [corner])
     made = f"{run.label}, {run.commit}"
-    if (lane / "pulse.npz").is_file():
-        name = f"frontend_{corner}.png"
-        caption = f"Front-end pulse response and loss at the sampler input, {corner}, {view} ({made})"
-        plots.pulse_plot(load_npz(lane / "pulse.npz"), folder / name, textwrap.fill(caption, TITLE_WIDTH))
-        sheet.plots.append((name, caption))
-    else:
-        sheet.plot_notes.append(f"The lane bench left no pulse response at {corner}, so its front-end plot is absent.")
-    if (lane / "eye.npz").is_file():
-        name = f"eye_{corner}.png"
-        caption = f"Eye at the data sampler input, h1 term removed, {corner}, {view} lane ({made})"
-        plots.eye_plot(load_npz(lane / "eye.npz"), folder / name, textwrap.fill(caption, TITLE_WIDTH))
-        sheet.plots.append((name, caption))
-    else:
-        sheet.plot_notes.append(f"The lane bench left no eye traces at {corner}, so its eye is absent.")
+    drawn = (
+        ("pulse.npz", f"frontend_{corner}.png", plots.pulse_plot,
+         f"Front-end pulse response and loss at the sampler input, {corner}, {view} ({made})",
+         f"no pulse response at {corner}, so its front-end plot is absent"),
+        ("eye.npz", f"eye_{corner}.png", plots.eye_plot,
+         f"Eye at the data sampler input, h1 term removed, {corner}, {view} lane ({made})",
+         f"no eye traces at {corner}, so its eye is absent"),
+    )
+    for data, name, draw, caption, missing in drawn:
+        if (lane / data).is_file():
+            draw(load_npz(lane / data), folder / name, textwrap.fill(caption, TITLE_WIDTH))
+            sheet.plots.append((name, caption))
+        else:
+            sheet.plot_notes.append(f"The lane bench left {missing}.")
 
 
 def model_plots(sheet, run, corner, folder):

@@ -305,3 +305,14 @@ def test_the_drawn_block_reads_extracted_from_its_own_run(tmp_path):
     line = table_row(datasheet.render(sheet), "tia_bandwidth")
     assert (line["typical"], line["slow"], line["fast"]) == ("2.734", "2.61", "not run")
     assert line["source"] == "extracted"
+
+
+def test_commit_is_the_recorded_one_where_its_files_match():
+    limits = "signoff/madir.limits.toml"
+    digest = hashlib.sha256((datasheet.ROOT / limits).read_bytes()).hexdigest()
+    head = datasheet.git(datasheet.ROOT, "rev-parse", "--short", "HEAD").decode().strip()
+    before = datasheet.git(datasheet.ROOT, "rev-parse", "--short", "HEAD~1").decode().strip()
+    assert datasheet.commit_of({limits: digest}) == head
+    assert datasheet.commit_of({limits: digest}, checked_out=before) == before
+    assert datasheet.commit_of({limits: digest}, checked_out="no-such-commit") == head
+    assert datasheet.commit_of({limits: "0" * 64}).startswith("files of no commit")

@@ -16,7 +16,7 @@ Every figure is taken at the three corners of process, supply and temperature be
 
 ## Runs
 
-Each figure names the run that made it. The commit of a sign-off run is the newest one whose files equal the inputs that the run's report lists (the configuration and the files it names). A signoff sim folder has no report, so it names the commit checked out when the datasheet was made, and it is no sign-off.
+Each figure names the run that made it. The commit of a sign-off run is the one that make check recorded when it ran, where its files equal the inputs that the run's report lists (the configuration and the files it names), and otherwise the newest commit whose files do. A signoff sim folder has no report, so it names the commit checked out when the datasheet was made, and it is no sign-off.
 
 | run | command | commit | date | verdict |
 |---|---|---|---|---|
@@ -131,7 +131,7 @@ Each row of the pending list is something not met or not built yet, with its rea
 | `scan_delay_code_settle` | the scan phase's slow tail after a code change was the delay bench's lightly loaded bias ringing from the power-up, and the weight-line filters (Design failures, "Scan code settling"); with the decode driving the tail switches directly and the lane's bias load in the deck, the carry from 31 to 32 reads within 0.055 ps of its 4 ns reading from 1 ns on at slow and 0.003 ps at fast (delay bench), but a change that leaves a mixer vector idle or wakes it settles more slowly (1 to 0 at slow: 0.08 ps off at 1 ns, 0.02 ps at 2 ns; a jump from 63 to 0: 0.07 ps at 2 ns; hand runs), because the idle pair's emitter node floats; the bench holds those changes 2 ns, the mixer is not mended for it, and the eye scan steps across segments |
 | `capture_bench_fast` | benches/capture.sp at fast reads t_next_code0_second past the 68 ns end of its run, so hold_code0_second_ps is not computed (no row reads this bench) |
 | `review_r18_phase` | the lane's own phase training (a PHASE state after ADAPT that moves the data samplers to the eye's centre in mon_dly) is not built; make phase held the phase and codes of one end of temperature and supply at the other with 0 errors in 254 bits in all four cases (doc/phase.rst) |
-| `bias_settle` | the lane's bias settles 16.5 to 16.6, 19.7 and 12.9 ns after the supply ramp at typical, slow and fast in the CIs on f5ccf88, c1d3a41, 7157adb and 9af4dc3 (vbn within 1.5 mV, vgn within 1 mV, vcas within 1 %), against an aim of about 10 ns; vbn rises at most 13 to 21 mV above its settled value; three designs are recorded in doc/failures.rst (Bias and DACs) |
+| `bias_settle` | the lane's bias settles 16.4 to 16.6, 19.5 to 19.7 and 12.8 to 12.9 ns after the supply ramp at typical, slow and fast in the CIs on f5ccf88, c1d3a41, 7157adb, 9af4dc3 and e3cb208 (vbn within 1.5 mV, vgn within 1 mV, vcas within 1 %), against an aim of about 10 ns; vbn rises at most 13 to 21 mV above its settled value; three designs are recorded in doc/failures.rst (Bias and DACs) |
 | `clock_start_decks` | the plain decks benches/clock.sp (run by hand) and benches/capture.sp write their clock start, 45.3 ns, in the deck instead of taking the one constant lane.CLOCK_START (45 ns) that every Python bench uses |
 
 ## Plots
