@@ -400,3 +400,9 @@ Faults of the fifth review
        e3cb208, every bench inside half its minutes, the delay bench 265 and 334 CPU s, the flow
        1846 CPU s); the README's CI table; the delay bench's log prints the carry from 31 to 32
        read as if held 0.5 to 4 ns
+   * - R30
+     - The interfaces note named a 50 µA reference, but the benches feed iref from 1.2 V through an
+       rppd, and a fixed 50 µA moves the slow and fast figures.
+     - medium
+     - The note and the datasheet name the source.
+     - ``tests/test_datasheet.py``

@@ -30,9 +30,14 @@ data signal downstream keeps that sense, so ``out_p − out_n`` of the mux is po
 Bias nets
 ---------
 
-The ``bias`` block turns the 50 µA reference into three voltages. Every block builds its currents from
-them with the unit devices below, scaled by ``m`` (or ``Nx`` with the emitter resistor divided by the
-same factor), so each current is a ratio of the reference.
+The ``bias`` block holds its ``iref`` pin near vdd/6 and turns the current into it into three voltages.
+Every bench of this project that holds the bias block, the lane among them, feeds the pin from 1.2 V
+through a kit rppd of w = 1 µm, l = 78 µm, sized for 50 µA. The reference then tracks rppd over
+process and temperature, and each swing and DAC step is a resistor ratio. A fixed 50 µA into the pin
+moves the slow and fast figures.
+Every block builds its currents from the three voltages with the unit devices below, scaled by ``m``
+(or ``Nx`` with the emitter resistor divided by the same factor), so each current is a ratio of the
+reference.
 
 ======  ============================================  ==========================================
 net     unit device                                   unit current
