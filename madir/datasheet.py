@@ -13,8 +13,6 @@ from dataclasses import dataclass, field
 from fnmatch import fnmatchcase
 from pathlib import Path
 
-from madir.lane import BANDGAP, R_EXT
-
 ROOT = Path(__file__).resolve().parents[1]
 CONFIGURATIONS = {"madir": "signoff/madir.toml", "summing_node": "signoff/summing_node.toml"}
 PENDING = "signoff/pending"
@@ -478,16 +476,6 @@ def number(value):
     return f"{value:.4g}"
 
 
-def device_size(text):
-    parts = []
-    for item in text.split():
-        name, value = item.split("=")
-        if not value.endswith("u"):
-            raise ValueError(f"device size {item!r} is not in micrometres")
-        parts.append(f"{name} = {value[:-1]} µm")
-    return ", ".join(parts)
-
-
 def conditions_text(conditions):
     return conditions.replace("=", " ")
 
@@ -648,10 +636,9 @@ def render(sheet):
     # OPERATING CONDITIONS
     out += ["## Operating conditions", "",
             "Every figure is taken at the three corners of process, supply and temperature below, at 50 µApp "
-            "photocurrent unless its row says otherwise. Every bench that holds the bias block, the lane among "
-            f"them, feeds its iref pin from {number(BANDGAP)} V through a kit rppd of {device_size(R_EXT)}. "
-            "The reference current then tracks rppd over process and temperature, and a fixed 50 µA into the "
-            "pin moves the slow and fast figures.", ""]
+            "photocurrent unless its row says otherwise. Where a bench holds the bias block, as the lane does, "
+            "its iref pin is fed from 1.2 V through a kit rppd of w = 1 µm, l = 78 µm (Block interfaces, "
+            "Bias nets).", ""]
     lines = []
     for corner in sheet.configurations[0].corners:
         params = corner.get("params", {})

@@ -119,7 +119,7 @@ def test_the_conditions_name_the_reference_source_of_the_lane_deck(rendered):
     conditions = rendered.split("## Operating conditions")[1].split("\n## ")[0]
     assert "xrext bg iref 0 rppd w=1u l=78u" in lane.supplies()
     assert re.search(r"^vbg bg 0 pwl\(0 0 \S+ 1\.2\)$", lane.supplies(), re.MULTILINE)
-    assert "iref pin from 1.2 V through a kit rppd of w = 1 µm, l = 78 µm." in conditions
+    assert "iref pin is fed from 1.2 V through a kit rppd of w = 1 µm, l = 78 µm" in conditions
 
 
 # SOURCE OF EACH FIGURE

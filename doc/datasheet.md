@@ -6,7 +6,7 @@ MADIR is one 16 Gb/s NRZ optical receiver lane for the electronic die of a co-pa
 
 ## Operating conditions
 
-Every figure is taken at the three corners of process, supply and temperature below, at 50 µApp photocurrent unless its row says otherwise. Every bench that holds the bias block, the lane among them, feeds its iref pin from 1.2 V through a kit rppd of w = 1 µm, l = 78 µm. The reference current then tracks rppd over process and temperature, and a fixed 50 µA into the pin moves the slow and fast figures.
+Every figure is taken at the three corners of process, supply and temperature below, at 50 µApp photocurrent unless its row says otherwise. Where a bench holds the bias block, as the lane does, its iref pin is fed from 1.2 V through a kit rppd of w = 1 µm, l = 78 µm (Block interfaces, Bias nets).
 
 | corner | MOS process | passives and HBT | vcc | vdd | temperature |
 |---|---|---|---|---|---|
