@@ -88,6 +88,10 @@ wall and CPU time. The CI run took 34.3 minutes wall and 136 CPU minutes, within
 and under the aim of 160 CPU minutes, with every bench inside half its minutes. It misses the
 30-minute aim because the flow bench, whose rows come last in the locked file, started 8 minutes
 into the spec check and took 17.3 minutes, and the faults run after every other check.
+Later clean-clone CIs of the same benches took 46.8 minutes and 196 CPU minutes (22faeda) and
+49.3 minutes and 209 CPU minutes (41ad0c6), both SIGNOFF PASS with every bench inside half its
+minutes, because every run cost 1.3 to 1.9 times its CPU on the loaded machine. The budget is
+therefore not held (`ci_time` in `signoff/pending`).
 No bench shares results with another: the lane and model benches each make their own block runs
 at each corner. Times are wall minutes from a bench's first file to its last log; half a bench's
 limit is its aim.

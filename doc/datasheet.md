@@ -133,6 +133,7 @@ Each row of the pending list is something not met or not built yet, with its rea
 | `review_r18_phase` | the lane's own phase training (a PHASE state after ADAPT that moves the data samplers to the eye's centre in mon_dly) is not built; make phase held the phase and codes of one end of temperature and supply at the other with 0 errors in 254 bits in all four cases (doc/phase.rst) |
 | `bias_settle` | the lane's bias settles 16.4 to 16.6, 19.5 to 19.7 and 12.8 to 12.9 ns after the supply ramp at typical, slow and fast in the CIs on f5ccf88, c1d3a41, 7157adb, 9af4dc3 and e3cb208 (vbn within 1.5 mV, vgn within 1 mV, vcas within 1 %), against an aim of about 10 ns; vbn rises at most 13 to 21 mV above its settled value; three designs are recorded in doc/failures.rst (Bias and DACs) |
 | `clock_start_decks` | the plain decks benches/clock.sp (run by hand) and benches/capture.sp write their clock start, 45.3 ns, in the deck instead of taking the one constant lane.CLOCK_START (45 ns) that every Python bench uses |
+| `ci_time` | the same benches took 34.3 min wall and 136 CPU min in the CI on e3cb208, but 46.8 min and 196 CPU min on 22faeda and 49.3 min and 209 CPU min on 41ad0c6, over the 45 minutes and the 200 CPU minutes, where every run cost 1.3 to 1.9 times its CPU under full load (the jitter bench at typical 114 CPU s run alone against 158 in the CI on 41ad0c6; eight copies of one Python loop 3.2 s alone and up to 5.6 s side by side); every bench stayed inside half its minutes; the runs' cost is not yet cut |
 
 ## Plots
 
